@@ -1,0 +1,38 @@
+# pawphase build and checks
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/pawphase.toml
+CONFIGS := $(wildcard signoff/*.toml)
+BENCHES := func irr stage ripple startup testpin idd
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+
+.PHONY: all sim test measure-test signoff cases clean
+
+all: test
+
+# every main bench at one corner, then the figures in one table
+sim:
+	@mkdir -p build/sim
+	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
+	  '$(SIGNOFF) sim $(CONFIG) {} --corner $(CORNER) > build/sim/{}.txt 2>&1 || echo "{}: bench failed" >> build/sim/{}.txt'
+	@$(PYTHON) scripts/results_table.py $(foreach bench,$(BENCHES),build/sim/$(bench).txt)
+
+measure-test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+test: measure-test signoff
+	@echo "== pending (signoff/pending)"; cat signoff/pending
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,56 @@
+* pps_sum: I/Q sum into shared rppd loads
+.subckt pps_sum ip_i in_i ip_q in_q outp outn iref vcm vdd vss
+
+* Load length sets the per-path gain gm*R, here 0 dB at 16 MHz. Retune the chain gain with it
+* (about 12% of length a dB). The pairs keep 0.5 V of V_DS margin above V_DSsat for that.
+.param load_w=3u load_l=33.5u
+
+* input coupling, 3.04 pF into 160 kOhm, corner 327 kHz
+* Top plate faces the gate so the bottom plate's substrate capacitance sits on the driven pin.
+XCIPI gate_ip_i ip_i cap_cmim w=45u l=45u
+XCINI gate_in_i in_i cap_cmim w=45u l=45u
+XCIPQ gate_ip_q ip_q cap_cmim w=45u l=45u
+XCINQ gate_in_q in_q cap_cmim w=45u l=45u
+* rhigh 2.5u x 290u is 725 um2, above the 650 um2 that keeps ripple mismatch at 0.2%
+XRIPI gate_ip_i vcm vss rhigh w=2.5u l=290u
+XRINI gate_in_i vcm vss rhigh w=2.5u l=290u
+XRIPQ gate_ip_q vcm vss rhigh w=2.5u l=290u
+XRINQ gate_in_q vcm vss rhigh w=2.5u l=290u
+
+* tail unit diode, sinks iref and drives both tails
+XMD iref iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+
+* two-unit tails
+* Keep 24u fingers. The model's current per micron rises with finger width, and a single
+* 48u finger mirrors about 2.5:1 instead of 2:1.
+XMTI tail_i iref vss vss sg13_lv_nmos w=48u l=2u ng=2 ad=9.12p as=16.32p pd=48.76u ps=97.36u
+XMTQ tail_q iref vss vss sg13_lv_nmos w=48u l=2u ng=2 ad=9.12p as=16.32p pd=48.76u ps=97.36u
+
+* I pair, signal units
+XMPI outn gate_ip_i tail_i vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMNI outp gate_in_i tail_i vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+
+* Q pair, signal units, same polarity as I
+XMPQ outn gate_ip_q tail_q vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMNQ outp gate_in_q tail_q vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+
+* shared loads, two units each
+XRLP vdd outp vss rppd w={load_w} l={load_l}
+XRLN vdd outn vss rppd w={load_w} l={load_l}
+
+* wire estimates
+XCWGPI gate_ip_i vss cparasitic c=10f
+XCWGNI gate_in_i vss cparasitic c=10f
+XCWGPQ gate_ip_q vss cparasitic c=10f
+XCWGNQ gate_in_q vss cparasitic c=10f
+XCWTI tail_i vss cparasitic c=5f
+XCWTQ tail_q vss cparasitic c=5f
+XCWOP outp vss cparasitic c=15f
+XCWON outn vss cparasitic c=15f
+XCWB iref vss cparasitic c=10f
+* cmim bottom plate to substrate, estimate (the kit's model leaves it to extraction)
+XCBPI ip_i vss cparasitic c=20f
+XCBNI in_i vss cparasitic c=20f
+XCBPQ ip_q vss cparasitic c=20f
+XCBNQ in_q vss cparasitic c=20f
+.ends pps_sum

@@ -1,0 +1,44 @@
+* pps_testmux: tail replica, output common mode and diode-gate tap onto the test pin
+.subckt pps_testmux test en_ib en_cm en_vg vg vgd outp outn iref_test vcm vdd vss
+
+* enable inverters
+XIBP enb_ib en_ib vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XIBN enb_ib en_ib vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XICP enb_cm en_cm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XICN enb_cm en_cm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XIVP enb_vg en_vg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XIVN enb_vg en_vg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* tail replica
+* The series switch blocks iref_test in normal operation, so the leg stops
+* instead of burning I_u here. Its drop only lifts the iref pin.
+XSW iref_test en_ib tg vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTD tg tg vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+XPD tg enb_ib vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XTR rt tg vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+* follower copy with its gate on vcm holds rt where a real tail's drain sits.
+* It is drawn 10% wider than the follower because it runs at about 0.12 V of
+* V_DS against the follower's 0.4 V and would otherwise need about 15 mV more V_GS.
+XCC rd vcm rt vss sg13_lv_nmos w=6.6u l=0.5u ng=1 ad=2.244p as=2.244p pd=13.88u ps=13.88u
+XGIN rd en_ib test vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XGIP rd enb_ib test vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* output common mode, one gate per arm
+XGPN outp en_cm test vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XGPP outp enb_cm test vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XGNN outn en_cm test vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XGNP outn enb_cm test vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* diode-gate tap
+XGVN vg en_vg test vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XGVP vg enb_vg test vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+* dummy on the partner, held off, so both sides of the pair see the same load
+XGDN vgd vss test vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XGDP vgd vdd test vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+
+* wire estimates
+XCW1 test vss cparasitic c=30f
+XCW2 tg vss cparasitic c=5f
+XCW3 rt vss cparasitic c=5f
+XCW4 rd vss cparasitic c=5f
+.ends

@@ -1,0 +1,70 @@
+Test-mode controller (pps_testctl)
+==================================
+
+pps_testctl is not built yet. This page fixes its serial protocol, so that the
+tester program, the controller and their bench are written against the same
+frame.
+
+The controller leaves reset with en_ib, en_cm and en_vg low, which is normal
+operation. A tester selects one test-mux input by shifting one frame on
+test_sdi. At most one enable is ever high.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - test_clk
+     - in
+     - serial clock, up to 10 MHz. test_sdi is sampled on its rising edge.
+   * - test_sdi
+     - in
+     - serial data, most significant bit first. Low when idle.
+   * - test_rst_n
+     - in
+     - asynchronous reset, active low. All enables go low and the controller
+       is idle.
+   * - en_ib, en_cm, en_vg
+     - out
+     - test-mux selects (tail replica, output common mode, diode gate)
+
+Frame
+-----
+
+A frame is 18 bits: the 16-bit key 0xA5C3 followed by a 2-bit code. The key's
+first bit is 1, and that bit starts the frame. While idle, clocks with test_sdi
+low are ignored, so a tester may give any number of idle clocks before a frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Selection
+   * - 00
+     - none (normal operation)
+   * - 01
+     - en_ib, the tail replica
+   * - 10
+     - en_cm, the output common mode
+   * - 11
+     - en_vg, the diode gate
+
+Every enable goes low at the rising edge that samples the start bit, so a
+change of selection passes through the whole frame with all enables low. At
+the rising edge that samples the last code bit, the controller compares the
+key. A correct key raises the enable of a non-zero code. A wrong key or code
+00 leaves them all low. Either way the controller returns to idle at that edge,
+and no further clock is needed for the enable to rise.
+
+Clocks that continue with test_sdi low after a frame are idle clocks, and the
+selection holds. A tester that has lost count resynchronises by giving 18
+clocks with test_sdi low. That finishes any frame in progress, with all
+enables low, and leaves the controller idle.
+
+The controller's bench must cover idle clocks before and after a frame, a
+tester that stops exactly at the 18th clock, a wrong key, code 00, a reset in
+the middle of a frame, and resynchronisation.
