@@ -7,7 +7,7 @@ BENCHES := func irr stage ripple startup testpin idd
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all sim test measure-test signoff cases clean
+.PHONY: all sim blocks test measure-test signoff cases clean
 
 all: test
 
@@ -17,6 +17,12 @@ sim:
 	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
 	  '$(SIGNOFF) sim $(CONFIG) {} --corner $(CORNER) > build/sim/{}.txt 2>&1 || echo "{}: bench failed" >> build/sim/{}.txt'
 	@$(PYTHON) scripts/results_table.py $(foreach bench,$(BENCHES),build/sim/$(bench).txt)
+
+# the block benches, each at one corner
+blocks:
+	@for bench in pps_bias_tb pps_testmux_tb pps_sum_tb; do \
+	  $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; \
+	done
 
 measure-test:
 	$(PYTHON) -m pytest -q tests

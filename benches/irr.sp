@@ -22,6 +22,7 @@ save ip_i in_i outp outn
 * desired sequence
 ac lin 201 6e6 26e6
 let gain_des = mag(v(outp) - v(outn)) / mag(v(ip_i) - v(in_i))
+set desired_sweep = $curplot
 
 * image sequence
 alter @v.xdrv.vpqd[acmag] = 0
@@ -30,7 +31,7 @@ alter @v.xdrv.vpqm[acmag] = 0.5
 alter @v.xdrv.vnqm[acmag] = 0.5
 ac lin 201 6e6 26e6
 let gain_img = mag(v(outp) - v(outn)) / mag(v(ip_i) - v(in_i))
-let gain_des = ac1.gain_des
+let gain_des = {$desired_sweep}.gain_des
 
 set wr_singlescale
 set wr_vecnames

@@ -43,6 +43,7 @@ wrdata ripple_20mhz.dat vdd vout
 * desired gain at the ripple frequencies
 ac lin 20 1e6 20e6
 let gain_des = mag(v(outp) - v(outn)) / mag(v(ip_i) - v(in_i))
+set desired_sweep = $curplot
 
 * supply to differential output, AC, as a check beside the transient
 alter @v.xdrv.vpi[acmag] = 0
@@ -52,7 +53,7 @@ alter @v.xdrv.vnqd[acmag] = 0
 alter @vdd0[acmag] = 1
 ac lin 20 1e6 20e6
 let gain_sup = mag(v(outp) - v(outn)) / mag(v(vdd))
-let gain_des = ac1.gain_des
+let gain_des = {$desired_sweep}.gain_des
 wrdata ripple_ac.dat gain_des gain_sup
 .endc
 .end

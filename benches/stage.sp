@@ -282,6 +282,23 @@ echo "s4_lp_hp_100mhz = $&s4_lp_hp_100mhz"
 echo "s4_floor_pct = $&s4_floor_pct"
 echo "s4_floor_re_pct = $&s4_floor_re_pct"
 
+* flatness of A, 1 against 30 MHz, worst stage
+let s1_flat_db = abs(s1_gain_1mhz_db - s1_gain_30mhz_db)
+let s2_flat_db = abs(s2_gain_1mhz_db - s2_gain_30mhz_db)
+let s3_flat_db = abs(s3_gain_1mhz_db - s3_gain_30mhz_db)
+let s4_flat_db = abs(s4_gain_1mhz_db - s4_gain_30mhz_db)
+let flat_max_db = s1_flat_db
+if s2_flat_db > flat_max_db
+  let flat_max_db = s2_flat_db
+end
+if s3_flat_db > flat_max_db
+  let flat_max_db = s3_flat_db
+end
+if s4_flat_db > flat_max_db
+  let flat_max_db = s4_flat_db
+end
+echo "flat_max_db = $&flat_max_db"
+
 * quadrature check at the 16 MHz stage's own pole
 let desi = v(bdpi) - v(bdni)
 let desq = v(bdpq) - v(bdnq)

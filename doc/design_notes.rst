@@ -47,3 +47,93 @@ A flipped Q pair in the sum reads correct in magnitude
 |1 + j| equals |1 − j|, so an I+Q sum with the Q pair reversed still gives
 +3 dB for either sequence. pps_sum_tb compares the phases of the two paths
 instead.
+
+vcm set by the test-pin replica
+-------------------------------
+
+With vcm at V_GS plus 0.25 V, a real tail's drain sat near 0.25 V at tt, but the
+test-pin replica's drain must stay below the 0.3 V pin. The cascode copy ran at
+50 to 75 mV of V_DS and the replica drain sat 52 mV low, for a test-pin error
+of minus 2.6% (pps_testmux_tb, tt). vcm is now a follower copy over an rhigh
+that drops about 0.19 V at every corner, because its falling resistance toward
+fast_hot cancels the rising unit current. The price is tail headroom. At
+fast_hot (vcm 0.53 V) the tails sit 19 mV below V_DSsat, the high-pass floor
+reaches 8.8% and a stage's gain falls 0.52 dB from 1 to 30 MHz (stage bench,
+fast_hot), which leaves the stage_flat row open.
+
+Replica cascode at low V_DS
+---------------------------
+
+The replica's cascode copy runs at about 0.12 V of V_DS against the follower's
+0.4 V, so it needs 15 to 20 mV more V_GS. At the follower's own width the
+error was minus 2.9% at fast_hot (pps_testmux_tb). Drawn 10% wider (w=6.6u) it
+reads minus 1.7%.
+
+vcm was slow to settle
+----------------------
+
+vcm charges 22 coupling networks, and with one leg its source resistance (about
+11 kOhm at slow_cold) gave a time constant near 1.5 µs and 6.7 µs to reach 1%
+(pps_bias_tb, slow_cold). A second leg with two diode units and half the rhigh
+brought it to 4.2 µs, at a cost of 30 µA.
+
+Bias current followed the supply
+--------------------------------
+
+Without an NMOS cascode in the constant-gm core, the wide device's drain
+followed vdd and the unit current moved 3.5% from 1.14 to 1.26 V
+(pps_bias_tb, tt). A self-biased NMOS cascode brought that to 0.66%.
+
+Diode-gate tap read low
+-----------------------
+
+A first transmission gate (NMOS 2 µm, PMOS 4 µm) was about 10 kOhm at 0.54 V
+when slow and cold and read the diode gate 1.03% low into 1 MOhm
+(pps_testmux_tb, slow_cold). At 6 and 12 µm, with a matching dummy on the
+partner, it reads 0.23% low.
+
+Conditional cards in a cell
+---------------------------
+
+An ``.if``/``.else`` choice of the C_H rail inside pps_stage broke, because
+signoff's netlist writer puts a subcircuit's dot cards ahead of its devices, so
+both branches were instantiated and ngspice stopped on a duplicate device. The
+rail is now chosen by area. Every follower has a cap to each rail, and
+``chvss`` gives the whole C_H to one and 2 µm by 2 µm (6 fF) to the other. A
+zero-area cap was tried first, but the kit's mismatch model divides by the
+area and every sample failed.
+
+Stage gain falls above the pole
+-------------------------------
+
+Above the pole C_H grounds each follower's source, so every output also sees
+two follower output conductances (about 40 µS against a load of 0.48 mS). A
+stage's gain falls by 0.27 dB from 1 to 30 MHz at tt and by 0.52 dB at
+fast_hot, where the tails leave saturation (stage bench). This is open.
+
+High-pass floor above 3%
+------------------------
+
+The floor gd0/G reads 3.6 to 4.0% at tt and 8.8% at fast_hot (stage bench).
+A first-order model of the chain with the tuned poles loses 0.1 dB of its 43 dB
+minimum rejection at a 3.3% floor, because near each stage's own null the
+other stages already reject the image by far more. The chain's measured
+minimum is 41.3 dB at both tt and fast_hot (irr bench), so the floor is
+accepted for now.
+
+Both ripple tones at once read 6 dB low
+---------------------------------------
+
+The first ripple bench put 50 mV at 1 MHz and 50 mV at 20 MHz on vdd together,
+a 100 mV peak. The worst sample then read 39.9 dB at 1 MHz where AC gave
+45.5 dB. With 5 mV the transient agreed with AC, and with 50 mV at 1 MHz alone
+it read 43.0 dB (ripple bench, tt sample 30). The bench now runs one tone at a
+time in two transients of the same sample. Note that 50 mV alone is still
+2.5 dB worse than AC on that sample, which is real large-signal conversion.
+
+ngspice renumbers plots after reset
+-----------------------------------
+
+After ``reset`` the first AC plot is ``ac2``, not ``ac1``, so a bench that
+named the desired sweep's plot read nothing. The benches now keep the plot's
+name from ``$curplot``.

@@ -124,5 +124,12 @@ only. The body effect moves the pole, and tuning C_H absorbs that. The
 100 MHz and the floor that follows from them. The point is reopened if the
 floor exceeds 3%.
 
+The floor does exceed it: 3.6 to 4.0% at tt and 8.8% at fast_hot, where the
+tails leave saturation (stage bench). The point was reopened and checked
+against the chain. A first-order model with the tuned poles loses 0.1 dB of
+its 43 dB minimum at a 3.3% floor, and the chain measures 41.3 dB at tt and at
+fast_hot (``irr`` bench). The plan is kept, and the headroom at fast_hot is
+listed as open under the ``stage_flat`` row.
+
 The budget reviewer's estimate of 20 to 40 CPU-minutes of ngspice for a full
 run needs no change to the plan. The runs go in parallel on 8 cores.
