@@ -1,7 +1,7 @@
 * pawphase stage bench: LP, HP, pole and headroom of each stage, and a quadrature check
 
-* C_H sides, tuned at tt for 5, 8.5 and 30 MHz
-.param ch5=97.4u ch8=74.6u ch30=39.5u
+* C_H sides, shared with pawphase_core
+.include cells/stage_values.inc
 .options method=gear reltol=1e-4
 
 VDDL vddl 0 {vdd}
