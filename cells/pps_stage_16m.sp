@@ -1,31 +1,71 @@
 * pps_stage_16m: the 16 MHz stage with fixed values, the drawn one
 .subckt pps_stage_16m ip_i in_i ip_q in_q op_i on_i op_q on_q iref vcm vdd vss
 
-* input coupling, 3.0 pF into 229 kOhm (corner 230 kHz)
+* Every capacitor is drawn as equal cap_cmim units of 22.16 um square (491 um2), one
+* instance a unit. The kit's LVS merges parallel cap_cmim by area and perimeter, so a
+* single square device would not match the drawn array.
+
+* input coupling, 4 units (2.9 pF) into 229 kOhm, corner 240 kHz
 * Bottom plates go on the driven pins, so that their substrate parasitic loads
 * the previous stage and not the gate.
-XCC_PI gp_i ip_i cap_cmim w=44.7u l=44.7u
-XCC_NI gn_i in_i cap_cmim w=44.7u l=44.7u
-XCC_PQ gp_q ip_q cap_cmim w=44.7u l=44.7u
-XCC_NQ gn_q in_q cap_cmim w=44.7u l=44.7u
-* 660 um2 each, for 0.2% match against supply ripple
-XRC_PI gp_i vcm vss rhigh w=2u l=330u
-XRC_NI gn_i vcm vss rhigh w=2u l=330u
-XRC_PQ gp_q vcm vss rhigh w=2u l=330u
-XRC_NQ gn_q vcm vss rhigh w=2u l=330u
+XCC_PI_1 gp_i ip_i cap_cmim w=22.16u l=22.16u
+XCC_PI_2 gp_i ip_i cap_cmim w=22.16u l=22.16u
+XCC_PI_3 gp_i ip_i cap_cmim w=22.16u l=22.16u
+XCC_PI_4 gp_i ip_i cap_cmim w=22.16u l=22.16u
+XCC_NI_1 gn_i in_i cap_cmim w=22.16u l=22.16u
+XCC_NI_2 gn_i in_i cap_cmim w=22.16u l=22.16u
+XCC_NI_3 gn_i in_i cap_cmim w=22.16u l=22.16u
+XCC_NI_4 gn_i in_i cap_cmim w=22.16u l=22.16u
+XCC_PQ_1 gp_q ip_q cap_cmim w=22.16u l=22.16u
+XCC_PQ_2 gp_q ip_q cap_cmim w=22.16u l=22.16u
+XCC_PQ_3 gp_q ip_q cap_cmim w=22.16u l=22.16u
+XCC_PQ_4 gp_q ip_q cap_cmim w=22.16u l=22.16u
+XCC_NQ_1 gn_q in_q cap_cmim w=22.16u l=22.16u
+XCC_NQ_2 gn_q in_q cap_cmim w=22.16u l=22.16u
+XCC_NQ_3 gn_q in_q cap_cmim w=22.16u l=22.16u
+XCC_NQ_4 gn_q in_q cap_cmim w=22.16u l=22.16u
+
+* coupling rhigh, 2u x 330u each (660 um2, for 0.2% match against supply ripple), drawn
+* as six 55 um segments joined in metal and interleaved with the other three resistors
+XRC_PI_1 gp_i rpi_1 vss rhigh w=2u l=55u
+XRC_PI_2 rpi_1 rpi_2 vss rhigh w=2u l=55u
+XRC_PI_3 rpi_2 rpi_3 vss rhigh w=2u l=55u
+XRC_PI_4 rpi_3 rpi_4 vss rhigh w=2u l=55u
+XRC_PI_5 rpi_4 rpi_5 vss rhigh w=2u l=55u
+XRC_PI_6 rpi_5 vcm vss rhigh w=2u l=55u
+XRC_NI_1 gn_i rni_1 vss rhigh w=2u l=55u
+XRC_NI_2 rni_1 rni_2 vss rhigh w=2u l=55u
+XRC_NI_3 rni_2 rni_3 vss rhigh w=2u l=55u
+XRC_NI_4 rni_3 rni_4 vss rhigh w=2u l=55u
+XRC_NI_5 rni_4 rni_5 vss rhigh w=2u l=55u
+XRC_NI_6 rni_5 vcm vss rhigh w=2u l=55u
+XRC_PQ_1 gp_q rpq_1 vss rhigh w=2u l=55u
+XRC_PQ_2 rpq_1 rpq_2 vss rhigh w=2u l=55u
+XRC_PQ_3 rpq_2 rpq_3 vss rhigh w=2u l=55u
+XRC_PQ_4 rpq_3 rpq_4 vss rhigh w=2u l=55u
+XRC_PQ_5 rpq_4 rpq_5 vss rhigh w=2u l=55u
+XRC_PQ_6 rpq_5 vcm vss rhigh w=2u l=55u
+XRC_NQ_1 gn_q rnq_1 vss rhigh w=2u l=55u
+XRC_NQ_2 rnq_1 rnq_2 vss rhigh w=2u l=55u
+XRC_NQ_3 rnq_2 rnq_3 vss rhigh w=2u l=55u
+XRC_NQ_4 rnq_3 rnq_4 vss rhigh w=2u l=55u
+XRC_NQ_5 rnq_4 rnq_5 vss rhigh w=2u l=55u
+XRC_NQ_6 rnq_5 vcm vss rhigh w=2u l=55u
 
 * tail gate line, takes iref
 XMTR iref iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 
-* common-source pairs
-* The two-unit tails are drawn as two 24 um fingers. A single 48 um finger
-* carries 25% more current than two units in the kit's model, which unbalances LP against HP.
+* common-source pairs, each on a two-unit tail
+* Tails are repeated 24 um units. A single 48 um finger carries 25% more current than
+* two units in the kit's model, which unbalances LP against HP.
 XMA_PI op_i gp_i sp_i vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMA_NI on_i gn_i sp_i vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMA_PQ op_q gp_q sp_q vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMA_NQ on_q gn_q sp_q vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMT_I sp_i iref vss vss sg13_lv_nmos w=48u l=2u ng=2 ad=9.12p as=16.32p pd=48.76u ps=97.36u
-XMT_Q sp_q iref vss vss sg13_lv_nmos w=48u l=2u ng=2 ad=9.12p as=16.32p pd=48.76u ps=97.36u
+XMT_IA sp_i iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+XMT_IB sp_i iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+XMT_QA sp_q iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+XMT_QB sp_q iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 
 * low-pass correction followers
 XML_NI op_i gn_i fl_ni vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
@@ -49,15 +89,55 @@ XMTH_PQ fh_pq iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.
 XMTH_PI fh_pi iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XMTH_NI fh_ni iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 
-* C_H, 4.4 pF, on vdd like every stage after the first
-XCL_NI fl_ni vdd cap_cmim w=54.3u l=54.3u
-XCL_PI fl_pi vdd cap_cmim w=54.3u l=54.3u
-XCL_NQ fl_nq vdd cap_cmim w=54.3u l=54.3u
-XCL_PQ fl_pq vdd cap_cmim w=54.3u l=54.3u
-XCH_NQ fh_nq vdd cap_cmim w=54.3u l=54.3u
-XCH_PQ fh_pq vdd cap_cmim w=54.3u l=54.3u
-XCH_PI fh_pi vdd cap_cmim w=54.3u l=54.3u
-XCH_NI fh_ni vdd cap_cmim w=54.3u l=54.3u
+* C_H, six units (4.4 pF) each, on vdd like every stage after the first
+XCL_NI_1 fl_ni vdd cap_cmim w=22.16u l=22.16u
+XCL_NI_2 fl_ni vdd cap_cmim w=22.16u l=22.16u
+XCL_NI_3 fl_ni vdd cap_cmim w=22.16u l=22.16u
+XCL_NI_4 fl_ni vdd cap_cmim w=22.16u l=22.16u
+XCL_NI_5 fl_ni vdd cap_cmim w=22.16u l=22.16u
+XCL_NI_6 fl_ni vdd cap_cmim w=22.16u l=22.16u
+XCL_PI_1 fl_pi vdd cap_cmim w=22.16u l=22.16u
+XCL_PI_2 fl_pi vdd cap_cmim w=22.16u l=22.16u
+XCL_PI_3 fl_pi vdd cap_cmim w=22.16u l=22.16u
+XCL_PI_4 fl_pi vdd cap_cmim w=22.16u l=22.16u
+XCL_PI_5 fl_pi vdd cap_cmim w=22.16u l=22.16u
+XCL_PI_6 fl_pi vdd cap_cmim w=22.16u l=22.16u
+XCL_NQ_1 fl_nq vdd cap_cmim w=22.16u l=22.16u
+XCL_NQ_2 fl_nq vdd cap_cmim w=22.16u l=22.16u
+XCL_NQ_3 fl_nq vdd cap_cmim w=22.16u l=22.16u
+XCL_NQ_4 fl_nq vdd cap_cmim w=22.16u l=22.16u
+XCL_NQ_5 fl_nq vdd cap_cmim w=22.16u l=22.16u
+XCL_NQ_6 fl_nq vdd cap_cmim w=22.16u l=22.16u
+XCL_PQ_1 fl_pq vdd cap_cmim w=22.16u l=22.16u
+XCL_PQ_2 fl_pq vdd cap_cmim w=22.16u l=22.16u
+XCL_PQ_3 fl_pq vdd cap_cmim w=22.16u l=22.16u
+XCL_PQ_4 fl_pq vdd cap_cmim w=22.16u l=22.16u
+XCL_PQ_5 fl_pq vdd cap_cmim w=22.16u l=22.16u
+XCL_PQ_6 fl_pq vdd cap_cmim w=22.16u l=22.16u
+XCH_NQ_1 fh_nq vdd cap_cmim w=22.16u l=22.16u
+XCH_NQ_2 fh_nq vdd cap_cmim w=22.16u l=22.16u
+XCH_NQ_3 fh_nq vdd cap_cmim w=22.16u l=22.16u
+XCH_NQ_4 fh_nq vdd cap_cmim w=22.16u l=22.16u
+XCH_NQ_5 fh_nq vdd cap_cmim w=22.16u l=22.16u
+XCH_NQ_6 fh_nq vdd cap_cmim w=22.16u l=22.16u
+XCH_PQ_1 fh_pq vdd cap_cmim w=22.16u l=22.16u
+XCH_PQ_2 fh_pq vdd cap_cmim w=22.16u l=22.16u
+XCH_PQ_3 fh_pq vdd cap_cmim w=22.16u l=22.16u
+XCH_PQ_4 fh_pq vdd cap_cmim w=22.16u l=22.16u
+XCH_PQ_5 fh_pq vdd cap_cmim w=22.16u l=22.16u
+XCH_PQ_6 fh_pq vdd cap_cmim w=22.16u l=22.16u
+XCH_PI_1 fh_pi vdd cap_cmim w=22.16u l=22.16u
+XCH_PI_2 fh_pi vdd cap_cmim w=22.16u l=22.16u
+XCH_PI_3 fh_pi vdd cap_cmim w=22.16u l=22.16u
+XCH_PI_4 fh_pi vdd cap_cmim w=22.16u l=22.16u
+XCH_PI_5 fh_pi vdd cap_cmim w=22.16u l=22.16u
+XCH_PI_6 fh_pi vdd cap_cmim w=22.16u l=22.16u
+XCH_NI_1 fh_ni vdd cap_cmim w=22.16u l=22.16u
+XCH_NI_2 fh_ni vdd cap_cmim w=22.16u l=22.16u
+XCH_NI_3 fh_ni vdd cap_cmim w=22.16u l=22.16u
+XCH_NI_4 fh_ni vdd cap_cmim w=22.16u l=22.16u
+XCH_NI_5 fh_ni vdd cap_cmim w=22.16u l=22.16u
+XCH_NI_6 fh_ni vdd cap_cmim w=22.16u l=22.16u
 
 * diode loads, two units each, set gmL for A = 0.81
 XMD_PI op_i op_i vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
@@ -72,26 +152,4 @@ XMB_PQ op_q bg vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u p
 XMB_NQ on_q bg vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMBR bg bg vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMTB bg iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
-
-* wire estimates
-XCW_OPI op_i vss cparasitic c=20f
-XCW_ONI on_i vss cparasitic c=20f
-XCW_OPQ op_q vss cparasitic c=20f
-XCW_ONQ on_q vss cparasitic c=20f
-XCW_GPI gp_i vss cparasitic c=10f
-XCW_GNI gn_i vss cparasitic c=10f
-XCW_GPQ gp_q vss cparasitic c=10f
-XCW_GNQ gn_q vss cparasitic c=10f
-XCW_SPI sp_i vss cparasitic c=5f
-XCW_SPQ sp_q vss cparasitic c=5f
-XCW_LNI fl_ni vss cparasitic c=5f
-XCW_LPI fl_pi vss cparasitic c=5f
-XCW_LNQ fl_nq vss cparasitic c=5f
-XCW_LPQ fl_pq vss cparasitic c=5f
-XCW_HNQ fh_nq vss cparasitic c=5f
-XCW_HPQ fh_pq vss cparasitic c=5f
-XCW_HPI fh_pi vss cparasitic c=5f
-XCW_HNI fh_ni vss cparasitic c=5f
-XCW_REF iref vss cparasitic c=10f
-XCW_BG bg vss cparasitic c=5f
 .ends pps_stage_16m
