@@ -7,7 +7,7 @@ BENCHES := func irr stage ripple startup testpin idd
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all sim blocks test measure-test signoff cases clean
+.PHONY: all sim blocks crossings layout layout-png test measure-test signoff cases clean
 
 all: test
 
@@ -24,10 +24,22 @@ blocks:
 	  $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
+# each block's shortest bench at the crossings, outside CI, recorded in doc/crossings.rst
+crossings: layout
+	$(PYTHON) scripts/crossings.py --signoff $(SIGNOFF)
+
+# the drawn 16 MHz stage, from its klayout.db script
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pps_stage_16m.py
+
+# picture of the drawn stage for the README
+layout-png: layout
+	klayout -zz -r scripts/layout_png.py
+
 measure-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \

@@ -1,4 +1,4 @@
-* pawphase stage bench: LP, HP, pole and headroom of each stage, and a quadrature check
+* pawphase stage bench: LP, HP, pole and headroom of each stage, the test replica's headroom, and a quadrature check
 
 * C_H sides, shared with pawphase_core
 .include cells/stage_values.inc
@@ -7,13 +7,12 @@
 VDDL vddl 0 {vdd}
 VDDB vddb 0 {vdd}
 
-* bias: XB1 feeds the stages under test, XB2 their loads, XB3 the quadrature pair
-XB1 vddb 0 r1 r2 r3 r4 u15 u16 u17 vcm pps_bias
-XB2 vddb 0 rl1 rl2 rl3 rl4 u25 u26 u27 vcm2 pps_bias
-XB3 vddb 0 rd ri rld rli u35 u36 u37 vcm3 pps_bias
+* bias: XB1 feeds the stages under test and the test mux, XB2 their loads, XB3 the quadrature pair
+XB1 vddb 0 r1 r2 r3 r4 u15 itest u17 vcm pc pps_bias
+XB2 vddb 0 rl1 rl2 rl3 rl4 u25 u26 u27 vcm2 pc2 pps_bias
+XB3 vddb 0 rd ri rld rli u35 u36 u37 vcm3 pc3 pps_bias
 * unused legs end in tail units, vcm2 and vcm3 are left to their own stacks
 XMU15 u15 u15 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
-XMU16 u16 u16 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XMU17 u17 u17 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XMU25 u25 u25 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XMU26 u26 u26 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
@@ -35,6 +34,20 @@ RS1PQ sq a1pq 1k
 RS1NQ sq a1nq 1k
 XS1 a1pi a1ni a1pq a1nq b1pi b1ni b1pq b1nq r1 vcm vdd1 0 pps_stage chvss=1 chw={ch5} chl={ch5}
 XL1 b1pi b1ni b1pq b1nq c1pi c1ni c1pq c1nq rl1 vcm vddl 0 pps_stage chvss=0 chw={ch8} chl={ch8}
+
+* test mux on stage 1 as the core connects it, replica selected, pin forced to 0.3 V
+VDDM vddm 0 {vdd}
+VENH enh 0 {vdd}
+RENIB enh en_ib 1k
+RENCM en_cm 0 1k
+RENVG en_vg 0 1k
+* stand-in for the sum's outputs
+RCMP vddl ocm 10k
+RCMN ocm 0 10k
+* tester
+VPIN pin_force 0 0.3
+RPIN pin_force pin 100
+XMUX pin en_ib en_cm en_vg b1pi b1ni b1pq b1nq ocm ocm itest pc vcm vddm 0 pps_testmux
 
 * stage 2
 VDD2 vdd2 0 {vdd}
@@ -88,82 +101,210 @@ let vcm_dc = v(vcm)
 let iref_ua = @n.xs1.xmtr.nsg13_lv_nmos[ids]*1e6
 echo "vcm_dc = $&vcm_dc"
 echo "iref_ua = $&iref_ua"
+
+* headroom of the schematic stages, V_DS over V_DSsat of each kind of device
 let s1_out_dc = v(b1pi)
-let s1_pair_margin = @n.xs1.xma_pi.nsg13_lv_nmos[vds] - @n.xs1.xma_pi.nsg13_lv_nmos[vdss]
-let s1_follower_margin = @n.xs1.xmh_pi.nsg13_lv_nmos[vds] - @n.xs1.xmh_pi.nsg13_lv_nmos[vdss]
+let s1_pair_margin = @n.xs1.xma_pi_1.nsg13_lv_nmos[vds] - @n.xs1.xma_pi_1.nsg13_lv_nmos[vdss]
+let s1_follower_margin = @n.xs1.xmh_pi_1.nsg13_lv_nmos[vds] - @n.xs1.xmh_pi_1.nsg13_lv_nmos[vdss]
+let s1_lp_follower_margin = @n.xs1.xml_ni_1.nsg13_lv_nmos[vds] - @n.xs1.xml_ni_1.nsg13_lv_nmos[vdss]
 let s1_pair_tail_margin = @n.xs1.xmt_i.nsg13_lv_nmos[vds] - @n.xs1.xmt_i.nsg13_lv_nmos[vdss]
 let s1_follower_tail_margin = @n.xs1.xmth_pi.nsg13_lv_nmos[vds] - @n.xs1.xmth_pi.nsg13_lv_nmos[vdss]
+let s1_lp_follower_tail_margin = @n.xs1.xmtl_ni.nsg13_lv_nmos[vds] - @n.xs1.xmtl_ni.nsg13_lv_nmos[vdss]
 let s1_idd_ma = -i(vdd1)*1e3
-let gf1 = @n.xs1.xmh_pi.nsg13_lv_nmos[gm]
+let gf1 = @n.xs1.xmh_pi_1.nsg13_lv_nmos[gm]
 let gt1 = @n.xs1.xmth_pi.nsg13_lv_nmos[gds]
-let gg1 = gf1 + @n.xs1.xmh_pi.nsg13_lv_nmos[gmb] + @n.xs1.xmh_pi.nsg13_lv_nmos[gds] + gt1
+let gg1 = gf1 + @n.xs1.xmh_pi_1.nsg13_lv_nmos[gmb] + @n.xs1.xmh_pi_1.nsg13_lv_nmos[gds] + gt1
 let s1_g_over_gm = gg1/gf1
 let s1_floor_op_pct = 100*gt1/gg1
+
+let s2_out_dc = v(b2pi)
+let s2_pair_margin = @n.xs2.xma_pi_1.nsg13_lv_nmos[vds] - @n.xs2.xma_pi_1.nsg13_lv_nmos[vdss]
+let s2_follower_margin = @n.xs2.xmh_pi_1.nsg13_lv_nmos[vds] - @n.xs2.xmh_pi_1.nsg13_lv_nmos[vdss]
+let s2_lp_follower_margin = @n.xs2.xml_ni_1.nsg13_lv_nmos[vds] - @n.xs2.xml_ni_1.nsg13_lv_nmos[vdss]
+let s2_pair_tail_margin = @n.xs2.xmt_i.nsg13_lv_nmos[vds] - @n.xs2.xmt_i.nsg13_lv_nmos[vdss]
+let s2_follower_tail_margin = @n.xs2.xmth_pi.nsg13_lv_nmos[vds] - @n.xs2.xmth_pi.nsg13_lv_nmos[vdss]
+let s2_lp_follower_tail_margin = @n.xs2.xmtl_ni.nsg13_lv_nmos[vds] - @n.xs2.xmtl_ni.nsg13_lv_nmos[vdss]
+let s2_idd_ma = -i(vdd2)*1e3
+let gf2 = @n.xs2.xmh_pi_1.nsg13_lv_nmos[gm]
+let gt2 = @n.xs2.xmth_pi.nsg13_lv_nmos[gds]
+let gg2 = gf2 + @n.xs2.xmh_pi_1.nsg13_lv_nmos[gmb] + @n.xs2.xmh_pi_1.nsg13_lv_nmos[gds] + gt2
+let s2_g_over_gm = gg2/gf2
+let s2_floor_op_pct = 100*gt2/gg2
+
+let s4_out_dc = v(b4pi)
+let s4_pair_margin = @n.xs4.xma_pi_1.nsg13_lv_nmos[vds] - @n.xs4.xma_pi_1.nsg13_lv_nmos[vdss]
+let s4_follower_margin = @n.xs4.xmh_pi_1.nsg13_lv_nmos[vds] - @n.xs4.xmh_pi_1.nsg13_lv_nmos[vdss]
+let s4_lp_follower_margin = @n.xs4.xml_ni_1.nsg13_lv_nmos[vds] - @n.xs4.xml_ni_1.nsg13_lv_nmos[vdss]
+let s4_pair_tail_margin = @n.xs4.xmt_i.nsg13_lv_nmos[vds] - @n.xs4.xmt_i.nsg13_lv_nmos[vdss]
+let s4_follower_tail_margin = @n.xs4.xmth_pi.nsg13_lv_nmos[vds] - @n.xs4.xmth_pi.nsg13_lv_nmos[vdss]
+let s4_lp_follower_tail_margin = @n.xs4.xmtl_ni.nsg13_lv_nmos[vds] - @n.xs4.xmtl_ni.nsg13_lv_nmos[vdss]
+let s4_idd_ma = -i(vdd4)*1e3
+let gf4 = @n.xs4.xmh_pi_1.nsg13_lv_nmos[gm]
+let gt4 = @n.xs4.xmth_pi.nsg13_lv_nmos[gds]
+let gg4 = gf4 + @n.xs4.xmh_pi_1.nsg13_lv_nmos[gmb] + @n.xs4.xmh_pi_1.nsg13_lv_nmos[gds] + gt4
+let s4_g_over_gm = gg4/gf4
+let s4_floor_op_pct = 100*gt4/gg4
+
+* headroom of the 16 MHz stage from its nodes alone, because its drawn devices are
+* renumbered. V_DSsat comes from the equal device of stage 4, at the same bias. Its
+* pair tails are single tail units, so they take a follower tail's.
+let s3_out_dc = v(b3pi)
+let s3_pair_margin = v(b3pi) - v(xs3.sp_i) - @n.xs4.xma_pi_1.nsg13_lv_nmos[vdss]
+let s3_follower_margin = v(b3pq) - v(xs3.fh_pi) - @n.xs4.xmh_pi_1.nsg13_lv_nmos[vdss]
+let s3_lp_follower_margin = v(b3pi) - v(xs3.fl_ni) - @n.xs4.xml_ni_1.nsg13_lv_nmos[vdss]
+let s3_pair_tail_margin = v(xs3.sp_i) - @n.xs4.xmth_pi.nsg13_lv_nmos[vdss]
+let s3_follower_tail_margin = v(xs3.fh_pi) - @n.xs4.xmth_pi.nsg13_lv_nmos[vdss]
+let s3_lp_follower_tail_margin = v(xs3.fl_ni) - @n.xs4.xmtl_ni.nsg13_lv_nmos[vdss]
+let s3_idd_ma = -i(vdd3)*1e3
+
 echo "s1_out_dc = $&s1_out_dc"
 echo "s1_pair_margin = $&s1_pair_margin"
 echo "s1_follower_margin = $&s1_follower_margin"
+echo "s1_lp_follower_margin = $&s1_lp_follower_margin"
 echo "s1_pair_tail_margin = $&s1_pair_tail_margin"
 echo "s1_follower_tail_margin = $&s1_follower_tail_margin"
+echo "s1_lp_follower_tail_margin = $&s1_lp_follower_tail_margin"
 echo "s1_idd_ma = $&s1_idd_ma"
 echo "s1_g_over_gm = $&s1_g_over_gm"
 echo "s1_floor_op_pct = $&s1_floor_op_pct"
-let s2_out_dc = v(b2pi)
-let s2_pair_margin = @n.xs2.xma_pi.nsg13_lv_nmos[vds] - @n.xs2.xma_pi.nsg13_lv_nmos[vdss]
-let s2_follower_margin = @n.xs2.xmh_pi.nsg13_lv_nmos[vds] - @n.xs2.xmh_pi.nsg13_lv_nmos[vdss]
-let s2_pair_tail_margin = @n.xs2.xmt_i.nsg13_lv_nmos[vds] - @n.xs2.xmt_i.nsg13_lv_nmos[vdss]
-let s2_follower_tail_margin = @n.xs2.xmth_pi.nsg13_lv_nmos[vds] - @n.xs2.xmth_pi.nsg13_lv_nmos[vdss]
-let s2_idd_ma = -i(vdd2)*1e3
-let gf2 = @n.xs2.xmh_pi.nsg13_lv_nmos[gm]
-let gt2 = @n.xs2.xmth_pi.nsg13_lv_nmos[gds]
-let gg2 = gf2 + @n.xs2.xmh_pi.nsg13_lv_nmos[gmb] + @n.xs2.xmh_pi.nsg13_lv_nmos[gds] + gt2
-let s2_g_over_gm = gg2/gf2
-let s2_floor_op_pct = 100*gt2/gg2
 echo "s2_out_dc = $&s2_out_dc"
 echo "s2_pair_margin = $&s2_pair_margin"
 echo "s2_follower_margin = $&s2_follower_margin"
+echo "s2_lp_follower_margin = $&s2_lp_follower_margin"
 echo "s2_pair_tail_margin = $&s2_pair_tail_margin"
 echo "s2_follower_tail_margin = $&s2_follower_tail_margin"
+echo "s2_lp_follower_tail_margin = $&s2_lp_follower_tail_margin"
 echo "s2_idd_ma = $&s2_idd_ma"
 echo "s2_g_over_gm = $&s2_g_over_gm"
 echo "s2_floor_op_pct = $&s2_floor_op_pct"
-let s3_out_dc = v(b3pi)
-let s3_pair_margin = @n.xs3.xma_pi.nsg13_lv_nmos[vds] - @n.xs3.xma_pi.nsg13_lv_nmos[vdss]
-let s3_follower_margin = @n.xs3.xmh_pi.nsg13_lv_nmos[vds] - @n.xs3.xmh_pi.nsg13_lv_nmos[vdss]
-let s3_pair_tail_margin = @n.xs3.xmt_i.nsg13_lv_nmos[vds] - @n.xs3.xmt_i.nsg13_lv_nmos[vdss]
-let s3_follower_tail_margin = @n.xs3.xmth_pi.nsg13_lv_nmos[vds] - @n.xs3.xmth_pi.nsg13_lv_nmos[vdss]
-let s3_idd_ma = -i(vdd3)*1e3
-let gf3 = @n.xs3.xmh_pi.nsg13_lv_nmos[gm]
-let gt3 = @n.xs3.xmth_pi.nsg13_lv_nmos[gds]
-let gg3 = gf3 + @n.xs3.xmh_pi.nsg13_lv_nmos[gmb] + @n.xs3.xmh_pi.nsg13_lv_nmos[gds] + gt3
-let s3_g_over_gm = gg3/gf3
-let s3_floor_op_pct = 100*gt3/gg3
 echo "s3_out_dc = $&s3_out_dc"
 echo "s3_pair_margin = $&s3_pair_margin"
 echo "s3_follower_margin = $&s3_follower_margin"
+echo "s3_lp_follower_margin = $&s3_lp_follower_margin"
 echo "s3_pair_tail_margin = $&s3_pair_tail_margin"
 echo "s3_follower_tail_margin = $&s3_follower_tail_margin"
+echo "s3_lp_follower_tail_margin = $&s3_lp_follower_tail_margin"
 echo "s3_idd_ma = $&s3_idd_ma"
-echo "s3_g_over_gm = $&s3_g_over_gm"
-echo "s3_floor_op_pct = $&s3_floor_op_pct"
-let s4_out_dc = v(b4pi)
-let s4_pair_margin = @n.xs4.xma_pi.nsg13_lv_nmos[vds] - @n.xs4.xma_pi.nsg13_lv_nmos[vdss]
-let s4_follower_margin = @n.xs4.xmh_pi.nsg13_lv_nmos[vds] - @n.xs4.xmh_pi.nsg13_lv_nmos[vdss]
-let s4_pair_tail_margin = @n.xs4.xmt_i.nsg13_lv_nmos[vds] - @n.xs4.xmt_i.nsg13_lv_nmos[vdss]
-let s4_follower_tail_margin = @n.xs4.xmth_pi.nsg13_lv_nmos[vds] - @n.xs4.xmth_pi.nsg13_lv_nmos[vdss]
-let s4_idd_ma = -i(vdd4)*1e3
-let gf4 = @n.xs4.xmh_pi.nsg13_lv_nmos[gm]
-let gt4 = @n.xs4.xmth_pi.nsg13_lv_nmos[gds]
-let gg4 = gf4 + @n.xs4.xmh_pi.nsg13_lv_nmos[gmb] + @n.xs4.xmh_pi.nsg13_lv_nmos[gds] + gt4
-let s4_g_over_gm = gg4/gf4
-let s4_floor_op_pct = 100*gt4/gg4
 echo "s4_out_dc = $&s4_out_dc"
 echo "s4_pair_margin = $&s4_pair_margin"
 echo "s4_follower_margin = $&s4_follower_margin"
+echo "s4_lp_follower_margin = $&s4_lp_follower_margin"
 echo "s4_pair_tail_margin = $&s4_pair_tail_margin"
 echo "s4_follower_tail_margin = $&s4_follower_tail_margin"
+echo "s4_lp_follower_tail_margin = $&s4_lp_follower_tail_margin"
 echo "s4_idd_ma = $&s4_idd_ma"
 echo "s4_g_over_gm = $&s4_g_over_gm"
 echo "s4_floor_op_pct = $&s4_floor_op_pct"
+
+* replica stack: the replica tail against the tails, the follower copy and the
+* return mirror against the signal devices
+let replica_tail_margin = @n.xmux.xtr.nsg13_lv_nmos[vds] - @n.xmux.xtr.nsg13_lv_nmos[vdss]
+let replica_copy_margin = @n.xmux.xcc_1.nsg13_lv_nmos[vds] - @n.xmux.xcc_1.nsg13_lv_nmos[vdss]
+let mirror_in_margin = abs(@n.xmux.xpm.nsg13_lv_pmos[vds]) - abs(@n.xmux.xpm.nsg13_lv_pmos[vdss])
+let mirror_in_cascode_margin = abs(@n.xmux.xpmca.nsg13_lv_pmos[vds]) - abs(@n.xmux.xpmca.nsg13_lv_pmos[vdss])
+let mirror_out_margin = abs(@n.xmux.xpo.nsg13_lv_pmos[vds]) - abs(@n.xmux.xpo.nsg13_lv_pmos[vdss])
+let mirror_out_cascode_margin = abs(@n.xmux.xpoca.nsg13_lv_pmos[vds]) - abs(@n.xmux.xpoca.nsg13_lv_pmos[vdss])
+let replica_drain_offset_mv = 1e3*(v(xmux.rt) - v(xs2.fh_pi))
+let replica_pin_ua = i(vpin)*1e6
+let replica_error_pct = 100*(i(vpin)/@n.xs2.xmth_pi.nsg13_lv_nmos[ids] - 1)
+echo "replica_tail_margin = $&replica_tail_margin"
+echo "replica_copy_margin = $&replica_copy_margin"
+echo "mirror_in_margin = $&mirror_in_margin"
+echo "mirror_in_cascode_margin = $&mirror_in_cascode_margin"
+echo "mirror_out_margin = $&mirror_out_margin"
+echo "mirror_out_cascode_margin = $&mirror_out_cascode_margin"
+echo "replica_drain_offset_mv = $&replica_drain_offset_mv"
+echo "replica_pin_ua = $&replica_pin_ua"
+echo "replica_error_pct = $&replica_error_pct"
+
+* smallest margins
+let tail_margin_min_v = replica_tail_margin
+let device_margin_min_v = replica_copy_margin
+if s1_pair_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s1_pair_tail_margin
+end
+if s1_follower_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s1_follower_tail_margin
+end
+if s1_lp_follower_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s1_lp_follower_tail_margin
+end
+if s1_pair_margin < device_margin_min_v
+  let device_margin_min_v = s1_pair_margin
+end
+if s1_follower_margin < device_margin_min_v
+  let device_margin_min_v = s1_follower_margin
+end
+if s1_lp_follower_margin < device_margin_min_v
+  let device_margin_min_v = s1_lp_follower_margin
+end
+if s2_pair_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s2_pair_tail_margin
+end
+if s2_follower_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s2_follower_tail_margin
+end
+if s2_lp_follower_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s2_lp_follower_tail_margin
+end
+if s2_pair_margin < device_margin_min_v
+  let device_margin_min_v = s2_pair_margin
+end
+if s2_follower_margin < device_margin_min_v
+  let device_margin_min_v = s2_follower_margin
+end
+if s2_lp_follower_margin < device_margin_min_v
+  let device_margin_min_v = s2_lp_follower_margin
+end
+if s3_pair_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s3_pair_tail_margin
+end
+if s3_follower_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s3_follower_tail_margin
+end
+if s3_lp_follower_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s3_lp_follower_tail_margin
+end
+if s3_pair_margin < device_margin_min_v
+  let device_margin_min_v = s3_pair_margin
+end
+if s3_follower_margin < device_margin_min_v
+  let device_margin_min_v = s3_follower_margin
+end
+if s3_lp_follower_margin < device_margin_min_v
+  let device_margin_min_v = s3_lp_follower_margin
+end
+if s4_pair_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s4_pair_tail_margin
+end
+if s4_follower_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s4_follower_tail_margin
+end
+if s4_lp_follower_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s4_lp_follower_tail_margin
+end
+if s4_pair_margin < device_margin_min_v
+  let device_margin_min_v = s4_pair_margin
+end
+if s4_follower_margin < device_margin_min_v
+  let device_margin_min_v = s4_follower_margin
+end
+if s4_lp_follower_margin < device_margin_min_v
+  let device_margin_min_v = s4_lp_follower_margin
+end
+let mirror_margin_min_v = mirror_in_margin
+if mirror_in_cascode_margin < mirror_margin_min_v
+  let mirror_margin_min_v = mirror_in_cascode_margin
+end
+if mirror_out_margin < mirror_margin_min_v
+  let mirror_margin_min_v = mirror_out_margin
+end
+if mirror_out_cascode_margin < mirror_margin_min_v
+  let mirror_margin_min_v = mirror_out_cascode_margin
+end
+echo "tail_margin_min_v = $&tail_margin_min_v"
+echo "device_margin_min_v = $&device_margin_min_v"
+echo "mirror_margin_min_v = $&mirror_margin_min_v"
 
 ac dec 100 100k 1G
 * stage 1: LP on the I outputs, HP on the Q outputs

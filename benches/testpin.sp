@@ -30,7 +30,8 @@ set num_threads=1
 save i(vpin) test outp outn xcore.s1_pi @n.xcore.xs2.xmtl_ni.nsg13_lv_nmos[ids]
 tran 2n 42u 0 5n
 linearize
-let pin_ua = i(vpin) * 1e6
+* the replica's mirror sources its current out of the pin
+let pin_ua = -i(vpin) * 1e6
 let tail_ua = @n.xcore.xs2.xmtl_ni.nsg13_lv_nmos[ids] * 1e6
 let vtest = v(test)
 let vcm_out = (v(outp) + v(outn)) / 2

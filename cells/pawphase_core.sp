@@ -4,7 +4,7 @@
 .subckt pawphase_core inp_i inn_i inp_q inn_q outp outn test en_ib en_cm en_vg iref_load vcm vdd vss
 
 * bias, one leg a block
-xbias vdd vss iref1 iref2 iref3 iref4 iref5 iref_test iref_load vcm pps_bias
+xbias vdd vss iref1 iref2 iref3 iref4 iref5 iref_test iref_load vcm pc pps_bias
 
 * stages, poles at 5, 8.5, 16 and 30 MHz
 * The first stage's gates follow the ground-referenced mixer, so its C_H go to vss.
@@ -16,8 +16,8 @@ xs4 s3_pi s3_ni s3_pq s3_nq s4_pi s4_ni s4_pq s4_nq iref4 vcm vdd vss pps_stage 
 * I/Q sum
 xsum s4_pi s4_ni s4_pq s4_nq outp outn iref5 vcm vdd vss pps_sum
 
-* test mux, diode-gate tap on the first stage's op_i with its dummy on on_i
-xmux test en_ib en_cm en_vg s1_pi s1_ni outp outn iref_test vcm vdd vss pps_testmux
+* test mux, diode-gate tap on the first stage's op_i with dummies on its other three outputs
+xmux test en_ib en_cm en_vg s1_pi s1_ni s1_pq s1_nq outp outn iref_test pc vcm vdd vss pps_testmux
 
 * wire estimates between blocks
 XCW_S1PI s1_pi vss cparasitic c=15f
@@ -37,4 +37,5 @@ XCW_S4NI s4_ni vss cparasitic c=15f
 XCW_S4PQ s4_pq vss cparasitic c=15f
 XCW_S4NQ s4_nq vss cparasitic c=15f
 XCW_VCM vcm vss cparasitic c=100f
+XCW_PC pc vss cparasitic c=30f
 .ends pawphase_core

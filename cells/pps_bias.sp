@@ -1,5 +1,5 @@
 * pps_bias: constant-gm bias, start-up, cascoded mirror tree and vcm
-.subckt pps_bias vdd vss iref1 iref2 iref3 iref4 iref5 iref_test iref_load vcm
+.subckt pps_bias vdd vss iref1 iref2 iref3 iref4 iref5 iref_test iref_load vcm pc
 
 * constant-gm core, left branch
 * M1 is the signal unit at I_u, so every gm1 in the chain tracks 1/R of XRS
@@ -21,10 +21,10 @@ XM2CC pc nx z2 vss sg13_lv_nmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12
 XM2CD pc nx z2 vss sg13_lv_nmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XM2A z2 ny ns vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XM2B z2 ny ns vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XM2C z2 ny ns vss sg13_lv_nmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XM2C z2 ny ns vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XM2D z2 ny ns vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * gm-setting resistor: I_u = 30 uA at tt
-XRS ns vss vss rppd w=2u l=20u
+XRS ns vss vss rppd w=2u l=20.07u
 
 * start-up
 * XPS is a weak pull-up that holds XMS on while the core is off. Once the
@@ -54,14 +54,18 @@ XL9 b9 pg vdd vdd sg13_lv_pmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.6
 XL9C vcm pc b9 vdd sg13_lv_pmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
 
 * vcm stack, fed by two legs
-* XV1A and XV1B copy a follower at I_u each, so vcm - V_GS is the drain voltage
-* of every follower tail. XRV sets that drop to about 0.19 V. It is rhigh
-* because its falling R toward fast_hot cancels the rise of I_u there, and the
-* test pin needs the drop below 0.21 V at every corner. The second leg halves
-* the source resistance that charges the 22 coupling networks.
-XV1A vcm vcm vt vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XV1B vcm vcm vt vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XRV vt vss vss rhigh w=4u l=8.5u
+* XV1A and XV1B copy a follower (two 3 um halves) at I_u each, so vcm - V_GS is
+* the drain voltage of every tail. XRVH and XRVP set that drop to about 0.25 V at ff, 85 C and
+* 1.14 V, where the stack has the least slack. The drop is half rppd and half
+* rhigh, because rppd alone would starve the tails when slow and cold, and rhigh
+* alone would take the V_DS that the followers need there for a flat gain. The
+* second leg halves the source resistance that charges the 22 coupling networks.
+XV1A_1 vcm vcm vt vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XV1A_2 vcm vcm vt vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XV1B_1 vcm vcm vt vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XV1B_2 vcm vcm vt vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XRVH vt vx vss rhigh w=4u l=6.1u
+XRVP vx vss vss rppd w=1u l=5.9u
 XCV vt vss cap_cmim w=80u l=80u
 
 * wire estimates

@@ -19,26 +19,40 @@ XRC_NQ gn_q vcm vss rhigh w=2u l=330u
 XMTR iref iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 
 * common-source pairs
+* Every signal device is two 3 um halves, as in the drawn 16 MHz stage, whose array
+* needs them for a common centroid. All stages and the vcm copies keep the same V_GS.
 * The two-unit tails are drawn as two 24 um fingers. A single 48 um finger
 * carries 25% more current than two units in the kit's model, which unbalances LP against HP.
-XMA_PI op_i gp_i sp_i vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMA_NI on_i gn_i sp_i vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMA_PQ op_q gp_q sp_q vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMA_NQ on_q gn_q sp_q vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMA_PI_1 op_i gp_i sp_i vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMA_PI_2 op_i gp_i sp_i vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMA_NI_1 on_i gn_i sp_i vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMA_NI_2 on_i gn_i sp_i vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMA_PQ_1 op_q gp_q sp_q vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMA_PQ_2 op_q gp_q sp_q vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMA_NQ_1 on_q gn_q sp_q vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMA_NQ_2 on_q gn_q sp_q vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMT_I sp_i iref vss vss sg13_lv_nmos w=48u l=2u ng=2 ad=9.12p as=16.32p pd=48.76u ps=97.36u
 XMT_Q sp_q iref vss vss sg13_lv_nmos w=48u l=2u ng=2 ad=9.12p as=16.32p pd=48.76u ps=97.36u
 
 * low-pass correction followers
-XML_NI op_i gn_i fl_ni vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XML_PI on_i gp_i fl_pi vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XML_NQ op_q gn_q fl_nq vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XML_PQ on_q gp_q fl_pq vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XML_NI_1 op_i gn_i fl_ni vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XML_NI_2 op_i gn_i fl_ni vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XML_PI_1 on_i gp_i fl_pi vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XML_PI_2 on_i gp_i fl_pi vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XML_NQ_1 op_q gn_q fl_nq vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XML_NQ_2 op_q gn_q fl_nq vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XML_PQ_1 on_q gp_q fl_pq vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XML_PQ_2 on_q gp_q fl_pq vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * high-pass followers
-XMH_NQ op_i gn_q fh_nq vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMH_PQ on_i gp_q fh_pq vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMH_PI op_q gp_i fh_pi vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMH_NI on_q gn_i fh_ni vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMH_NQ_1 op_i gn_q fh_nq vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMH_NQ_2 op_i gn_q fh_nq vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMH_PQ_1 on_i gp_q fh_pq vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMH_PQ_2 on_i gp_q fh_pq vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMH_PI_1 op_q gp_i fh_pi vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMH_PI_2 op_q gp_i fh_pi vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMH_NI_1 on_q gn_i fh_ni vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMH_NI_2 on_q gn_i fh_ni vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * follower tails
 XMTL_NI fl_ni iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u

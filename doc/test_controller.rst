@@ -35,9 +35,10 @@ Ports
 Frame
 -----
 
-A frame is 18 bits: the 16-bit key 0xA5C3 followed by a 2-bit code. The key's
-first bit is 1, and that bit starts the frame. While idle, clocks with test_sdi
-low are ignored, so a tester may give any number of idle clocks before a frame.
+A frame is 19 bits: the 16-bit key 0xA5C3, a 2-bit code and a stop bit that
+must be 1. The key's first bit is 1, and that bit starts the frame. While
+idle, clocks with test_sdi low are ignored, so a tester may give any number of
+idle clocks before a frame.
 
 .. list-table::
    :header-rows: 1
@@ -55,16 +56,27 @@ low are ignored, so a tester may give any number of idle clocks before a frame.
 
 Every enable goes low at the rising edge that samples the start bit, so a
 change of selection passes through the whole frame with all enables low. At
-the rising edge that samples the last code bit, the controller compares the
-key. A correct key raises the enable of a non-zero code. A wrong key or code
-00 leaves them all low. Either way the controller returns to idle at that edge,
-and no further clock is needed for the enable to rise.
+the rising edge that samples the stop bit, the controller checks the key and
+the stop bit. A correct key with a stop bit of 1 raises the enable of a
+non-zero code. A wrong key, code 00 or a stop bit of 0 leaves them all low.
+Either way the controller returns to idle at that edge, and no further clock
+is needed for the enable to rise.
 
 Clocks that continue with test_sdi low after a frame are idle clocks, and the
-selection holds. A tester that has lost count resynchronises by giving 18
-clocks with test_sdi low. That finishes any frame in progress, with all
-enables low, and leaves the controller idle.
+selection holds. A tester that has lost count resynchronises by giving 19
+clocks with test_sdi low. That finishes any frame in progress with all
+enables low, because the stop bit of that frame is sampled low, and leaves the
+controller idle.
+
+The stop bit is there for a tester that loses count inside a frame. Say it has
+shifted the key and a first code bit of 1 and then sends its low clocks. With
+an 18-bit frame, the first low clock would complete code 10 behind a correct
+key, so en_cm would rise and the idle clocks after it would hold it, leaving
+outp and outn tied to the pin. With the stop bit, that clock is the second
+code bit and the next one is a stop bit of 0, so nothing is raised.
 
 The controller's bench must cover idle clocks before and after a frame, a
-tester that stops exactly at the 18th clock, a wrong key, code 00, a reset in
-the middle of a frame, and resynchronisation.
+tester that stops exactly at the 19th clock, a wrong key, code 00, a reset in
+the middle of a frame, resynchronisation with 19 low clocks from every bit
+position of a frame, and a change of selection passing through all enables
+low.

@@ -8,7 +8,7 @@ vload_supply vdd vdd_load 0
 
 * bias, with the legs of the other blocks run into tail-unit diodes
 vbias_supply vdd vdd_bias 0
-xbias vdd_bias 0 iref1 iref2 iref3 iref4 iref_sum iref_test iref_load vcm pps_bias
+xbias vdd_bias 0 iref1 iref2 iref3 iref4 iref_sum iref_test iref_load vcm pc pps_bias
 xdummy1 iref1 iref1 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 xdummy2 iref2 iref2 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 xdummy3 iref3 iref3 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u

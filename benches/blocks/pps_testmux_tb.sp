@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 vsupm vddm 0 {vdd}
 
 * bias, one leg into the mux through an ammeter
-xbias vdd 0 iref1 iref2 iref3 iref4 iref5 iref_bias iref_load vcm pps_bias
+xbias vdd 0 iref1 iref2 iref3 iref4 iref5 iref_bias iref_load vcm pc pps_bias
 vmi iref_bias iref_test 0
 XD2 iref2 iref2 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XD3 iref3 iref3 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
@@ -24,8 +24,8 @@ vmf fout ref_drain 0
 vfout fout 0 {vdd-0.6}
 
 * bench models of the tapped nodes: outp and outn as rppd-like loads with
-* unequal sink currents (common mode about vdd - 0.2 V), vg and vgd as
-* 2 kOhm Thevenin sources at about vdd - 0.6 V
+* unequal sink currents (common mode about vdd - 0.2 V), vg and its three
+* dummies as 2 kOhm Thevenin sources at about vdd - 0.6 V
 rop vdd outp 6.7k
 ion outp 0 27u
 ron vdd outn 6.7k
@@ -34,6 +34,10 @@ rvg vdd vg 2k
 ivg vg 0 300u
 rvgd vdd vgd 2k
 ivgd vgd 0 300u
+rvgpq vdd vgd_pq 2k
+ivgpq vgd_pq 0 300u
+rvgnq vdd vgd_nq 2k
+ivgnq vgd_nq 0 300u
 XCP outp 0 cparasitic c=20f
 XCN outn 0 cparasitic c=20f
 
@@ -45,7 +49,7 @@ rib sib en_ib 1k
 rcm scm en_cm 1k
 rvgs svg en_vg 1k
 
-xmux test en_ib en_cm en_vg vg vgd outp outn iref_test vcm vddm 0 pps_testmux
+xmux test en_ib en_cm en_vg vg vgd vgd_pq vgd_nq outp outn iref_test pc vcm vddm 0 pps_testmux
 
 * tester: pin held at 0.3 V during the current reading, 1 MOhm otherwise
 vmt tnode test 0
@@ -57,7 +61,12 @@ vhctl hctl 0 pwl(0 0 4.9u 0 4.901u 1 15.5u 1 15.501u 0)
 
 .control
 set num_threads=1
-save i(vsupm) i(vmi) i(vmt) i(vmf) v(test) v(outp) v(outn) v(vg) v(vgd) v(vcm) v(ref_tail) v(xmux.rt) v(xmux.rd) v(xmux.tg)
+save i(vsupm) i(vmi) i(vmt) i(vmf) v(test) v(outp) v(outn) v(vg) v(vgd) v(vcm) v(ref_tail) v(xmux.rt) v(xmux.cd) v(xmux.tg)
+save @n.xmux.xcc_1.nsg13_lv_nmos[vds] @n.xmux.xcc_1.nsg13_lv_nmos[vdss]
+save @n.xmux.xpm.nsg13_lv_pmos[vds] @n.xmux.xpm.nsg13_lv_pmos[vdss]
+save @n.xmux.xpmca.nsg13_lv_pmos[vds] @n.xmux.xpmca.nsg13_lv_pmos[vdss]
+save @n.xmux.xpo.nsg13_lv_pmos[vds] @n.xmux.xpo.nsg13_lv_pmos[vdss]
+save @n.xmux.xpoca.nsg13_lv_pmos[vds] @n.xmux.xpoca.nsg13_lv_pmos[vdss]
 tran 5n 40u
 
 * normal operation
@@ -66,16 +75,16 @@ meas tran iref_off avg i(vmi) from=2u to=4u
 let off_ua = (abs(idd_off) + abs(iref_off))*1e6
 echo "mux_off_ua = $&off_ua"
 
-* tail replica
+* tail replica, its current sourced out of the pin
 meas tran itest avg i(vmt) from=12u to=15u
 meas tran itail avg i(vmf) from=12u to=15u
 meas tran vrt avg v(xmux.rt) from=12u to=15u
 meas tran vref avg v(ref_tail) from=12u to=15u
-meas tran vrd avg v(xmux.rd) from=12u to=15u
-let test_ua = itest*1e6
+meas tran vrd avg v(xmux.cd) from=12u to=15u
+let test_ua = -itest*1e6
 let tail_ua = itail*1e6
-let error_pct = 100*(itest - itail)/itail
-let error_ideal_pct = 100*(itest - 30u)/30u
+let error_pct = 100*(-itest - itail)/itail
+let error_ideal_pct = 100*(-itest - 30u)/30u
 let drain_offset_mv = (vrt - vref)*1e3
 let copy_vds_mv = (vrd - vrt)*1e3
 let ref_tail_v = vref
@@ -86,6 +95,38 @@ echo "error_ideal_pct = $&error_ideal_pct"
 echo "drain_offset_mv = $&drain_offset_mv"
 echo "copy_vds_mv = $&copy_vds_mv"
 echo "ref_tail_v = $&ref_tail_v"
+
+* replica stack margins, V_DS over V_DSsat
+let vds_copy = abs(@n.xmux.xcc_1.nsg13_lv_nmos[vds])
+let vdss_copy = abs(@n.xmux.xcc_1.nsg13_lv_nmos[vdss])
+meas tran copy_vds avg vds_copy from=12u to=15u
+meas tran copy_vdss avg vdss_copy from=12u to=15u
+let copy_margin_v = copy_vds - copy_vdss
+echo "copy_margin_v = $&copy_margin_v"
+let vds_mirror_in = abs(@n.xmux.xpm.nsg13_lv_pmos[vds])
+let vdss_mirror_in = abs(@n.xmux.xpm.nsg13_lv_pmos[vdss])
+meas tran mirror_in_vds avg vds_mirror_in from=12u to=15u
+meas tran mirror_in_vdss avg vdss_mirror_in from=12u to=15u
+let mirror_in_margin_v = mirror_in_vds - mirror_in_vdss
+echo "mirror_in_margin_v = $&mirror_in_margin_v"
+let vds_mirror_in_cascode = abs(@n.xmux.xpmca.nsg13_lv_pmos[vds])
+let vdss_mirror_in_cascode = abs(@n.xmux.xpmca.nsg13_lv_pmos[vdss])
+meas tran mirror_in_cascode_vds avg vds_mirror_in_cascode from=12u to=15u
+meas tran mirror_in_cascode_vdss avg vdss_mirror_in_cascode from=12u to=15u
+let mirror_in_cascode_margin_v = mirror_in_cascode_vds - mirror_in_cascode_vdss
+echo "mirror_in_cascode_margin_v = $&mirror_in_cascode_margin_v"
+let vds_mirror_out = abs(@n.xmux.xpo.nsg13_lv_pmos[vds])
+let vdss_mirror_out = abs(@n.xmux.xpo.nsg13_lv_pmos[vdss])
+meas tran mirror_out_vds avg vds_mirror_out from=12u to=15u
+meas tran mirror_out_vdss avg vdss_mirror_out from=12u to=15u
+let mirror_out_margin_v = mirror_out_vds - mirror_out_vdss
+echo "mirror_out_margin_v = $&mirror_out_margin_v"
+let vds_mirror_out_cascode = abs(@n.xmux.xpoca.nsg13_lv_pmos[vds])
+let vdss_mirror_out_cascode = abs(@n.xmux.xpoca.nsg13_lv_pmos[vdss])
+meas tran mirror_out_cascode_vds avg vds_mirror_out_cascode from=12u to=15u
+meas tran mirror_out_cascode_vdss avg vdss_mirror_out_cascode from=12u to=15u
+let mirror_out_cascode_margin_v = mirror_out_cascode_vds - mirror_out_cascode_vdss
+echo "mirror_out_cascode_margin_v = $&mirror_out_cascode_margin_v"
 
 * output common mode
 meas tran vcm_read avg v(test) from=22u to=25u
