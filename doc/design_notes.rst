@@ -59,7 +59,8 @@ that drops about 0.19 V at every corner, because its falling resistance toward
 fast_hot cancels the rising unit current. The price is tail headroom. At
 fast_hot (vcm 0.53 V) the tails sit 19 mV below V_DSsat, the high-pass floor
 reaches 8.8% and a stage's gain falls 0.52 dB from 1 to 30 MHz (stage bench,
-fast_hot), which leaves the stage_flat row open.
+fast_hot), which left the stage_flat row open until the replica was rebuilt
+(see *Tails below V_DSsat at fast_hot*).
 
 Replica cascode at low V_DS
 ---------------------------
@@ -67,7 +68,9 @@ Replica cascode at low V_DS
 The replica's cascode copy runs at about 0.12 V of V_DS against the follower's
 0.4 V, so it needs 15 to 20 mV more V_GS. At the follower's own width the
 error was minus 2.9% at fast_hot (pps_testmux_tb). Drawn 10% wider (w=6.6u) it
-reads minus 1.7%.
+reads minus 1.7%. Once the replica returned its current through a PMOS mirror (see
+*Tails below V_DSsat at fast_hot*), the copy ran at a follower's V_DS again and
+went back to the follower's own size.
 
 vcm was slow to settle
 ----------------------
@@ -108,8 +111,10 @@ Stage gain falls above the pole
 
 Above the pole C_H grounds each follower's source, so every output also sees
 two follower output conductances (about 40 µS against a load of 0.48 mS). A
-stage's gain falls by 0.27 dB from 1 to 30 MHz at tt and by 0.52 dB at
-fast_hot, where the tails leave saturation (stage bench). This is open.
+stage's gain fell by 0.27 dB from 1 to 30 MHz at tt and by 0.52 dB at
+fast_hot, where the tails had left saturation (stage bench). With the tails
+back in saturation the worst stage falls by 0.45 dB, at slow_cold and 1.14 V
+(stage bench), and stage_flat is met.
 
 High-pass floor above 3%
 ------------------------
@@ -137,3 +142,104 @@ ngspice renumbers plots after reset
 After ``reset`` the first AC plot is ``ac2``, not ``ac1``, so a bench that
 named the desired sweep's plot read nothing. The benches now keep the plot's
 name from ``$curplot``.
+
+Tails below V_DSsat at fast_hot
+-------------------------------
+
+The first circuit put the tails 19 mV below V_DSsat at fast_hot, only so that
+the test replica's cascode fitted under the 0.3 V pin. The replica now returns
+its current to the pin through a low-voltage cascoded PMOS mirror on the bias's
+pc line, so the pin's voltage sets nothing inside, and the vcm drop went from
+about 0.19 V to 0.25 V, sized at ff, 85 C and 1.14 V where the stack has the
+least slack. The tails then keep 46 mV over V_DSsat there and the high-pass
+floor at fast_hot fell from 8.8% to 3.6% (stage bench, fast_hot at 1.14 V).
+
+Flat gain when slow and cold
+----------------------------
+
+Raising the drop with rhigh alone took the V_DS that the followers need when
+slow and cold, and stage_flat read 0.52 dB at slow_cold. A drop of rppd alone
+starved the tails there instead (29 mV over V_DSsat). Half rppd and half rhigh
+gives 0.45 dB with 80 mV on the tails (stage bench, slow_cold).
+
+Replica leaked when off
+-----------------------
+
+With the return mirror's diode holding the replica tail's drain up, the tail
+leaked 0.47 µA at fast_hot with its gate pulled low (pps_testmux_tb). A series
+switch (XSR) now opens the stack when en_ib is low, and the mux draws under
+0.1 µA off at every corner.
+
+Return mirror in triode
+-----------------------
+
+With one 20/1 unit as each cascode, the mirror's main devices sat 20 mV below
+V_DSsat. Each cascode is now two units in parallel, whose lower V_SG leaves the
+main devices 29 to 45 mV above V_DSsat at every corner (stage bench, printed
+as mirror_margin_min_v). The pin current stays within 0.25% of a tail.
+
+Bias branch ratio
+-----------------
+
+XM2C had been drawn at L = 1 µm among four units of 0.5 µm. With the kit's
+reverse short-channel effect it carried 0.98 of a unit (V_th 0.242 V against
+0.277 V), so making the four equal moved I_u by only 0.4%, and XRS went from
+20 to 20.07 µm (pps_bias_tb, tt).
+
+Signal devices in halves
+------------------------
+
+The drawn stage needs every signal device in two halves for a common centroid.
+With 3 µm halves in that stage alone, its sources sat 11 mV lower than the
+other stages' at every corner, and its tails kept only 35 mV over V_DSsat at
+fast_hot and 1.14 V, against 40 mV (stage bench). No shared vcm suits both,
+because the other stages' pairs had only 3 mV to give. Every stage, the vcm
+copies in pps_bias and the replica's follower copy now use the same two 3 µm
+halves, so they share one V_GS again. The poles moved down by about 0.5%,
+which was left untuned.
+
+Extracted devices are renumbered
+--------------------------------
+
+Once the 16 MHz stage is simulated from its extracted layout, its devices are
+named by number, so a bench cannot probe them. The stage bench takes that
+stage's margins from its node voltages, with V_DSsat from the equal device of
+a schematic stage at the same bias. The start-up bench watches the drawn
+stage's tails through the bias leg that feeds their gate line, whose own time
+constant is a few nanoseconds.
+
+Layout: follower sources wired to the wrong edge
+------------------------------------------------
+
+The first LVS of pps_stage_16m left the eight follower source nets
+unmatched. The layout script chose each source riser's direction from the net
+name's ending, but the nets end in ``i`` or ``q`` after ``n`` or ``p`` (fl_ni),
+so the I-side risers went to the Q edge. Testing the last letter fixed it.
+
+Layout: implant gaps in the resistor block
+------------------------------------------
+
+rhigh segments at a 2.4 µm pitch leave their PCells' pSD and EXTBlock shapes
+0.04 µm apart, which breaks pSD.b and EXTB.b, and the ptap strips left a pSD
+notch at each ring corner. pSD, nSD and EXTBlock are now drawn across the
+whole resistor block and along the ring.
+
+Layout: coupling across the split signal array
+----------------------------------------------
+
+Splitting the signal devices into halves cost 0.23 dB of the stage's own notch
+on the schematic, and the extracted stage lost another 0.41 dB to its wiring,
+where the single-finger array had lost 0.07 dB (notch bench, tt). The largest
+increase is gate-to-gate coupling between the p and n sides (gp_q to gn_q from
+9.0 to 14.8 fF). The notch keeps about 3 dB of margin at its worst corner, so
+the array was kept.
+
+Chain gain low when hot at the low supply
+-----------------------------------------
+
+The crossings record gave a desired gain of 2.93 dB at ff, 85 C and 1.14 V and
+2.84 dB at ff, 85 C with wcs passives, against 3 dB, while ff with wcs
+passives at -20 C read 6.93 dB (irr bench, crossings configuration). The pairs
+lose gain as their V_DS shrinks at the low supply and when hot. The sum's load
+went from 33.5 to 38.5 µm, about 1 dB more per path, which puts those two
+crossings near 3.9 dB and the cold one at 8.0 dB, inside 3 to 9 dB.

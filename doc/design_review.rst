@@ -6,7 +6,10 @@ it. They worked concrete cases through it by hand and in Python, without
 circuit simulation. Every finding below was adopted into the plan except the
 one under *Not adopted*. The right-hand column names the bench, row or test in
 this project that now covers it. A second review of the plan, by reading, added
-R2-1 and R2-2.
+R2-1 and R2-2. The first circuit was then read device by device and rerun at
+the corners and at crossings of the specification's ranges, and the revised plan
+was reviewed again by reading and arithmetic. That gave R3-1 to R3-9, in the
+second table.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +115,95 @@ R2-1 and R2-2.
        test output come with the model.
      - ``testpin``, ``testpin_cm`` and ``testpin_vg`` rows; pending item
        ``pawphase_model``
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - At fast_hot every tail sat 19 mV below V_DSsat while the pairs kept
+       0.27 V, so the high-pass floor reached 8.8%, a 16 MHz stage alone
+       rejected the image by only 26.8 dB at its best, and stage_flat
+       missed. vcm had been set low only so that the test replica's cascode
+       fitted under the 0.3 V pin.
+     - costs margin, blocks the notch row
+     - The replica now returns its current to the pin through a PMOS mirror,
+       so the pin's voltage sets nothing inside, and the vcm drop is sized
+       for the tails (R3-5).
+     - ``headroom_tail`` and ``headroom_device`` rows at every corner and at
+       1.14, 1.2 and 1.26 V; ``stage_flat``; ``notch`` in
+       signoff/pps_stage_16m.toml
+   * - R3-2
+     - The diode-gate tap and its dummy loaded s1_pi and s1_ni, and stage 1's
+       Q outputs carried no switch, so I was loaded more than Q.
+     - minor
+     - pps_testmux has held-off dummy gates on s1_pq and s1_nq too, equal to
+       the tap.
+     - ``irr`` and ``irr_mismatch`` rows
+   * - R3-3
+     - One of the four M2 units of pps_bias was drawn at L = 1 µm while its
+       comment called the branch four units against one.
+     - minor
+     - The four units are equal. With the kit's reverse short-channel effect
+       the long unit had carried 0.98 of a unit, so XRS moved only from 20 to
+       20.07 µm to hold I_u.
+     - ``pps_bias_tb`` (I_u and gm1 at tt)
+   * - R3-4
+     - The stage bench repeated the chain's C_H sides, so a retune of the chain
+       would have left the bench measuring other stages.
+     - minor
+     - The sides are held once in cells/stage_values.inc, which pawphase_core
+       and the stage bench both include.
+     - ``stage`` bench against the ``irr`` row
+   * - R3-5
+     - The vcm drop did not follow vdd, and the ff, 85 C, 1.14 V crossing has
+       only 135 mV of slack in the whole stack.
+     - costs margin at a crossing
+     - The drop is sized at that crossing, about 0.25 V, 80 mV above the first
+       cut's, and is split between rppd and rhigh so that slow_cold keeps its
+       flat gain.
+     - ``headroom_tail`` and ``headroom_device`` at fast_hot and 1.14 V; the
+       crossings record (doc/crossings.rst)
+   * - R3-6
+     - A stacked, self-biased PMOS cascode mirror for the replica left the
+       replica in triode when slow and cold.
+     - blocks testpin at slow_cold
+     - A low-voltage cascode mirror in the bias tree's units, its cascode gates
+       on the bias's pc line. The replica tail and its follower copy join the
+       headroom rows.
+     - ``testpin`` row at every corner; ``headroom_tail`` and
+       ``headroom_device`` take the replica's devices; ``pps_testmux_tb`` in
+       the crossings record
+   * - R3-7
+     - The kit's LVS merges parallel cap_cmim by area and perimeter and holds
+       both to 1%, so a C_H drawn as units could not match one square device.
+     - blocks LVS and every extracted row
+     - pps_stage_16m's netlist has one cap_cmim instance for each drawn unit,
+       64 units of 22.16 µm square.
+     - ``lvs`` of signoff/pps_stage_16m.toml
+   * - R3-8
+     - A model with H_L = A·ωp/(s + ωp) keeps each null at the pole, while the
+       high-pass floor moves it to ωp − ωz, so such a model reads up to
+       4.6 dB high at 26 MHz when slow and cold.
+     - blocks model_irr26
+     - The model will use H_H = A(s + ωz)/(s + ωp) and H_L = A − H_H, fitted
+       from the stage bench. Not built yet.
+     - ``model_irr26`` row, pending with ``pawphase_model``
+   * - R3-9
+     - A tester that lost count after the key and a first code bit of 1 would
+       raise en_cm with its first resynchronising clock and hold it.
+     - blocks logic_bench
+     - A stop bit that must be 1 closes each 19-bit frame, and 19 low clocks
+       resynchronise (doc/test_controller.rst). Not built yet.
+     - ``logic_bench`` row, pending with ``pps_testctl``
 
 Not adopted
 -----------

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs each block's shortest bench at the crossings and writes doc/crossings.rst."""
+"""Runs each block's shortest bench and the chain's AC bench at the crossings, and writes doc/crossings.rst."""
 
 import argparse
 import math
@@ -33,6 +33,7 @@ BENCHES = [
     ("stage", "pps_stage, pps_stage_16m"),
     ("pps_sum_tb", "pps_sum, pps_load"),
     ("pps_testmux_tb", "pps_testmux"),
+    ("irr", "the whole chain, small signal"),
 ]
 
 # held figures: bench, figure, min, max, judged on the magnitude
@@ -44,10 +45,13 @@ HELD = [
     ("pps_testmux_tb", "error_pct", None, 3, True),
     ("pps_testmux_tb", "cm_error_pct", None, 2, True),
     ("pps_testmux_tb", "vg_error_pct", None, 2, True),
-    ("pps_testmux_tb", "replica_margin_min_v", 0.06, None, False),
+    ("pps_testmux_tb", "copy_margin_v", 0.06, None, False),
+    ("pps_testmux_tb", "mux_off_ua", None, 1, False),
     ("pps_bias_tb", "settle_us", None, 10, False),
     ("pps_bias_tb", "leg_min_ua", 10, None, False),
     ("pps_sum_tb", "pair_vds_minus_vdsat_min", 0.06, None, False),
+    ("irr", "irr_min_db", 36, None, False),
+    ("irr", "gain16_db", 3, 9, False),
 ]
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=(.*)$")
@@ -178,11 +182,17 @@ def simulate(signoff, bench, corner):
 
 
 def read_run(bench, corner):
+    """The run's figures: its run.log, and the post.log of a bench with a post script."""
     path = os.path.join(ROOT, run_log(bench, corner))
     if not os.path.isfile(path):
         return None
     with open(path, errors="replace") as handle:
-        return parse_log(handle.read())
+        text = handle.read()
+    post = os.path.join(os.path.dirname(path), "post.log")
+    if os.path.isfile(post):
+        with open(post, errors="replace") as handle:
+            text += "\n" + handle.read()
+    return parse_log(text)
 
 
 NETLISTS = re.compile(r"^Not a sign-off\. (.*?); runs in ")
@@ -260,7 +270,10 @@ def record(runs, failures, corners, notes, held=HELD):
         "",
         f"    signoff sim {CONFIG} BENCH --corner CROSSING --out {OUT}/BENCH_CROSSING",
         "",
-        "and each bench's section below says which netlists signoff simulated. The held",
+        "and each bench's section below says which netlists signoff simulated. The irr bench",
+        "of the whole chain runs beside them, because image rejection and gain are the rows",
+        "that the headroom serves. Its table gives the nominal run, and signoff's line with",
+        "the spread over its 30 mismatch samples is in its log. The held",
         "figures are judged at every crossing against the limit in their row. A run that",
         "ngspice or signoff voided, a held figure that is missing or garbled, a measure that",
         "did not fire and a figure past its limit are all listed as failures.",
