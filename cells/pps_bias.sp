@@ -64,8 +64,8 @@ XV1A_1 vcm vcm vt vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u p
 XV1A_2 vcm vcm vt vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XV1B_1 vcm vcm vt vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XV1B_2 vcm vcm vt vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XRVH vt vx vss rhigh w=4u l=6.1u
-XRVP vx vss vss rppd w=1u l=5.9u
+XRVH vt vx vss rhigh w=4u l=6.5u
+XRVP vx vss vss rppd w=1u l=6.3u
 XCV vt vss cap_cmim w=80u l=80u
 
 * wire estimates

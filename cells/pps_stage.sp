@@ -85,18 +85,20 @@ XCH_PQD fh_pq vdd cap_cmim w={(1-chvss)*chw+chvss*2u} l={(1-chvss)*chl+chvss*2u}
 XCH_PID fh_pi vdd cap_cmim w={(1-chvss)*chw+chvss*2u} l={(1-chvss)*chl+chvss*2u}
 XCH_NID fh_ni vdd cap_cmim w={(1-chvss)*chw+chvss*2u} l={(1-chvss)*chl+chvss*2u}
 
-* diode loads, two units each, set gmL for A = 0.81
-XMD_PI op_i op_i vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XMD_NI on_i on_i vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XMD_PQ op_q op_q vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XMD_NQ on_q on_q vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* diode loads, 1.5 units each, set gmL for A = 0.81
+* Wide at low current, so that V_SG leaves the pairs their V_DS when hot at 1.14 V.
+XMD_PI op_i op_i vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XMD_NI on_i on_i vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XMD_PQ op_q op_q vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XMD_NQ on_q on_q vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
-* bleeders, one unit each, with their reference fed by the 13th tail unit
-XMB_PI op_i bg vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMB_NI on_i bg vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMB_PQ op_q bg vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMB_NQ on_q bg vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMBR bg bg vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* bleeders, 1.5 units each: three 4 um fingers against the reference's two,
+* which is fed by the 13th tail unit
+XMB_PI op_i bg vdd vdd sg13_lv_pmos w=12u l=1u ng=3 ad=2.72p as=4.08p pd=9.36u ps=16.72u
+XMB_NI on_i bg vdd vdd sg13_lv_pmos w=12u l=1u ng=3 ad=2.72p as=4.08p pd=9.36u ps=16.72u
+XMB_PQ op_q bg vdd vdd sg13_lv_pmos w=12u l=1u ng=3 ad=2.72p as=4.08p pd=9.36u ps=16.72u
+XMB_NQ on_q bg vdd vdd sg13_lv_pmos w=12u l=1u ng=3 ad=2.72p as=4.08p pd=9.36u ps=16.72u
+XMBR bg bg vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u
 XMTB bg iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 
 * wire estimates

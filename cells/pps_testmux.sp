@@ -22,7 +22,8 @@ XCC_1 cd vcm rt vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=
 XCC_2 cd vcm rt vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * XSR opens the stack in normal operation. With the mirror's diode holding rt up,
 * the replica tail leaks about 0.5 uA at ff and 85 C even with its gate low.
-XSR rd en_ib cd vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* It is wide so that its drop leaves the copy its V_DS at ss, 85 C and 1.14 V.
+XSR rd en_ib cd vss sg13_lv_nmos w=30u l=0.13u ng=1 ad=10.2p as=10.2p pd=60.68u ps=60.68u
 
 * return mirror to the pin
 * Low-voltage cascode on the bias's pc line, in the mirror tree's 20u/1u units so

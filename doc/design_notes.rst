@@ -234,12 +234,31 @@ increase is gate-to-gate coupling between the p and n sides (gp_q to gn_q from
 9.0 to 14.8 fF). The notch keeps about 3 dB of margin at its worst corner, so
 the array was kept.
 
-Chain gain low when hot at the low supply
------------------------------------------
+No headroom at ss, 85 C, bcs passives and 1.14 V
+-------------------------------------------------
 
-The crossings record gave a desired gain of 2.93 dB at ff, 85 C and 1.14 V and
-2.84 dB at ff, 85 C with wcs passives, against 3 dB, while ff with wcs
-passives at -20 C read 6.93 dB (irr bench, crossings configuration). The pairs
-lose gain as their V_DS shrinks at the low supply and when hot. The sum's load
-went from 33.5 to 38.5 µm, about 1 dB more per path, which puts those two
-crossings near 3.9 dB and the cold one at 8.0 dB, inside 3 to 9 dB.
+The crossings record showed that with ss devices, bcs passives, 85 C and
+1.14 V, I_u rises to 41 µA and the two-unit PMOS diodes put every stage output
+at 0.42 V. The stack then had 26 mV of slack in all: the tails kept 25 mV and
+the pairs 1 mV over V_DSsat, and the chain's gain fell to 0.19 dB against the
+3 dB of the gain row (stage and irr benches, crossings configuration). The
+diode now carries 1.5 units and the bleeder the other 1.5, and the diode is
+16 µm wide, so it keeps the same gmL at a lower V_SG. The outputs rose by about
+90 mV, the vcm drop went up by 15 mV (XRVH and XRVP 6.5% longer) to give the
+tails their share, and the replica's series switch XSR went from 10 to 30 µm,
+whose drop had left the replica's follower copy only 51 mV. That crossing now
+keeps 43 mV on the tails and 64 mV on the devices (stage bench), and stage_flat
+improved at every corner. The bleeders mirror their reference by finger count
+(three 4 µm fingers against two).
+
+Gain spread over the crossings
+------------------------------
+
+After the load change the desired gain at 16 MHz runs from 2.2 dB (ss, bcs
+passives, 85 C, 1.14 V) to 8.8 dB (ff, wcs passives, -20 C) over the
+crossings, and from 5.0 to 7.2 dB over the three corners (irr bench). That
+spread is wider than the 3 to 9 dB window, so no setting of the sum's gain
+holds every crossing. First the hot crossings at 1.14 V read 2.8 to 2.9 dB and
+the sum's load went from 33.5 to 38.5 µm, then the load change lifted the cold
+fast crossing to 9.0 dB and it went back to 37.5 µm. The hot, slow corner
+with low passives is listed as open with its figure.

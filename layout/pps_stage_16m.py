@@ -474,57 +474,99 @@ for resistor, net in enumerate(resistors):
 hline("m1", segment_x(20) - 0.15, segment_x(23) + 0.15, R_Y0 - 5.0, 0.4)
 label("m1", "vcm", segment_x(21) + 1.2, R_Y0 - 5.0)
 
-# PMOS loads in one NWell: dummy, MD_PI, MB_PI, MD_PQ, MB_PQ, MBR, MB_NQ, MD_NQ, MB_NI, MD_NI, dummy
-diode_cell = pcell("pmos", w="10u", l="0.5u", ng="1")
-bleeder_cell = pcell("pmos", w="8u", l="1u", ng="1")
-loads = [
-    ("dummy", None), ("XMD_PI", "op_i"), ("XMB_PI", "op_i"), ("XMD_PQ", "op_q"), ("XMB_PQ", "op_q"),
-    ("XMBR", "bg"), ("XMB_NQ", "on_q"), ("XMD_NQ", "on_q"), ("XMB_NI", "on_i"), ("XMD_NI", "on_i"),
-    ("dummy", None),
+# PMOS loads in one NWell: dummy, MD_PI, MD_PQ, dummy, MB_PI, MB_PQ, MBR, MB_NQ, MB_NI,
+# dummy, MD_NQ, MD_NI, dummy. The bleeders copy the reference by finger count, so all their
+# fingers are the same 4 um and sit side by side between their own dummies.
+DIODE = {"cell": pcell("pmos", w="16u", l="0.5u", ng="1"), "width": 1.18, "height": 16.0,
+         "gates": [(0.34, 0.84)], "drains": [1.03], "sources": [0.15]}
+BLEEDER = {"cell": pcell("pmos", w="12u", l="1u", ng="3"), "width": 4.44, "height": 4.0,
+           "gates": [(0.34, 1.34), (1.72, 2.72), (3.1, 4.1)], "drains": [1.53, 4.29],
+           "sources": [0.15, 2.91]}
+REFERENCE = {"cell": pcell("pmos", w="8u", l="1u", ng="2"), "width": 3.06, "height": 4.0,
+             "gates": [(0.34, 1.34), (1.72, 2.72)], "drains": [1.53], "sources": [0.15, 2.91]}
+BLEEDER_DUMMY = {"cell": pcell("pmos", w="4u", l="1u", ng="1"), "width": 1.68, "height": 4.0,
+                 "gates": [(0.34, 1.34)], "drains": [], "sources": [0.15, 1.53]}
+DIODE_DUMMY = dict(DIODE, drains=[], sources=[0.15, 1.03])
+
+# from the reference outwards, each with its gap towards the middle
+HALF_ROW = [
+    ("XMB_Q", BLEEDER, 1.2), ("XMB_I", BLEEDER, 1.2), ("dummy", BLEEDER_DUMMY, 1.2),
+    ("XMD_Q", DIODE, 2.4), ("XMD_I", DIODE, 2.4), ("dummy", DIODE_DUMMY, 2.4),
 ]
-P_CENTRE, P_PITCH = 62.0, 3.6
-RAIL_LOCAL = (10.3, 12.1)
+
+P_CENTRE = 63.0
+RAIL_LOCAL = (16.3, 18.1)
 VDD_M1 = (P0 + RAIL_LOCAL[0], P0 + RAIL_LOCAL[1])
-for index, (name, drain) in enumerate(loads):
-    bleeder = name.startswith("XMB")
-    cell, width, length = (bleeder_cell, 1.68, 1.0) if bleeder else (diode_cell, 1.18, 0.5)
-    x_centre = P_CENTRE + (index - 5) * P_PITCH
-    mirror = index > 5
-    device = Device(cell, x_centre + width / 2 if mirror else x_centre - width / 2, P0, mirror)
-    d_strip = width - 0.15
-    height = 8.0 if bleeder else 10.0
-    device.box("m1", 0.07, height, 0.23, RAIL_LOCAL[0] + 0.1)
+
+# left half placed from its left edges, right half mirrored about its right edges
+loads = [(P_CENTRE - REFERENCE["width"] / 2, False, "XMBR", REFERENCE, "bg")]
+for side in (-1, 1):
+    inner = P_CENTRE + side * REFERENCE["width"] / 2
+    for name, kind, gap in HALF_ROW:
+        outer = inner + side * (gap + kind["width"])
+        drain = None if name == "dummy" else ("op_" if side < 0 else "on_") + name[-1].lower()
+        loads.append((outer, side > 0, name, kind, drain))
+        inner = outer
+row_left = min(x for x, *_ in loads)
+row_right = max(x for x, *_ in loads)
+
+
+def diode_gate(device, kind):
+    gates = kind["gates"]
+    device.box("poly", gates[0][0], -0.75, gates[-1][1], -0.18)
+    contacts = [sum(gate) / 2 for gate in gates]
+    for x in contacts:
+        device.contact(x, -0.5)
+    x_right = max(contacts[-1] + 0.15, kind["drains"][0] + 0.11)
+    device.box("m1", contacts[0] - 0.15, -0.65, x_right, -0.35)
+
+
+def bleeder_gate(device, kind):
+    device.box("poly", 0.05, -0.75, kind["gates"][-1][1], -0.18)
+    device.contact(0.23, -0.5)
+    device.box("m1", 0.05, -0.7, 0.41, -0.3)
+    device.via1(0.23, -0.5)
+    vline("m2", device.gx(0.23), A_TRACKS["bg"], P0 - 0.5, 0.3)
+    to_channel_a(device.gx(0.23), "bg")
+
+
+for x_origin, mirror, name, kind, drain in loads:
+    device = Device(kind["cell"], x_origin, P0, mirror)
+    height = kind["height"]
+    for x in kind["sources"]:
+        device.box("m1", x - 0.08, height, x + 0.08, RAIL_LOCAL[0] + 0.1)
     if name == "dummy":
-        device.box("m1", d_strip - 0.08, height, d_strip + 0.08, RAIL_LOCAL[0] + 0.1)
-        device.box("poly", 0.34, 10.0, 0.84, 10.8)
-        device.contact(0.59, 10.55)
+        # gate on vdd, through the rail or across the strips
+        left, right = kind["gates"][0]
+        device.box("poly", left, height, right, height + 0.8)
+        device.contact((left + right) / 2, height + 0.55)
+        if kind is BLEEDER_DUMMY:
+            device.box("m1", 0.07, height + 0.4, 1.61, height + 0.7)
         continue
-    device.box("m1", d_strip - 0.11, -1.4, d_strip + 0.11, 0.0)
-    device.via1(d_strip, -1.2)
-    vline("m2", device.gx(d_strip), A_TRACKS[drain], P0 - 1.2, 0.3)
-    to_channel_a(device.gx(d_strip), drain)
-    gate_right = 0.34 + length
-    if name in ("XMBR",) or name.startswith("XMD"):
-        device.box("poly", 0.34, -0.7, gate_right, -0.18)
-        device.contact(gate_right - 0.25, -0.45)
-        device.box("m1", gate_right - 0.4, -0.6, d_strip + 0.11, -0.3)
+
+    for x in kind["drains"]:
+        device.box("m1", x - 0.11, -1.4, x + 0.11, 0.0)
+        device.via1(x, -1.2)
+    if len(kind["drains"]) > 1:
+        device.box("m2", kind["drains"][0] - 0.2, -1.4, kind["drains"][-1] + 0.2, -1.0)
+    x_drain = kind["drains"][-1]
+    vline("m2", device.gx(x_drain), A_TRACKS[drain], P0 - 1.2, 0.3)
+    to_channel_a(device.gx(x_drain), drain)
+    if kind is BLEEDER:
+        bleeder_gate(device, kind)
     else:
-        device.box("poly", 0.05, -0.75, gate_right, -0.18)
-        device.contact(0.23, -0.5)
-        device.box("m1", 0.05, -0.7, 0.41, -0.3)
-        device.via1(0.23, -0.5)
-        vline("m2", device.gx(0.23), A_TRACKS["bg"], P0 - 0.5, 0.3)
-        to_channel_a(device.gx(0.23), "bg")
+        diode_gate(device, kind)
 
 # well ties around the loads, on vdd
-x_left, x_right = P_CENTRE - 5 * P_PITCH - 2.5, P_CENTRE + 5 * P_PITCH + 2.5
+x_left, x_right = row_left - 2.5, row_right + 2.5
 tie_bottom = P0 - 3.2
-box("nwell", x_left - 0.5, tie_bottom - 0.5, x_right + 0.5, P0 + 12.6)
-Device(pcell("ntap1", w=f"{x_right - x_left - 1.0:.2f}u", l="1u"), x_left + 0.5, P0 + 11.0)
+tie_top = P0 + RAIL_LOCAL[0] + 0.7
+box("nwell", x_left - 0.5, tie_bottom - 0.5, x_right + 0.5, tie_top + 1.6)
+Device(pcell("ntap1", w=f"{x_right - x_left - 1.0:.2f}u", l="1u"), x_left + 0.5, tie_top)
 Device(pcell("ntap1", w=f"{x_right - x_left - 1.0:.2f}u", l="1u"), x_left + 0.5, tie_bottom)
 for x in (x_left, x_right - 1.0):
-    Device(pcell("ntap1", w="1u", l=f"{P0 + 11.0 - tie_bottom - 1.6:.2f}u"), x, tie_bottom + 1.3)
-    box("m1", x + 0.08, tie_bottom + 0.08, x + 0.92, P0 + 11.92)
+    Device(pcell("ntap1", w="1u", l=f"{tie_top - tie_bottom - 1.6:.2f}u"), x, tie_bottom + 1.3)
+    box("m1", x + 0.08, tie_bottom + 0.08, x + 0.92, tie_top + 0.92)
 box("m1", x_left + 0.08, tie_bottom + 0.08, x_right - 0.08, tie_bottom + 0.92)
 box("m1", x_left, VDD_M1[0], 92.5, VDD_M1[1])
 label("m1", "vdd", x_left + 1.0, sum(VDD_M1) / 2)
