@@ -113,18 +113,21 @@ Above the pole C_H grounds each follower's source, so every output also sees
 two follower output conductances (about 40 µS against a load of 0.48 mS). A
 stage's gain fell by 0.27 dB from 1 to 30 MHz at tt and by 0.52 dB at
 fast_hot, where the tails had left saturation (stage bench). With the tails
-back in saturation the worst stage falls by 0.45 dB, at slow_cold and 1.14 V
-(stage bench), and stage_flat is met.
+back in saturation and the loads at 1.5 units the worst stage falls by 0.48 dB,
+the 8.5 MHz stage at slow_cold with the extracted 16 MHz stage as its load
+(stage bench in the CI run), and stage_flat is met.
 
 High-pass floor above 3%
 ------------------------
 
-The floor gd0/G reads 3.6 to 4.0% at tt and 8.8% at fast_hot (stage bench).
-A first-order model of the chain with the tuned poles loses 0.1 dB of its 43 dB
-minimum rejection at a 3.3% floor, because near each stage's own null the
-other stages already reject the image by far more. The chain's measured
-minimum is 41.3 dB at both tt and fast_hot (irr bench), so the floor is
-accepted for now.
+The floor gd0/G read 3.6 to 4.0% at tt and 8.8% at fast_hot in the first
+circuit (stage bench). A first-order model of the chain with the tuned poles
+loses 0.1 dB of its 43 dB minimum rejection at a 3.3% floor, because near each
+stage's own null the other stages already reject the image by far more. The
+chain's measured minimum was 41.3 dB at both tt and fast_hot (irr bench), so the
+floor was accepted. With the tails back in saturation it reads 2.1 to 4.9%
+over the stages and corners, and the chain's minimum is 42.3 dB (CI run, 16 MHz
+stage extracted).
 
 Both ripple tones at once read 6 dB low
 ---------------------------------------
@@ -262,3 +265,13 @@ holds every crossing. First the hot crossings at 1.14 V read 2.8 to 2.9 dB and
 the sum's load went from 33.5 to 38.5 µm, then the load change lifted the cold
 fast crossing to 9.0 dB and it went back to 37.5 µm. The hot, slow corner
 with low passives is listed as open with its figure.
+
+A bench read a margin as zero
+-----------------------------
+
+A first cut of the replica's margins in pps_testmux_tb looped over the devices
+with ``foreach`` and read ``@n.xmux.$device[vds]``. ngspice takes
+``$device[...]`` as an index into the variable, so the measure read an empty
+vector and printed 0 at every crossing (crossings record, first run). The
+bench now names each device in full.
+

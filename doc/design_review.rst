@@ -216,12 +216,30 @@ only. The body effect moves the pole, and tuning C_H absorbs that. The
 100 MHz and the floor that follows from them. The point is reopened if the
 floor exceeds 3%.
 
-The floor does exceed it: 3.6 to 4.0% at tt and 8.8% at fast_hot, where the
-tails leave saturation (stage bench). The point was reopened and checked
-against the chain. A first-order model with the tuned poles loses 0.1 dB of
-its 43 dB minimum at a 3.3% floor, and the chain measures 41.3 dB at tt and at
-fast_hot (``irr`` bench). The plan is kept, and the headroom at fast_hot is
-listed as open under the ``stage_flat`` row.
+The floor does exceed it. In the first circuit it read 3.6 to 4.0% at tt and
+8.8% at fast_hot, where the tails had left saturation. With the tails back in
+saturation (R3-1) it reads 2.1 to 4.9% over the four stages and three corners
+(stage bench in the CI run, 16 MHz stage extracted). The 8.5 MHz stage reads
+highest, and there the figure includes the drawn 16 MHz stage as its load. The
+point was reopened and checked against the chain. A first-order model with the
+tuned poles loses 0.1 dB of its 43 dB minimum at a 3.3% floor, and the chain
+measures 42.3 dB at its worst corner (``irr`` row). The plan is kept. The floor
+does set each stage's own best rejection, about 20·log10(2/θ) with θ the
+floor's phase error at the null, which the ``notch`` row holds for the drawn
+stage (33.7 dB at its worst corner).
 
 The budget reviewer's estimate of 20 to 40 CPU-minutes of ngspice for a full
 run needs no change to the plan. The runs go in parallel on 8 cores.
+
+Changes after the review
+------------------------
+
+Two changes to the reviewed plan came later, during layout and the crossings,
+and no second reader has reviewed them. Every signal device is drawn as two 3 µm halves in
+every stage, so that the drawn stage's array has a true common centroid and
+all stages and the vcm copies keep one V_GS. Each load's diode carries 1.5
+units and its bleeder the other 1.5 (the plan had two and one), with a 16 µm
+diode, so that ss devices with bcs passives at 85 C and 1.14 V keep the
+headroom budget. The rows that the plan's budgets serve were rerun at every
+corner in CI and at every crossing (doc/crossings.rst).
+
