@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Each failure met while designing pawphase, with its cause and its fix. Every
-figure is from the schematic, and the bench and corner that made it are named.
+Each failure met while designing pawphase, with its cause and its fix. Each
+figure names the bench and corner that made it. Figures from before the 16 MHz
+stage was drawn are from the schematic. Later figures from a whole-circuit
+bench run with that stage extracted from its layout and every other block from
+its schematic, and the notes say where a figure is the schematic alone.
 
 Signal unit moved to gm1 of 0.4 mS
 ----------------------------------
@@ -170,16 +173,19 @@ Replica leaked when off
 
 With the return mirror's diode holding the replica tail's drain up, the tail
 leaked 0.47 µA at fast_hot with its gate pulled low (pps_testmux_tb). A series
-switch (XSR) now opens the stack when en_ib is low, and the mux draws under
-0.1 µA off at every corner.
+switch (XSR) now opens the stack when en_ib is low, and the mux draws at most
+0.16 µA off at the corners and crossings (pps_testmux_tb, crossings record).
 
 Return mirror in triode
 -----------------------
 
 With one 20/1 unit as each cascode, the mirror's main devices sat 20 mV below
 V_DSsat. Each cascode is now two units in parallel, whose lower V_SG leaves the
-main devices 29 to 45 mV above V_DSsat at every corner (stage bench, printed
-as mirror_margin_min_v). The pin current stays within 0.25% of a tail.
+main devices 28 to 45 mV above V_DSsat at the three corners and 23 mV at ff
+with wcs passives and -20 C (stage bench in the CI run and the crossings
+record, printed as mirror_margin_min_v). That is under the 60 mV of a replica
+device, so it is listed as open. The pin current stays within 0.8% of a tail
+at every corner and crossing (pps_testmux_tb, crossings record).
 
 Bias branch ratio
 -----------------
@@ -250,20 +256,25 @@ diode now carries 1.5 units and the bleeder the other 1.5, and the diode is
 90 mV, the vcm drop went up by 15 mV (XRVH and XRVP 6.5% longer) to give the
 tails their share, and the replica's series switch XSR went from 10 to 30 µm,
 whose drop had left the replica's follower copy only 51 mV. That crossing now
-keeps 43 mV on the tails and 64 mV on the devices (stage bench), and stage_flat
-improved at every corner. The bleeders mirror their reference by finger count
+keeps 43 mV on the tails and 64 mV on the devices (stage bench, crossings
+record). stage_flat improved at every corner too. It had read 0.512 dB with ff
+devices, wcs passives and 85 C, and 0.4997 dB at slow_cold, both on the 8.5 MHz
+stage with the extracted 16 MHz stage as its load (stage bench, crossings
+record and the first CI run), and reads 0.433 and 0.483 dB now. The bleeders mirror their reference by finger count
 (three 4 µm fingers against two).
 
 Gain spread over the crossings
 ------------------------------
 
-After the load change the desired gain at 16 MHz runs from 2.2 dB (ss, bcs
-passives, 85 C, 1.14 V) to 8.8 dB (ff, wcs passives, -20 C) over the
-crossings, and from 5.0 to 7.2 dB over the three corners (irr bench). That
+After the load change the desired gain at 16 MHz runs from 2.01 dB (ss, bcs
+passives, 85 C, 1.14 V) to 8.58 dB (ff, wcs passives, -20 C) over the
+crossings (irr bench, crossings record), and from 4.57 to 6.76 dB over the
+three corners (gain row in the CI run). That
 spread is wider than the 3 to 9 dB window, so no setting of the sum's gain
 holds every crossing. First the hot crossings at 1.14 V read 2.8 to 2.9 dB and
 the sum's load went from 33.5 to 38.5 µm, then the load change lifted the cold
-fast crossing to 9.0 dB and it went back to 37.5 µm. The hot, slow corner
+fast crossing to 9.0 dB and it went back to 37.5 µm (irr bench, crossings
+configuration, all blocks from the schematic). The hot, slow corner
 with low passives is listed as open with its figure.
 
 A bench read a margin as zero

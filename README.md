@@ -51,7 +51,7 @@ pps_stage_16m is drawn by layout/pps_stage_16m.py, a klayout.db script that plac
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 197.06 × 285.56 µm, 56,272 µm² against 60,000 µm² | `signoff run signoff/pps_stage_16m.toml` |
+| Area | 197.06 × 285.56 µm, 56,272 µm² against 60,000 µm² | `signoff run signoff/pps_stage_16m.toml` in the same CI run |
 | DRC | no errors in the PDK's KLayout deck (density and antenna rules not run) | same |
 | LVS | match | same |
 | Wiring capacitance | 1,468 fF | same, extracted |
