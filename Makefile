@@ -7,12 +7,12 @@ BENCHES := func irr stage ripple startup testpin idd
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all sim blocks crossings layout layout-png test measure-test signoff cases clean
+.PHONY: all sim blocks crossings layout layout-png plots flow testctl test measure-test signoff cases clean
 
 all: test
 
 # every main bench at one corner, then the figures in one table
-sim:
+sim: testctl
 	@mkdir -p build/sim
 	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
 	  '$(SIGNOFF) sim $(CONFIG) {} --corner $(CORNER) > build/sim/{}.txt 2>&1 || echo "{}: bench failed" >> build/sim/{}.txt'
@@ -36,10 +36,25 @@ layout:
 layout-png: layout
 	klayout -zz -r scripts/layout_png.py
 
+# datasheet plots in doc/plots from the last signoff run of signoff/pawphase.toml
+plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/pawphase --out doc/plots
+
+# the test-mode controller through the stock OpenROAD flow, with its slack and violations
+flow:
+	scripts/flow.sh
+
+# the test-mode controller compiled for d_cosim in the testpin bench
+testctl: build/logic/pps_testctl.vvp
+
+build/logic/pps_testctl.vvp: rtl/pps_testctl.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ rtl/pps_testctl.sv
+
 measure-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout testctl
 	@set -e; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \

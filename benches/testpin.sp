@@ -9,10 +9,39 @@ xdrv ip_i in_i ip_q in_q tb_drive seq=1 amp=4m f1=6e6
 xcore ip_i in_i ip_q in_q outp outn test en_ib en_cm en_vg iref_load vcm vdd 0 pawphase_core
 xload outp outn iref_load vcm vdd_rx 0 pps_load
 
-* enables from the controller, 1 ns edges through 1 kOhm: replica, output common mode, diode gate
-Vib sib 0 pwl(0 0 8u 0 8.001u {vdd} 18u {vdd} 18.001u 0)
-Vcm scm 0 pwl(0 0 20u 0 20.001u {vdd} 30u {vdd} 30.001u 0)
-Vvg svg 0 pwl(0 0 32u 0 32.001u {vdd} 42u {vdd})
+* tester's serial port: 10 MHz bursts with 2 ns edges through 1 kOhm, one frame in each
+* The reset is pulsed from a high start, because the logic simulator acts only on
+* its falling edge and a low level from time zero never reaches it.
+Vrst srst 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 4u 0 4.002u {vdd})
+Vclk_ib sclk clk_cm pulse(0 {vdd} 5.9u 2n 2n 48n 100n 25)
+Vclk_cm clk_cm clk_vg pulse(0 {vdd} 17.9u 2n 2n 48n 100n 25)
+Vclk_vg clk_vg 0 pulse(0 {vdd} 29.9u 2n 2n 48n 100n 25)
+Rclk sclk test_clk 1k
+Rrst srst test_rst_n 1k
+Rsdi ssdi test_sdi 1k
+
+* frames for en_ib, en_cm and en_vg, each bit set at a falling edge
+Vsdi_ib ssdi sdi_cm pwl(0 0 2n {vdd} 100n {vdd} 102n 0 200n 0 202n {vdd} 300n {vdd} 302n 0
++ 500n 0 502n {vdd} 600n {vdd} 602n 0 700n 0 702n {vdd} 1000n {vdd} 1002n 0 1400n 0 1402n {vdd}
++ 1600n {vdd} 1602n 0 1700n 0 1702n {vdd} 1900n {vdd} 1902n 0) td=6.15u
+Vsdi_cm sdi_cm sdi_vg pwl(0 0 2n {vdd} 100n {vdd} 102n 0 200n 0 202n {vdd} 300n {vdd} 302n 0
++ 500n 0 502n {vdd} 600n {vdd} 602n 0 700n 0 702n {vdd} 1000n {vdd} 1002n 0 1400n 0 1402n {vdd}
++ 1700n {vdd} 1702n 0 1800n 0 1802n {vdd} 1900n {vdd} 1902n 0) td=18.15u
+Vsdi_vg sdi_vg 0 pwl(0 0 2n {vdd} 100n {vdd} 102n 0 200n 0 202n {vdd} 300n {vdd} 302n 0
++ 500n 0 502n {vdd} 600n {vdd} 602n 0 700n 0 702n {vdd} 1000n {vdd} 1002n 0 1400n 0 1402n {vdd}
++ 1900n {vdd} 1902n 0) td=30.15u
+
+* pps_testctl in Icarus, enables through 3 ns edges and 1 kOhm
+* The stop bits at 8, 20 and 32 us raise en_ib, en_cm and en_vg, and each next
+* start bit drops the enable before it. The input bridge has one threshold,
+* because a band between two would pass each edge as 0, x, 1 and clock the
+* controller twice.
+atester [test_clk test_rst_n test_sdi] [clk_d rst_n_d sdi_d] tester_in
+.model tester_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+actl [clk_d rst_n_d sdi_d] [ib_d cm_d vg_d] testctl
+.model testctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pps_testctl.vvp"]
+aenable [ib_d cm_d vg_d] [sib scm svg] enable_out
+.model enable_out dac_bridge out_low=0 out_high={vdd} t_rise=3n t_fall=3n
 Rib sib en_ib 1k
 Rcm scm en_cm 1k
 Rvg svg en_vg 1k

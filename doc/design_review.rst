@@ -102,19 +102,23 @@ second table.
      - blocks production test
      - The frame is defined in the test controller's description
        (doc/test_controller.rst): key, bit order, code map, sampling edge,
-       frame start, resynchronisation and what continuing clocks do. Not built
-       yet.
-     - pending item ``pps_testctl``
+       frame start, resynchronisation and what continuing clocks do.
+       pps_testctl counts 19-bit frames from a start bit of 1 and evaluates at
+       the stop bit, so no clock is needed after the frame.
+     - ``logic_bench`` (tester that stops at the 19th clock, idle clocks,
+       resynchronisation from every bit position)
    * - R2-2
      - Only the current replica was ever selected by a bench, so swapped
        en_cm and en_vg, or a diode-gate switch on the dummy's node, passed
        every row.
      - blocks production test
      - The ``testpin`` bench selects all three inputs in turn, reading the two
-       voltages into 1 MΩ against their own nodes. The model's enables and
-       test output come with the model.
-     - ``testpin``, ``testpin_cm`` and ``testpin_vg`` rows; pending item
-       ``pawphase_model``
+       voltages into 1 MΩ against their own nodes, with the enables from
+       pps_testctl through d_cosim. The model has the three enables and a test
+       output that reads differently for each selection.
+     - ``testpin``, ``testpin_cm`` and ``testpin_vg`` rows, and
+       ``logic_bench``, which checks the model's test output after every
+       frame
 
 Review of the first circuit
 ---------------------------
@@ -194,16 +198,17 @@ Review of the first circuit
        high-pass floor moves it to ωp − ωz, so such a model reads up to
        4.6 dB high at 26 MHz when slow and cold.
      - blocks model_irr26
-     - The model will use H_H = A(s + ωz)/(s + ωp) and H_L = A − H_H, fitted
-       from the stage bench. Not built yet.
-     - ``model_irr26`` row, pending with ``pawphase_model``
+     - The model uses H_H = A(s + ωz)/(s + ωp) and H_L = A − H_H, with A, ωp
+       and ωz fitted to each stage's AC response at the corner it runs at.
+     - ``model_irr26`` row (model bench), and the fit's known-answer tests
    * - R3-9
      - A tester that lost count after the key and a first code bit of 1 would
        raise en_cm with its first resynchronising clock and hold it.
      - blocks logic_bench
      - A stop bit that must be 1 closes each 19-bit frame, and 19 low clocks
-       resynchronise (doc/test_controller.rst). Not built yet.
-     - ``logic_bench`` row, pending with ``pps_testctl``
+       resynchronise (doc/test_controller.rst).
+     - ``logic_bench`` row (its case of a lost count after the key and a first
+       code bit of 1), and the planted fault ``testctl_stop_bit_unchecked``
 
 Not adopted
 -----------

@@ -1,9 +1,11 @@
 Test-mode controller (pps_testctl)
 ==================================
 
-pps_testctl is not built yet. This page fixes its serial protocol, so that the
-tester program, the controller and their bench are written against the same
-frame.
+pps_testctl (rtl/pps_testctl.sv) selects the test mux's input from a serial
+frame that the tester shifts in. It is a 5-bit bit counter, an 18-bit shift
+register and three enable flip-flops, all on test_clk with an asynchronous
+reset, 27 flip-flops in all. The tester program, the controller and its bench
+are written against the frame below.
 
 The controller leaves reset with en_ib, en_cm and en_vg low, which is normal
 operation. A tester selects one test-mux input by shifting one frame on
@@ -80,3 +82,46 @@ tester that stops exactly at the 19th clock, a wrong key, code 00, a reset in
 the middle of a frame, resynchronisation with 19 low clocks from every bit
 position of a frame, and a change of selection passing through all enables
 low.
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What it does
+     - Row
+   * - tb/pps_testctl_tb.sv
+     - drives frames at 10 MHz into pps_testctl, whose enables drive the
+       real-number model's test mux, and compares the enables and the model's
+       test pin with a reference decoder at every clock edge. It covers every
+       case listed above, every single-bit error of the key, a stop bit of 0,
+       and test_sdi moving away from the rising edge. It prints the count of
+       failed checks.
+     - logic_bench (logic.failures = 0)
+   * - tb/pps_testctl_reset_tb.sv
+     - starts Icarus with test_clk and test_sdi unknown or toggling, asserts
+       test_rst_n, and counts outputs that are x or z in reset and after its
+       release with idle clocks
+     - logic_reset (logic.reset_unknown_outputs = 0)
+   * - scripts/flow.sh
+     - takes the controller through the PDK's stock OpenROAD flow (flow/)
+       with both the slow and the fast library, a 100 ns clock and a 5% derate,
+       then times the routed design at each corner on its own
+     - flow_setup, flow_hold, flow_violations
+   * - benches/testpin.sp
+     - runs pps_testctl in Icarus through ngspice's d_cosim inside the
+       whole-circuit transient. The tester's clock, data and reset reach it
+       through 1 kΩ with 2 ns edges, and its enables reach the test mux
+       through 1 kΩ with 3 ns edges.
+     - testpin, testpin_cm, testpin_vg
+
+scripts/logic_bench.sh runs both Icarus benches and is the logic bench of
+signoff/pawphase.toml. The planted fault testctl_stop_bit_unchecked removes the
+stop-bit check, and the logic bench fails with it.
+
+The flow's violation count adds detailed-routing DRC errors, antenna nets,
+max-slew, max-capacitance and max-fanout counts, and the findings of the PDK's
+minimal KLayout deck on the final GDS. That deck runs without its density
+rules, which judge a whole chip after fill rather than a 150 µm block.

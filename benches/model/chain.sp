@@ -1,0 +1,54 @@
+* model chain check: the whole circuit's image rejection at 26 MHz, AC, both sequences, as the irr bench
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/benches/tb_drive.inc
+.include @ROOT@/cells/pawphase_core.sp
+
+Vdd vdd 0 dc {vdd}
+Vrx vdd_rx 0 dc {vdd}
+
+xdrv ip_i in_i ip_q in_q tb_drive aci=1 acd=1 acm=0
+xcore ip_i in_i ip_q in_q outp outn test en_ib en_cm en_vg iref_load vcm vdd 0 pawphase_core
+xload outp outn iref_load vcm vdd_rx 0 pps_load
+
+* enables held low through the controller's output resistance, tester pin open into 1 MOhm
+Rib en_ib 0 1k
+Rcm en_cm 0 1k
+Rvg en_vg 0 1k
+Rtest test 0 1meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* levels the test pin reads, for the model's test output
+op
+let output_cm_v = (v(outp) + v(outn))/2
+let diode_gate_v = v(xcore.s1_pi)
+let tail_unit_a = @n.xcore.xs2.xmth_pi.nsg13_lv_nmos[ids]
+wrdata chain_op.dat output_cm_v diode_gate_v tail_unit_a
+
+save ip_i in_i ip_q in_q outp outn
+
+* desired sequence
+ac lin 3 25e6 27e6
+let desired_re = real((v(outp) - v(outn))/(v(ip_i) - v(in_i)))
+let desired_im = imag((v(outp) - v(outn))/(v(ip_i) - v(in_i)))
+let desired_q_re = real((v(ip_q) - v(in_q))/(v(ip_i) - v(in_i)))
+let desired_q_im = imag((v(ip_q) - v(in_q))/(v(ip_i) - v(in_i)))
+wrdata chain_desired.dat desired_re desired_im desired_q_re desired_q_im
+
+* image sequence
+alter @v.xdrv.vpqd[acmag] = 0
+alter @v.xdrv.vnqd[acmag] = 0
+alter @v.xdrv.vpqm[acmag] = 0.5
+alter @v.xdrv.vnqm[acmag] = 0.5
+ac lin 3 25e6 27e6
+let image_re = real((v(outp) - v(outn))/(v(ip_i) - v(in_i)))
+let image_im = imag((v(outp) - v(outn))/(v(ip_i) - v(in_i)))
+let image_q_re = real((v(ip_q) - v(in_q))/(v(ip_i) - v(in_i)))
+let image_q_im = imag((v(ip_q) - v(in_q))/(v(ip_i) - v(in_i)))
+wrdata chain_image.dat image_re image_im image_q_re image_q_im
+.endc
+.end

@@ -1,0 +1,69 @@
+// pawphase_model testbench: quadrature tones in, samples of the output written to a table
+`timescale 1ns / 1ps
+`include "pawphase_model_params.svh"
+
+module tb_model;
+
+    localparam real STEP_NS = 0.5;
+    localparam real PI = 3.14159265358979323846;
+
+    logic clk = 1'b0;
+    real vin_i = 0.0;
+    real vin_q = 0.0;
+    real vout;
+    real test_pin;
+
+    pawphase_model #(.STEP_S(STEP_NS * 1.0e-9), `PAWPHASE_MODEL_PARAMS) dut (
+        .clk(clk),
+        .vin_i(vin_i),
+        .vin_q(vin_q),
+        .en_ib(1'b0),
+        .en_cm(1'b0),
+        .en_vg(1'b0),
+        .vout(vout),
+        .test_pin(test_pin)
+    );
+
+    real first_hz, second_hz, amplitude, sequence_sign, settle_s, window_s, time_s;
+    integer samples, settle_samples, index, record_file;
+    reg [1023:0] path;
+
+    initial begin
+        if (!$value$plusargs("first=%f", first_hz) || !$value$plusargs("amplitude=%f", amplitude) ||
+            !$value$plusargs("sequence=%f", sequence_sign) || !$value$plusargs("settle=%f", settle_s) ||
+            !$value$plusargs("window=%f", window_s) || !$value$plusargs("out=%s", path)) begin
+            $display("tb_model: needs +first +amplitude +sequence +settle +window +out");
+            $fatal(1);
+        end
+        // a second tone only when asked for
+        if (!$value$plusargs("second=%f", second_hz))
+            second_hz = 0.0;
+
+        settle_samples = $rtoi(settle_s / (STEP_NS * 1.0e-9) + 0.5);
+        samples = settle_samples + $rtoi(window_s / (STEP_NS * 1.0e-9) + 0.5);
+        record_file = $fopen(path, "w");
+        if (record_file == 0) begin
+            $display("tb_model: cannot write %0s", path);
+            $fatal(1);
+        end
+        $fwrite(record_file, "time vin_i vin_q vout\n");
+
+        // I = cos, Q = -sequence*sin, so sequence 1 has Q leading I by 90 degrees
+        for (index = 0; index < samples; index = index + 1) begin
+            time_s = index * STEP_NS * 1.0e-9;
+            vin_i = amplitude * $cos(2.0 * PI * first_hz * time_s);
+            vin_q = -sequence_sign * amplitude * $sin(2.0 * PI * first_hz * time_s);
+            if (second_hz > 0.0) begin
+                vin_i = vin_i + amplitude * $cos(2.0 * PI * second_hz * time_s);
+                vin_q = vin_q - sequence_sign * amplitude * $sin(2.0 * PI * second_hz * time_s);
+            end
+            #(STEP_NS / 2.0) clk = 1'b1;
+            #(STEP_NS / 2.0) clk = 1'b0;
+            if (index >= settle_samples)
+                $fwrite(record_file, "%.15e %.15e %.15e %.15e\n", time_s, vin_i, vin_q, vout);
+        end
+        $fclose(record_file);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the run folders of `signoff run signoff/pawphase.toml`."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+SAMPLES = 30
+
+
+class PlotError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file with vector names, by name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: missing")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip() and not line.lstrip().startswith(names[0])]
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise PlotError(f"{path}: unreadable row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
+        raise PlotError(f"{path}: {len(names)} columns named, rows do not match")
+    if not np.all(np.isfinite(data)):
+        raise PlotError(f"{path}: not a number in the data")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_figure(path, name):
+    """One 'name = value' line of a bench's log."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: missing")
+    match = re.search(rf"^{re.escape(name)} = (\S+)$", path.read_text(), re.MULTILINE)
+    if not match:
+        raise PlotError(f"{path}: no {name}")
+    value = float(match.group(1))
+    if not np.isfinite(value):
+        raise PlotError(f"{path}: {name} is not a number")
+    return value
+
+
+def samples(bench_dir):
+    folders = [bench_dir / f"tt_sample_{index}" for index in range(1, SAMPLES + 1)]
+    missing = [folder.name for folder in folders if not folder.is_dir()]
+    if missing:
+        raise PlotError(f"{bench_dir}: samples missing: {', '.join(missing)}")
+    return folders
+
+
+def db(value):
+    return 20 * np.log10(value)
+
+
+def style(axis, xlabel, ylabel):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, alpha=0.3)
+
+
+def plot_irr(spec, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    for corner in CORNERS:
+        table = read_table(spec / "irr" / corner / "irr.dat")
+        mhz = table["frequency"] / 1e6
+        top.plot(mhz, db(table["gain_des"] / table["gain_img"]), color=COLOURS[corner], label=corner)
+        bottom.plot(mhz, db(table["gain_des"]), color=COLOURS[corner], label=corner)
+    top.axhline(36, color="k", linestyle="--", linewidth=1, label="limit 36 dB")
+    bottom.axhspan(3, 9, color="0.9", label="gain window at 16 MHz")
+    style(top, "", "image rejection (dB)")
+    style(bottom, "frequency (MHz)", "desired gain (dB)")
+    top.legend(fontsize=8)
+    top.set_title("Image rejection and gain, 16 MHz stage extracted", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "irr_corners.png", dpi=90)
+    plt.close(figure)
+
+
+def plot_mismatch(spec, out):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    values = []
+    for folder in samples(spec / "irr"):
+        table = read_table(folder / "irr.dat")
+        axis.plot(table["frequency"] / 1e6, db(table["gain_des"] / table["gain_img"]), color="tab:blue", alpha=0.35, linewidth=0.8)
+        values.append(read_figure(folder / "post.log", "irr16_db"))
+    axis.plot(np.full(len(values), 16.0), values, "k.", markersize=4, label=f"16 MHz, {len(values)} samples, lowest {min(values):.1f} dB")
+    axis.axhline(30, color="k", linestyle="--", linewidth=1, label="limit 30 dB at 16 MHz")
+    style(axis, "frequency (MHz)", "image rejection (dB)")
+    axis.legend(fontsize=8)
+    axis.set_title("Image rejection over the mismatch samples, tt", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "irr_mismatch.png", dpi=90)
+    plt.close(figure)
+
+
+def plot_ripple(spec, out):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    transient = {1.0: [], 20.0: []}
+    for folder in samples(spec / "ripple"):
+        table = read_table(folder / "ripple_ac.dat")
+        axis.plot(table["frequency"] / 1e6, db(table["gain_des"] / table["gain_sup"]), color="tab:blue", alpha=0.35, linewidth=0.8)
+        transient[1.0].append(read_figure(folder / "post.log", "rej_1mhz_db"))
+        transient[20.0].append(read_figure(folder / "post.log", "rej_20mhz_db"))
+    for mhz, values in transient.items():
+        axis.plot(np.full(len(values), mhz), values, "k.", markersize=4)
+    axis.plot([], [], "k.", label="transient, 50 mV on vdd")
+    axis.plot([1, 1], [40, 40], "kv", label="limits 40 and 30 dB")
+    axis.plot([20, 20], [30, 30], "kv")
+    axis.set_xscale("log")
+    axis.set_xticks([1, 2, 5, 10, 20], ["1", "2", "5", "10", "20"])
+    style(axis, "ripple frequency (MHz)", "ripple rejection (dB)")
+    axis.legend(fontsize=8)
+    axis.set_title("Supply ripple rejection over the mismatch samples, tt (AC lines)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "ripple.png", dpi=90)
+    plt.close(figure)
+
+
+def plot_startup(spec, out):
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 3.2), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        table = read_table(spec / "startup" / corner / "startup.dat")
+        time_us = table["time"] * 1e6
+        tails = [name for name in table if name != "time" and ".xbias." not in name]
+        if not tails:
+            raise PlotError(f"startup {corner}: no tail probes")
+        for name in tails:
+            axis.plot(time_us, np.abs(table[name]) * 1e6, linewidth=0.7)
+        axis.axvline(2, color="k", linestyle=":", linewidth=1)
+        axis.axvline(12, color="k", linestyle="--", linewidth=1)
+        axis.set_xlim(0, 20)
+        axis.set_title(f"{corner}, {len(tails)} tails", fontsize=9)
+        style(axis, "time (us)", "tail current (uA)" if axis is axes[0] else "")
+    figure.suptitle("Tail currents after a 2 us supply ramp (ramp end dotted, settling limit dashed)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "startup.png", dpi=90)
+    plt.close(figure)
+
+
+def summary(spec):
+    """Lowest, typical and highest figure of each row, as the datasheet's table takes them."""
+    path = spec / "values.csv"
+    if not path.is_file():
+        raise PlotError(f"{path}: missing")
+    rows = {}
+    for line in path.read_text().splitlines()[1:]:
+        fields = line.split(",")
+        if len(fields) != 5:
+            raise PlotError(f"{path}: unreadable line {line!r}")
+        name, where, value, unit, netlist = fields
+        try:
+            number = float(value)
+        except ValueError:
+            raise PlotError(f"{path}: {name} at {where} is {value!r}") from None
+        entry = rows.setdefault(name, {"unit": unit, "values": [], "typical": None})
+        entry["values"].append(number)
+        if where == "tt":
+            entry["typical"] = number
+    lines = []
+    for name, entry in rows.items():
+        values = entry["values"]
+        if entry["typical"] is None:
+            typical = f"{float(np.median(values)):.4g} median"
+        else:
+            typical = f"{entry['typical']:.4g}"
+        lines.append(f"{name:18s} {min(values):10.4g} {typical:>17s} {max(values):10.4g}  {entry['unit']}  ({len(values)} runs)")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", nargs="?", default="build/signoff/pawphase", help="signoff's folder of the run")
+    parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--table", action="store_true", help="print each row's lowest, typical and highest figure")
+    args = parser.parse_args(argv)
+    spec = pathlib.Path(args.run) / "spec"
+    if args.table:
+        try:
+            print(summary(spec))
+        except PlotError as error:
+            print(f"datasheet_plots: {error}", file=sys.stderr)
+            return 1
+        return 0
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        for plot in (plot_irr, plot_mismatch, plot_ripple, plot_startup):
+            plot(spec, out)
+    except PlotError as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet_plots: four plots in {out} from {spec}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,397 @@
+#!/usr/bin/env python3
+"""pawphase model bench: fit pawphase_model at one corner, run it in Icarus, compare it with the chain."""
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import model_fit as fit  # noqa: E402
+
+TEMPLATES = os.path.join(ROOT, "benches", "model")
+MODEL = os.path.join(ROOT, "rtl", "pawphase_model.sv")
+
+# design poles and the two tones of each stage's cubic fit, as in benches/model/stages.sp
+STAGES = [
+    ("s1", 5.0e6, (4.5e6, 5.5e6)),
+    ("s2", 8.5e6, (8.0e6, 9.0e6)),
+    ("s3", 16.0e6, (15.5e6, 16.5e6)),
+    ("s4", 30.0e6, (29.5e6, 30.5e6)),
+]
+SUM_TONES = (15.5e6, 16.5e6)
+BENCH_TONE_V = 0.04
+LOW_LEVEL = 1 / math.sqrt(2)
+TONE_WINDOW = (2e-6, 4e-6)
+
+# model runs
+IRR_HZ = 26e6
+IRR_SETTLE = 10e-6
+IRR_WINDOW = 2e-6
+IIP3_TONES = (15.9e6, 16.1e6)
+IIP3_VPK = 0.01
+IIP3_SETTLE = 10e-6
+IIP3_WINDOW = 10e-6
+
+# limits of a physical fit
+RESIDUAL_MAX = 0.02
+SHAPE_RESIDUAL_MAX = 0.01
+CUBIC_RESIDUAL_MAX = 0.35
+SUM_CUBIC_RESIDUAL_MAX = 0.2
+K3_MAX = 100.0
+SLOPE_TOLERANCE_DB = 1.0
+
+
+class BenchError(Exception):
+    pass
+
+
+def require(name, value, low, high, what=""):
+    if not (np.isfinite(value) and low <= value <= high):
+        raise BenchError(f"{name} = {value:.6g} is outside {low:g} to {high:g}{what}")
+
+
+# decks
+
+def write_deck(work, template, deck, replacements):
+    with open(os.path.join(TEMPLATES, template)) as handle:
+        text = handle.read()
+    for key, value in replacements.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BenchError(f"{template}: placeholders left: {', '.join(sorted(set(left)))}")
+    path = os.path.join(work, deck)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def run_deck(work, deck, outputs):
+    log = os.path.splitext(deck)[0] + ".log"
+    with open(os.path.join(work, log), "w") as handle:
+        code = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=handle, stderr=subprocess.STDOUT).returncode
+    with open(os.path.join(work, log)) as handle:
+        text = handle.read()
+    problem = re.search(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted).*$", text)
+    if code != 0 or problem:
+        detail = problem.group(0).strip() if problem else f"exit code {code}"
+        raise BenchError(f"{deck}: simulation failed: {detail} (see {log})")
+    for name in outputs:
+        if not os.path.isfile(os.path.join(work, name)):
+            raise BenchError(f"{deck}: {name} was not written (see {log})")
+
+
+def simulate(work):
+    common = {
+        "HEADER": os.environ["SIGNOFF_HEADER"],
+        "NETLIST": os.environ["SIGNOFF_NETLIST"],
+        "ROOT": ROOT,
+    }
+    jobs = [
+        (write_deck(work, "stages.sp", "stages_high.sp", dict(common, RUN_AC="1", LEVEL="1", TAG="high")),
+         ["stages_ac_i.dat", "stages_ac_q.dat", "stages_tones_high.dat"]),
+        (write_deck(work, "stages.sp", "stages_low.sp", dict(common, RUN_AC="0", LEVEL=f"{LOW_LEVEL:.8f}",
+                                                               TAG="low")),
+         ["stages_tones_low.dat"]),
+        (write_deck(work, "chain.sp", "chain.sp", common), ["chain_op.dat", "chain_desired.dat", "chain_image.dat"]),
+        (write_deck(work, "sum.sp", "sum.sp", common),
+         ["sum_ac_i.dat", "sum_ac_q.dat", "sum_tones_high.dat", "sum_tones_low.dat"]),
+    ]
+    # two ngspice runs at once, the longest first
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(run_deck, work, os.path.basename(deck), outputs) for deck, outputs in jobs]
+        for run in runs:
+            run.result()
+
+
+# fits
+
+def complex_columns(table, name):
+    return table[f"{name}_re"] + 1j * table[f"{name}_im"]
+
+
+def fit_stages(work, log):
+    names = [name for name, _, _ in STAGES]
+    sweep_i = fit.load_table(os.path.join(work, "stages_ac_i.dat"),
+                             ["frequency"] + [f"{n}_{kind}_{part}" for n in names for kind in ("ii", "iq")
+                                              for part in ("re", "im")])
+    sweep_q = fit.load_table(os.path.join(work, "stages_ac_q.dat"),
+                             ["frequency"] + [f"{n}_{kind}_{part}" for n in names for kind in ("qq", "qi")
+                                              for part in ("re", "im")])
+    if not np.allclose(sweep_i["frequency"], sweep_q["frequency"], rtol=1e-9):
+        raise BenchError("the I-driven and Q-driven sweeps have different frequencies")
+    records = {}
+    for level in ("high", "low"):
+        records[level] = fit.load_table(os.path.join(work, f"stages_tones_{level}.dat"),
+                                        ["time"] + [f"{n}_{kind}" for n in names for kind in ("in", "out_i", "out_q")])
+
+    stages = []
+    frequency = sweep_i["frequency"]
+    for name, design_hz, tones in STAGES:
+        i_to_i = complex_columns(sweep_i, f"{name}_ii")
+        i_to_q = complex_columns(sweep_i, f"{name}_iq")
+        stage = fit.fit_stage(frequency, -i_to_i, -i_to_q, design_hz)
+        stage.update(fit.fit_quadrature(i_to_i, i_to_q, complex_columns(sweep_q, f"{name}_qq"),
+                                        complex_columns(sweep_q, f"{name}_qi")))
+
+        require(f"{name}_pole_mhz", stage["pole_hz"] / 1e6, design_hz / 2e6, design_hz * 2 / 1e6,
+                f" MHz (design {design_hz / 1e6:g} MHz)")
+        require(f"{name}_a", stage["a"], 0.5, 1.2)
+        require(f"{name}_floor", stage["floor"], 0.0, 0.3, " of the pole")
+        require(f"{name}_coupling_khz", stage["coupling_hz"] / 1e3, 20, 1000, " kHz")
+        require(f"{name}_load_doublet", stage["load_zero_hz"] / stage["load_pole_hz"], 0.5, 2.0,
+                " (zero over pole)")
+        for corner in ("load_zero_hz", "load_pole_hz"):
+            require(f"{name}_{corner}", stage[corner] / stage["pole_hz"], 0.25, 4.0, " of the stage's pole")
+        require(f"{name}_parasitic_mhz", stage["parasitic_hz"] / 1e6, 100, 10000, " MHz")
+        require(f"{name}_shape_residual", stage["shape_residual"], 0.0, SHAPE_RESIDUAL_MAX)
+        require(f"{name}_residual", stage["residual"], 0.0, RESIDUAL_MAX)
+        require(f"{name}_gain_err_pct", 100 * stage["gain_err"], -10, 10, " %")
+        require(f"{name}_phase_err_deg", stage["phase_err_deg"], -10, 10, " degrees")
+        require(f"{name}_quadrature_residual", stage["quadrature_residual"], 0.0, RESIDUAL_MAX)
+
+        # cubic of the common-source pair, seen on the I outputs through the output node
+        def gate(at, stage=stage):
+            return complex(fit.stage_gate(at, stage["coupling_hz"]))
+
+        def to_low_pass(at, stage=stage):
+            return complex(-stage["a"] * fit.stage_output(at, stage["load_zero_hz"], stage["load_pole_hz"],
+                                                          stage["parasitic_hz"]))
+
+        cubic = {}
+        for level, expected in (("high", BENCH_TONE_V), ("low", BENCH_TONE_V * LOW_LEVEL)):
+            record = records[level]
+            cubic[level] = fit.cubic_fit(record["time"], record[f"{name}_in"],
+                                         [(record[f"{name}_out_i"], to_low_pass),
+                                          (record[f"{name}_out_q"], lambda at: 0j)],
+                                         tones, TONE_WINDOW, gate=gate, expected_amplitude=expected)
+            require(f"{name}_k3_{level}", cubic[level]["k3"], 1e-6, K3_MAX, " per V^2")
+            require(f"{name}_cubic_residual_{level}", cubic[level]["cubic_residual"], 0.0, CUBIC_RESIDUAL_MAX)
+        step_db, slope_error_db = fit.cubic_slope_db(cubic["high"], cubic["low"])
+        require(f"{name}_tone_step_db", step_db, 2.9, 3.1, " dB")
+        require(f"{name}_im3_slope_error_db", slope_error_db, 0.0, SLOPE_TOLERANCE_DB, " dB off the cubic 9 dB")
+        stage["k3"] = cubic["low"]["k3"]
+        stage["cubic_residual"] = cubic["low"]["cubic_residual"]
+        stage["k3_high"] = cubic["high"]["k3"]
+        stage["name"] = name
+        stages.append(stage)
+        log.append(f"{name}: A {stage['a']:.4f}, pole {stage['pole_hz'] / 1e6:.4f} MHz, floor "
+                   f"{100 * stage['floor']:.3f} %, coupling {stage['coupling_hz'] / 1e3:.1f} kHz, load doublet "
+                   f"{stage['load_zero_hz'] / 1e6:.3f}/{stage['load_pole_hz'] / 1e6:.3f} MHz, parasitic pole "
+                   f"{stage['parasitic_hz'] / 1e6:.1f} MHz, residual {100 * stage['residual']:.3f} % (shape "
+                   f"{100 * stage['shape_residual']:.3f} %)")
+        log.append(f"{name}: Q path {100 * stage['gain_err']:+.4f} %, {stage['phase_err_deg']:+.4f} deg, residual "
+                   f"{100 * stage['quadrature_residual']:.3f} %; k3 {stage['k3_high']:.4f} at "
+                   f"{1e3 * cubic['high']['amplitude']:.2f} mV and {stage['k3']:.4f} at "
+                   f"{1e3 * cubic['low']['amplitude']:.2f} mV a tone, residual {stage['cubic_residual']:.3f}, "
+                   f"products {slope_error_db:.2f} dB off the cubic slope")
+    return stages
+
+
+def fit_sum(work, log):
+    path_i = fit.load_table(os.path.join(work, "sum_ac_i.dat"), ["frequency", "i_re", "i_im"])
+    path_q = fit.load_table(os.path.join(work, "sum_ac_q.dat"), ["frequency", "q_re", "q_im"])
+    frequency = path_i["frequency"]
+    gain_i = complex_columns(path_i, "i")
+    gain_q = complex_columns(path_q, "q")
+    fit.check_finite("sum response", gain_i, gain_q)
+    at_16 = fit.interpolate(frequency, gain_i, 16e6)
+    for at in (16e6, IRR_HZ):
+        ratio = fit.interpolate(path_q["frequency"], gain_q, at) / fit.interpolate(frequency, gain_i, at)
+        require(f"sum_q_gain_err_pct_{at / 1e6:g}mhz", 100 * (abs(ratio) - 1), -10, 10, " %")
+        require(f"sum_q_phase_err_deg_{at / 1e6:g}mhz", math.degrees(np.angle(ratio)), -10, 10, " degrees")
+    gain = (abs(at_16) + abs(fit.interpolate(path_q["frequency"], gain_q, 16e6))) / 2
+    require("sum_gain", gain, 0.5, 2.0)
+
+    def transfer(at):
+        return fit.interpolate(frequency, gain_i, at)
+
+    cubic = {}
+    for level, expected in (("high", BENCH_TONE_V), ("low", BENCH_TONE_V * LOW_LEVEL)):
+        record = fit.load_table(os.path.join(work, f"sum_tones_{level}.dat"), ["time", "vin", "vout"])
+        cubic[level] = fit.cubic_fit(record["time"], record["vin"], [(record["vout"], transfer)], SUM_TONES,
+                                     TONE_WINDOW, expected_amplitude=expected)
+        require(f"sum_k3_{level}", cubic[level]["k3"], 1e-6, K3_MAX, " per V^2")
+        require(f"sum_cubic_residual_{level}", cubic[level]["cubic_residual"], 0.0, SUM_CUBIC_RESIDUAL_MAX)
+    step_db, slope_error_db = fit.cubic_slope_db(cubic["high"], cubic["low"])
+    require("sum_tone_step_db", step_db, 2.9, 3.1, " dB")
+    require("sum_im3_slope_error_db", slope_error_db, 0.0, SLOPE_TOLERANCE_DB, " dB off the cubic 9 dB")
+    log.append(f"sum: gain {gain:.4f} at 16 MHz, k3 {cubic['high']['k3']:.4f} and {cubic['low']['k3']:.4f}, "
+               f"residual {cubic['low']['cubic_residual']:.3f}, products {slope_error_db:.2f} dB off the cubic slope")
+    return {"gain": gain, "k3": cubic["low"]["k3"]}
+
+
+def read_chain(work, log):
+    levels = fit.load_row(os.path.join(work, "chain_op.dat"), ["output_cm_v", "diode_gate_v", "tail_unit_a"])
+    desired = fit.load_table(os.path.join(work, "chain_desired.dat"), ["frequency", "desired_re", "desired_im"])
+    image = fit.load_table(os.path.join(work, "chain_image.dat"), ["frequency", "image_re", "image_im"])
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    test = {
+        "ib": levels["tail_unit_a"],
+        "cm": levels["output_cm_v"],
+        "vg": levels["diode_gate_v"],
+    }
+    require("test_ib_ua", 1e6 * test["ib"], 10, 60, " uA")
+    require("test_cm_v", test["cm"], 0.3, vdd, " V")
+    require("test_vg_v", test["vg"], 0.2, vdd, " V")
+    point = np.flatnonzero(np.isclose(desired["frequency"], IRR_HZ, rtol=1e-9))
+    if len(point) != 1 or not np.isclose(image["frequency"][point[0]], IRR_HZ, rtol=1e-9):
+        raise BenchError(f"the chain's sweeps have no point at {IRR_HZ:g} Hz")
+    gain_desired = abs(complex_columns(desired, "desired")[point[0]])
+    gain_image = abs(complex_columns(image, "image")[point[0]])
+    if not gain_image > 0:
+        raise BenchError("the chain's image gain is zero")
+    rejection = 20 * math.log10(gain_desired / gain_image)
+    if rejection <= 0:
+        raise BenchError(f"the chain passes the image ({rejection:.2f} dB); the drive's sequence is swapped")
+    log.append(f"chain: image rejection {rejection:.3f} dB at 26 MHz, desired gain {20 * math.log10(gain_desired):.3f} "
+               f"dB; test pin levels {1e6 * test['ib']:.3f} uA, {test['cm']:.4f} V, {test['vg']:.4f} V")
+    return {"irr_db": rejection, "gain_db": 20 * math.log10(gain_desired), "test": test}
+
+
+# model
+
+def model_parameters(stages, summing, test):
+    values = {}
+    for stage in stages:
+        prefix = stage["name"].upper()
+        values.update({
+            f"{prefix}_A": stage["a"],
+            f"{prefix}_POLE_HZ": stage["pole_hz"],
+            f"{prefix}_FLOOR": stage["floor"],
+            f"{prefix}_COUPLING_HZ": stage["coupling_hz"],
+            f"{prefix}_LOAD_ZERO_HZ": stage["load_zero_hz"],
+            f"{prefix}_LOAD_POLE_HZ": stage["load_pole_hz"],
+            f"{prefix}_PARASITIC_HZ": stage["parasitic_hz"],
+            f"{prefix}_GAIN_ERR": stage["gain_err"],
+            f"{prefix}_PHASE_ERR_DEG": stage["phase_err_deg"],
+            f"{prefix}_K3": stage["k3"],
+        })
+    values.update({
+        "SUM_GAIN": summing["gain"],
+        "SUM_K3": summing["k3"],
+        "TEST_IB_A": test["ib"],
+        "TEST_CM_V": test["cm"],
+        "TEST_VG_V": test["vg"],
+    })
+    return values
+
+
+def write_parameters(path, values, corner):
+    lines = [f"// pawphase_model parameters fitted at corner {corner}", "`define PAWPHASE_MODEL_PARAMS \\"]
+    items = [f"    .{name}({value:.9e})" for name, value in values.items()]
+    lines += [item + ", \\" for item in items[:-1]] + [items[-1]]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def compile_model(work):
+    binary = os.path.join(work, "tb_model.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-I", work, "-o", binary, MODEL,
+                             os.path.join(TEMPLATES, "tb_model.sv")], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def run_model(work, binary, name, tones, amplitude, sequence, settle, window):
+    path = os.path.join(work, f"model_{name}.dat")
+    arguments = ["vvp", "-n", binary, f"+first={tones[0]:.9e}", f"+amplitude={amplitude:.9e}",
+                 f"+sequence={sequence:g}", f"+settle={settle:.9e}", f"+window={window:.9e}", f"+out={path}"]
+    if len(tones) > 1:
+        arguments.append(f"+second={tones[1]:.9e}")
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(path):
+        raise BenchError(f"model run {name} failed: {(result.stdout + result.stderr).strip()}")
+    return fit.read_record(path)
+
+
+def run_models(work, log):
+    binary = compile_model(work)
+    runs = {
+        "desired": ((IRR_HZ,), 0.01, 1, IRR_SETTLE, IRR_WINDOW),
+        "image": ((IRR_HZ,), 0.01, -1, IRR_SETTLE, IRR_WINDOW),
+        "two_tone_high": (IIP3_TONES, IIP3_VPK, 1, IIP3_SETTLE, IIP3_WINDOW),
+        "two_tone_low": (IIP3_TONES, IIP3_VPK * LOW_LEVEL, 1, IIP3_SETTLE, IIP3_WINDOW),
+    }
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(run_model, work, binary, name, *settings) for name, settings in runs.items()}
+        records = {name: future.result() for name, future in futures.items()}
+    irr = fit.model_irr(records["desired"], records["image"], IRR_HZ, (IRR_SETTLE, IRR_SETTLE + IRR_WINDOW))
+
+    window = (IIP3_SETTLE, IIP3_SETTLE + IIP3_WINDOW)
+    levels = {name: fit.model_intercept(records[f"two_tone_{name}"], IIP3_TONES, window) for name in ("high", "low")}
+    step_db, slope_error_db = fit.cubic_slope_db(levels["high"], levels["low"])
+    require("model_tone_step_db", step_db, 2.9, 3.1, " dB")
+    require("model_im3_slope_error_db", slope_error_db, 0.0, SLOPE_TOLERANCE_DB, " dB off the cubic 9 dB")
+    log.append(f"model: image rejection {irr['irr_db']:.3f} dB at 26 MHz, desired gain "
+               f"{20 * math.log10(irr['gain_desired']):.3f} dB; IIP3 {levels['low']['iip3_vpk']:.4f} V from "
+               f"{1e3 * levels['low']['amplitude']:.2f} mV a tone ({levels['high']['iip3_vpk']:.4f} V from "
+               f"{1e3 * levels['high']['amplitude']:.2f} mV), products {slope_error_db:.2f} dB off the cubic slope")
+    return {"irr_db": irr["irr_db"], "gain_db": 20 * math.log10(irr["gain_desired"]),
+            "iip3_vpk": levels["low"]["iip3_vpk"]}
+
+
+def main():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            print(f"model: {name} is not set; signoff runs this bench", file=sys.stderr)
+            return 1
+    work = os.environ["SIGNOFF_DIR"]
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    log = [f"pawphase_model fit at corner {corner}"]
+    try:
+        simulate(work)
+        stages = fit_stages(work, log)
+        summing = fit_sum(work, log)
+        chain = read_chain(work, log)
+        write_parameters(os.path.join(work, "pawphase_model_params.svh"),
+                         model_parameters(stages, summing, chain["test"]), corner)
+        model = run_models(work, log)
+    except (BenchError, fit.MeasureError, OSError, ValueError, np.linalg.LinAlgError) as problem:
+        log.append(f"failed: {problem}")
+        with open(os.path.join(work, "model_fit.log"), "w") as handle:
+            handle.write("\n".join(log) + "\n")
+        print(f"model: {problem}", file=sys.stderr)
+        return 1
+
+    error_db = abs(model["irr_db"] - chain["irr_db"])
+    log.append(f"image rejection at 26 MHz: model {model['irr_db']:.3f} dB, transistors {chain['irr_db']:.3f} dB, "
+               f"error {error_db:.3f} dB")
+    with open(os.path.join(work, "model_fit.log"), "w") as handle:
+        handle.write("\n".join(log) + "\n")
+
+    figures = {
+        "irr26_error_db": error_db,
+        "iip3_vpk": model["iip3_vpk"],
+        "model_irr26_db": model["irr_db"],
+        "chain_irr26_db": chain["irr_db"],
+        "model_gain26_db": model["gain_db"],
+        "chain_gain26_db": chain["gain_db"],
+    }
+    for stage in stages:
+        name = stage["name"]
+        figures.update({
+            f"{name}_pole_mhz": stage["pole_hz"] / 1e6,
+            f"{name}_a": stage["a"],
+            f"{name}_floor_pct": 100 * stage["floor"],
+            f"{name}_gain_err_pct": 100 * stage["gain_err"],
+            f"{name}_phase_err_deg": stage["phase_err_deg"],
+            f"{name}_k3": stage["k3"],
+        })
+    figures["sum_gain"] = summing["gain"]
+    figures["sum_k3"] = summing["k3"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,288 @@
+"""Known-answer tests of the model fit (scripts/model_fit.py) and of pawphase_model in Icarus."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import model_bench  # noqa: E402
+import model_fit as fit  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "model")
+MODEL = os.path.join(ROOT, "rtl", "pawphase_model.sv")
+SWEEP = np.logspace(6, 8, 101)
+
+STAGE_16 = dict(a=0.85, pole_hz=16e6, floor=0.0, coupling_hz=0.2e6, load_zero_hz=17.6e6, load_pole_hz=14.4e6,
+                parasitic_hz=300e6)
+STAGE_5 = dict(a=0.81, pole_hz=5e6, floor=0.04, coupling_hz=0.3e6, load_zero_hz=5.6e6, load_pole_hz=4.3e6,
+               parasitic_hz=250e6)
+
+
+def sweeps(stage, ratio=1.0):
+    """I-driven and Q-driven responses of a stage as the stage bench reads them."""
+    low, high = fit.stage_response(SWEEP, stage)
+    return -low, -high, -ratio * low, ratio * high
+
+
+# stage fit
+
+@pytest.mark.parametrize("stage", [STAGE_16, STAGE_5])
+def test_stage_fit_recovers_known_stage(stage):
+    i_to_i, i_to_q, _, _ = sweeps(stage)
+    result = fit.fit_stage(SWEEP, -i_to_i, -i_to_q, stage["pole_hz"] * 0.9)
+    assert result["pole_hz"] == pytest.approx(stage["pole_hz"], rel=1e-6)
+    assert result["floor"] == pytest.approx(stage["floor"], abs=1e-6)
+    assert result["a"] == pytest.approx(stage["a"], rel=1e-4)
+    assert result["coupling_hz"] == pytest.approx(stage["coupling_hz"], rel=1e-3)
+    assert result["load_zero_hz"] == pytest.approx(stage["load_zero_hz"], rel=1e-3)
+    assert result["load_pole_hz"] == pytest.approx(stage["load_pole_hz"], rel=1e-3)
+    assert result["parasitic_hz"] == pytest.approx(stage["parasitic_hz"], rel=1e-2)
+    assert result["residual"] < 1e-4
+
+
+def test_stage_null_sits_at_pole_less_floor():
+    # one stage fed the image sequence (Q lagging I) gives -H_L - jH_H on its I output
+    frequency = np.linspace(4e6, 6e6, 20001)
+    low, high = fit.stage_shape(frequency, 5e6, 0.04)
+    null = frequency[np.argmin(np.abs(-low - 1j * high))]
+    assert null == pytest.approx(5e6 * 0.96, rel=1e-3)
+
+
+def test_stage_fit_sees_a_swapped_high_pass():
+    i_to_i, i_to_q, _, _ = sweeps(STAGE_16)
+    try:
+        result = fit.fit_stage(SWEEP, -i_to_i, i_to_q, 16e6)
+    except fit.FitError:
+        return
+    assert result["residual"] > model_bench.RESIDUAL_MAX or not 0 <= result["floor"] <= 0.3
+
+
+def test_stage_fit_scales_with_gain():
+    i_to_i, i_to_q, _, _ = sweeps(STAGE_16)
+    result = fit.fit_stage(SWEEP, -2 * i_to_i, -2 * i_to_q, 16e6)
+    assert result["a"] == pytest.approx(2 * STAGE_16["a"], rel=1e-4)
+
+
+def test_stage_fit_refuses_bad_input():
+    i_to_i, i_to_q, _, _ = sweeps(STAGE_16)
+    garbled = -i_to_q.copy()
+    garbled[40] = np.nan
+    with pytest.raises(fit.FitError, match="non-finite"):
+        fit.fit_stage(SWEEP, -i_to_i, garbled, 16e6)
+    with pytest.raises(fit.FitError, match="at least 20 points"):
+        fit.fit_stage(SWEEP[:10], -i_to_i[:10], -i_to_q[:10], 16e6)
+    with pytest.raises(fit.FitError, match="does not span"):
+        fit.fit_stage(SWEEP[:40], -i_to_i[:40], -i_to_q[:40], 16e6)
+
+
+# Q path against I
+
+def test_quadrature_without_error():
+    result = fit.fit_quadrature(*sweeps(STAGE_16))
+    assert abs(result["gain_err"]) < 1e-12
+    assert abs(result["phase_err_deg"]) < 1e-10
+
+
+@pytest.mark.parametrize("gain_err, phase_deg", [(0.03, -2.0), (-0.05, 4.0)])
+def test_quadrature_with_error(gain_err, phase_deg):
+    ratio = (1 + gain_err) * np.exp(1j * math.radians(phase_deg))
+    result = fit.fit_quadrature(*sweeps(STAGE_16, ratio))
+    assert result["gain_err"] == pytest.approx(gain_err, abs=1e-9)
+    assert result["phase_err_deg"] == pytest.approx(phase_deg, abs=1e-7)
+    assert result["quadrature_residual"] < 1e-9
+
+
+def test_quadrature_sees_a_swapped_q_path():
+    i_to_i, i_to_q, q_to_q, q_to_i = sweeps(STAGE_16)
+    result = fit.fit_quadrature(i_to_i, i_to_q, q_to_q, -q_to_i)
+    assert result["quadrature_residual"] > model_bench.RESIDUAL_MAX
+
+
+def test_quadrature_refuses_nan():
+    i_to_i, i_to_q, q_to_q, q_to_i = sweeps(STAGE_16)
+    q_to_i[3] = np.nan
+    with pytest.raises(fit.FitError, match="non-finite"):
+        fit.fit_quadrature(i_to_i, i_to_q, q_to_q, q_to_i)
+
+
+# cubic terms from two tones
+
+TONES = (15.5e6, 16.5e6)
+WINDOW = (2e-6, 4e-6)
+
+
+def two_tone(k3, amplitude=0.04, gate=0.9, gain=-0.85, stop=4e-6):
+    time = np.arange(0.0, stop - 1e-13, 0.5e-9)
+    drive = amplitude * (np.sin(2 * math.pi * TONES[0] * time) + np.sin(2 * math.pi * TONES[1] * time))
+    inner = gate * drive
+    return time, drive, gain * (inner - k3 * inner ** 3)
+
+
+@pytest.mark.parametrize("k3", [6.0, 12.0, -3.0])
+def test_cubic_fit_known_coefficient(k3):
+    time, drive, output = two_tone(k3)
+    result = fit.cubic_fit(time, drive, [(output, lambda at: -0.85), (0 * output, lambda at: 0j)], TONES, WINDOW,
+                           gate=lambda at: 0.9, expected_amplitude=0.04)
+    assert result["k3"] == pytest.approx(k3, rel=1e-6)
+    assert result["cubic_residual"] < 1e-6
+    assert result["amplitude"] == pytest.approx(0.04, rel=1e-9)
+
+
+def test_cubic_fit_needs_the_gate():
+    # leaving out a gate of 0.9 reads k3 low by 0.81
+    time, drive, output = two_tone(6.0)
+    result = fit.cubic_fit(time, drive, [(output, lambda at: -0.85 * 0.9)], TONES, WINDOW)
+    assert result["k3"] == pytest.approx(6.0 * 0.81, rel=1e-6)
+
+
+def test_cubic_fit_refuses_bad_records(tmp_path):
+    time, drive, output = two_tone(6.0)
+    garbled = output.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(fit.FitError, match="non-finite"):
+        fit.cubic_fit(time, drive, [(garbled, lambda at: -0.85)], TONES, WINDOW)
+    short_time, short_drive, short_output = two_tone(6.0, stop=3.5e-6)
+    with pytest.raises(fit.MeasureError):
+        fit.cubic_fit(short_time, short_drive, [(short_output, lambda at: -0.85)], TONES, WINDOW)
+    with pytest.raises(fit.FitError, match="the bench sets"):
+        fit.cubic_fit(time, drive, [(output, lambda at: -0.85)], TONES, WINDOW, expected_amplitude=0.08)
+    with pytest.raises(fit.MeasureError, match="no such file"):
+        fit.load_table(str(tmp_path / "stages_tones_high.dat"), ["time"])
+
+
+def test_cubic_slope():
+    high = {"amplitude": 0.04, "products": np.array([1e-4, 2e-4])}
+    low = {"amplitude": 0.04 / math.sqrt(2), "products": high["products"] * 10 ** (-9 / 20)}
+    step, error = fit.cubic_slope_db(high, low)
+    assert step == pytest.approx(3.0103, abs=1e-4)
+    assert error == pytest.approx(0.0103 * 3, abs=1e-3)
+    low["products"] = high["products"] * np.array([10 ** (-9 / 20), 10 ** (-6 / 20)])
+    assert fit.cubic_slope_db(high, low)[1] == pytest.approx(3.0309, abs=1e-3)
+
+
+# image rejection of model records
+
+def record(gain, phase=0.3, frequency=26e6, stop=1e-6, amplitude=0.01):
+    time = np.arange(0.0, stop - 1e-13, 0.5e-9)
+    vin_i = amplitude * np.cos(2 * math.pi * frequency * time)
+    vout = gain * amplitude * np.cos(2 * math.pi * frequency * time + phase)
+    return {"time": time, "vin_i": vin_i, "vin_q": 0 * time, "vout": vout}
+
+
+def test_model_irr_known_answer():
+    result = fit.model_irr(record(2.0), record(0.02, phase=-1.0), 26e6, (0.0, 1e-6))
+    assert result["irr_db"] == pytest.approx(40.0, abs=1e-6)
+    assert result["gain_desired"] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_model_irr_swapped_sequence_fails():
+    with pytest.raises(fit.FitError, match="swapped"):
+        fit.model_irr(record(0.02), record(2.0), 26e6, (0.0, 1e-6))
+
+
+def test_model_irr_refuses_bad_records(tmp_path):
+    garbled = record(2.0)
+    garbled["vout"][100] = np.nan
+    with pytest.raises(fit.FitError, match="non-finite"):
+        fit.model_irr(garbled, record(0.02), 26e6, (0.0, 1e-6))
+    with pytest.raises(fit.MeasureError):
+        fit.model_irr(record(2.0, stop=0.5e-6), record(0.02), 26e6, (0.0, 1e-6))
+    with pytest.raises(fit.MeasureError, match="no such file"):
+        fit.read_record(str(tmp_path / "model_desired.dat"))
+    with pytest.raises(fit.MeasureError, match="not numeric"):
+        fit.read_record(os.path.join(CASES, "record_garbled.dat"))
+
+
+# intercept of model records
+
+def two_tone_record(products, amplitude=0.01, gain=2.0):
+    time = np.arange(0.0, 10e-6 - 1e-13, 0.5e-9)
+    vin_i = amplitude * (np.cos(2 * math.pi * 15.9e6 * time) + np.cos(2 * math.pi * 16.1e6 * time))
+    vout = gain * vin_i + products[0] * np.cos(2 * math.pi * 15.7e6 * time) + \
+        products[1] * np.cos(2 * math.pi * 16.3e6 * time)
+    return {"time": time, "vin_i": vin_i, "vin_q": 0 * time, "vout": vout}
+
+
+@pytest.mark.parametrize("products", [(1e-5, 4e-5), (4e-5, 1e-5)])
+def test_model_intercept_takes_the_larger_product(products):
+    result = fit.model_intercept(two_tone_record(products), (15.9e6, 16.1e6), (0.0, 10e-6))
+    assert result["iip3_vpk"] == pytest.approx(0.01 * math.sqrt(0.02 / 4e-5), rel=1e-6)
+
+
+def test_model_intercept_refuses_a_floor():
+    with pytest.raises(fit.FitError, match="numerical floor"):
+        fit.model_intercept(two_tone_record((1e-5, 0.0)), (15.9e6, 16.1e6), (0.0, 10e-6))
+
+
+# pawphase_model in Icarus
+
+def icarus():
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog (iverilog, vvp) is not installed"
+
+
+def compile_bench(tmp_path, bench, *options):
+    icarus()
+    binary = str(tmp_path / (bench + ".vvp"))
+    result = subprocess.run(["iverilog", "-g2012", *options, "-o", binary, MODEL, os.path.join(CASES, bench + ".sv")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return binary
+
+
+@pytest.mark.parametrize("floor", [0.0, 0.04])
+def test_stage_model_matches_analytic_response(tmp_path, floor):
+    binary = compile_bench(tmp_path, "tb_stage", f"-DFLOOR={floor}")
+    stage = dict(STAGE_16, floor=floor)
+    for frequency in (16e6, 26e6):
+        path = str(tmp_path / f"stage_{frequency:g}.dat")
+        result = subprocess.run(["vvp", "-n", binary, f"+frequency={frequency:g}", f"+out={path}"],
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+        table = fit.load_table(path, ["time", "vin_i", "out_i", "out_q"])
+        window = (10e-6, 11e-6)
+        drive = fit.tone(table["time"], table["vin_i"], frequency, *window)
+        low, high = fit.stage_response(np.array([frequency]), stage)
+        for name, expected in (("out_i", -low[0]), ("out_q", -high[0])):
+            measured = fit.tone(table["time"], table[name], frequency, *window) / drive
+            assert 20 * math.log10(abs(measured / expected)) == pytest.approx(0.0, abs=0.1)
+            assert math.degrees(abs(np.angle(measured / expected))) < 1.0
+
+
+def test_model_passes_desired_and_rejects_image(tmp_path):
+    stages = []
+    for name, pole in (("s1", 5.14e6), ("s2", 8.8e6), ("s3", 16.4e6), ("s4", 30.9e6)):
+        stages.append(dict(name=name, a=0.86, pole_hz=pole, floor=0.034, coupling_hz=0.22e6,
+                           load_zero_hz=1.09 * pole, load_pole_hz=pole, parasitic_hz=300e6, gain_err=0.0,
+                           phase_err_deg=0.0, k3=0.0))
+    icarus()
+    model_bench.write_parameters(str(tmp_path / "pawphase_model_params.svh"),
+                                 model_bench.model_parameters(stages, {"gain": 1.1, "k3": 0.0},
+                                                              {"ib": 30e-6, "cm": 1.0, "vg": 0.66}), "test")
+    binary = model_bench.compile_model(str(tmp_path))
+    window = (model_bench.IRR_SETTLE, model_bench.IRR_SETTLE + model_bench.IRR_WINDOW)
+    records = {sequence: model_bench.run_model(str(tmp_path), binary, f"sequence_{sequence}", (26e6,), 0.01,
+                                               sequence, model_bench.IRR_SETTLE, model_bench.IRR_WINDOW)
+               for sequence in (1, -1)}
+    result = fit.model_irr(records[1], records[-1], 26e6, window)
+    desired = fit.chain_response(26e6, stages, 1.1, 1)
+    image = fit.chain_response(26e6, stages, 1.1, -1)
+    assert abs(desired) > 10 * abs(image)
+    assert result["irr_db"] == pytest.approx(20 * math.log10(abs(desired) / abs(image)), abs=0.1)
+    assert 20 * math.log10(result["gain_desired"]) == pytest.approx(20 * math.log10(abs(desired)), abs=0.1)
+
+
+def test_model_test_pin(tmp_path):
+    binary = compile_bench(tmp_path, "tb_test_pin")
+    result = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True)
+    assert result.returncode == 0
+    readings = dict(line.split() for line in result.stdout.splitlines() if len(line.split()) == 2)
+    expected = {"000": 0.0, "100": 31e-6, "010": 0.95, "001": 0.62, "110": -1.0, "101": -1.0, "011": -1.0,
+                "111": -1.0}
+    assert {code: float(value) for code, value in readings.items()} == pytest.approx(expected, abs=1e-12)
