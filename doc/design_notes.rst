@@ -286,3 +286,68 @@ with ``foreach`` and read ``@n.xmux.$device[vds]``. ngspice takes
 vector and printed 0 at every crossing (crossings record, first run). The
 bench now names each device in full.
 
+
+Model: pole, floor and gain alone miss by 15 dB
+-----------------------------------------------
+
+The first fit took A, ωp and ωz of each stage from its AC response over 1 to
+100 MHz and read 58.8 dB of image rejection at 26 MHz at tt against the
+chain's 43.7 dB, with a residual of 12 to 15% (model bench, tt, first fit).
+The input coupling corner near 0.2 MHz and a lag common to both paths, about
+4 to 5° at 26 MHz, bent the three-parameter fit. Adding the coupling corner and
+an output pole near 300 MHz brought the error to 0.8 dB, but the floor then
+came out at 0.6 to 2.4% where the stage bench reads 3.5%. We now take the pole
+and the floor from the ratio of the low-pass to the high-pass response, which
+no factor common to both paths can move, and fit the common factors apart.
+That left a residual of 3 to 4% as a doublet near each pole, which the model
+now carries at the output node, and the error became 0.37 dB (model bench,
+tt). We take the doublet to be the followers' output conductance rising across
+the pole. No run has shown that cause.
+
+Model: the cubic term is in the pair
+------------------------------------
+
+With the cubic term at the stage's input, the two-tone fit left a residual of
+0.79, because the Q outputs carry third-order products 19 dB below the I
+outputs (model bench, tt). The distortion comes from the common-source pair
+and not from the followers, so the model puts k3 on the pair's current. The
+residual fell to 0.19 and k3 agrees within 3% between two levels.
+
+Model: the first stage read 3° of phase error
+---------------------------------------------
+
+The first single-stage test read the section's output after the state update
+on the same clock, which added half a step of delay to one path (Icarus test of
+one stage). The testbench now samples before the clock edge, and the model is
+within 0.005 dB of the analytic response at 16 and 26 MHz.
+
+Controller clocked twice per edge in d_cosim
+--------------------------------------------
+
+With two thresholds on the adc_bridge (0.35 and 0.65 of vdd), every real edge
+of test_clk reached Icarus as 0, x, 1, so the controller counted each edge
+twice (testpin bench, tt). The bridge now has a single threshold at vdd/2.
+
+Reset never reached the controller
+----------------------------------
+
+A reset held low from time zero makes no event in the logic simulator, so the
+asynchronous reset never ran and the enables stayed unknown. The dac_bridge
+drove the unknown as 0 V, which hid it (testpin bench, tt). The bench now
+starts the reset high and pulses it low from 0.5 to 4 µs.
+
+Hold repair of the controller overflowed
+----------------------------------------
+
+With one clock uncertainty of 1 ns for setup and hold, the flow's hold repair
+at clock-tree build stopped with RSZ-0060 after 102 buffers (flow script). The
+tree's skew is propagated, so the 1 ns allowance for the tester's jitter now
+applies to setup only, with 0.1 ns on hold. The 5% derate is unchanged.
+
+Icarus reported a known 0 as unknown
+------------------------------------
+
+The reset test first read 6 unknown outputs. Icarus 13's ``$isunknown`` on a
+bit of an automatic local picked by a variable index returns 1 for a known 0.
+The test now compares each output with ``!== 1'b0 && !== 1'b1``, and a
+variant with en_cm left out of the reset still reads 2 unknown outputs.

@@ -248,3 +248,12 @@ diode, so that ss devices with bcs passives at 85 C and 1.14 V keep the
 headroom budget. The rows that the plan's budgets serve were rerun at every
 corner in CI and at every crossing (doc/crossings.rst).
 
+
+Two more came with the model and the controller, also without a second
+reader. The model puts each stage's cubic term on the common-source pair's
+current rather than at the stage's input, because the stage's distortion comes
+from the pair, and it adds each stage's coupling corner, a doublet of the load
+near the pole and an output pole near 300 MHz, all fitted at each corner. The
+controller's flow gives the clock 1 ns of uncertainty on setup and 0.1 ns on
+hold, because one allowance for both overflowed the hold repair. The
+model_irr26, logic_bench, logic_reset and flow rows cover them.

@@ -2,7 +2,7 @@ Test-mode controller (pps_testctl)
 ==================================
 
 pps_testctl (rtl/pps_testctl.sv) selects the test mux's input from a serial
-frame that the tester shifts in. It is a 5-bit bit counter, an 18-bit shift
+frame that the tester shifts in. It is a busy flag, a 5-bit bit counter, an 18-bit shift
 register and three enable flip-flops, all on test_clk with an asynchronous
 reset, 27 flip-flops in all. The tester program, the controller and its bench
 are written against the frame below.

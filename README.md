@@ -19,7 +19,7 @@ pawphase is a four-stage active polyphase filter for the low-IF GNSS receiver of
 
 ## Results
 
-The figures below come from one run of `.ci/run` (which runs `make test`, that is the measurement tests and then `signoff run` on each configuration in `signoff/`) in a clean clone at commit 137184a. The whole circuit is simulated with the 16 MHz stage extracted from its drawn layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the five schematic cells, while build/signoff/pawphase/netlists holds the stage as extracted by Magic. The notch row runs on the extracted stage alone. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt.
+The figures below come from one run of `.ci/run` (which runs `make test`, that is the measurement tests and then `signoff run` on each configuration in `signoff/`) in a clean clone at commit 4fdb3f9. Both configurations ended with SIGNOFF PASS. The whole circuit is simulated with the 16 MHz stage extracted from its drawn layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the five schematic cells, while build/signoff/pawphase/netlists holds the stage as extracted by Magic. The notch row runs on the extracted stage alone. The model rows compare the real-number model, fitted at each corner, with that same mixed netlist. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum of each figure, with plots.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The figures below come from one run of `.ci/run` (which runs `make test`, that i
 | ripple_20mhz | ≥ 30 dB | 37.1 dB | tt, 30 samples | 16 MHz stage extracted |
 | startup_settle: every tail within 1% after a 2 µs ramp | ≤ 10 µs | 5.47 µs | slow_cold | 16 MHz stage extracted |
 | startup_nonzero: smallest tail current | ≥ 10 µA | 20.6 µA | slow_cold | 16 MHz stage extracted |
-| testpin: pin current at 0.3 V against a tail | ≤ 3% | 0.044% | fast_hot | 16 MHz stage extracted |
+| testpin: pin current at 0.3 V against a tail, enables from pps_testctl in Icarus through d_cosim | ≤ 3% | 0.044% | fast_hot | 16 MHz stage extracted |
 | testpin_cm: output common mode into 1 MΩ | ≤ 2% | 0.079% | slow_cold | 16 MHz stage extracted |
 | testpin_vg: diode gate into 1 MΩ | ≤ 2% | 0.36% | slow_cold | 16 MHz stage extracted |
 | idd: supply current | ≤ 2.5 mA | 1.99 mA | tt | 16 MHz stage extracted |
@@ -40,8 +40,24 @@ The figures below come from one run of `.ci/run` (which runs `make test`, that i
 | headroom_tail: tail V_DS over V_DSsat, at 1.14, 1.2 and 1.26 V | ≥ 40 mV | 64 mV | fast_hot, 1.14 V | 16 MHz stage extracted |
 | headroom_device: pair, follower and replica V_DS over V_DSsat, same supplies | ≥ 60 mV | 128 mV | fast_hot, 1.14 V | 16 MHz stage extracted |
 | notch: the drawn 16 MHz stage alone, best image rejection from 5 to 50 MHz | ≥ 30 dB | 33.7 dB | fast_hot | extracted |
+| model_irr26: model against transistors, image rejection at 26 MHz | ≤ 2 dB | 0.37 dB | tt | model against 16 MHz stage extracted |
+| iip3 (stretch): input IIP3 per tone, 15.9 and 16.1 MHz | ≥ 0.25 V | 0.174 V, unmet (0.224 V at tt, 0.334 V at fast_hot) | slow_cold | model |
+| logic_bench: failed checks around the model | 0 | 0 of 30,235 | Icarus | RTL |
+| logic_reset: outputs unknown after reset | 0 | 0 | Icarus | RTL |
+| flow_setup: worst setup slack, slow and fast, 5% derate | ≥ 0 ns | 57.18 ns | stock OpenROAD flow | routed |
+| flow_hold: worst hold slack, same | ≥ 0 ns | 0.096 ns | stock OpenROAD flow | routed |
+| flow_violations: routing, antenna, electrical and DRC | 0 | 0 | stock OpenROAD flow | routed |
 
-The rows stage_flat, headroom_tail and headroom_device are the project's own, and testpin_cm and testpin_vg too. The others are the specification's locked rows. At the start-up row the drawn stage's tails are watched through the bias leg that feeds their gate line, because extracted devices are renumbered.
+The rows stage_flat, headroom_tail and headroom_device are the project's own, and testpin_cm and testpin_vg too. The others are the specification's locked rows. iip3 is a stretch row, printed and gating nothing.
+
+Four faults are planted by signoff in copies of the project, and each is caught:
+
+| Fault | Kind | Caught by |
+|---|---|---|
+| stage_hp_follower_gates_swapped | circuit | irr, −7.57 to −7.54 dB |
+| core_stage4_capacitors_of_stage2 | circuit, moves a model figure | model_irr26, 7.0 to 22.9 dB |
+| layout_follower_gate_on_partner | layout | LVS of pps_stage_16m |
+| testctl_stop_bit_unchecked | logic | logic_bench, 255 failed checks | At the start-up row the drawn stage's tails are watched through the bias leg that feeds their gate line, because extracted devices are renumbered.
 
 ## The drawn 16 MHz stage
 
@@ -76,13 +92,12 @@ Each block's shortest bench, and the whole chain's AC bench, was run once outsid
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and every test run prints it. Now it holds:
+`signoff/pending` lists what is not met, and every test run prints it. Every locked row runs and is met. Two project items stay open:
 
-- the real-number model, the test-mode controller with its bench, reset test and flow, the two faults that come with them, and the datasheet, which are not built yet (rows model_irr26, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations);
 - the gain at the ss, bcs, 85 C, 1.14 V crossing, 2.01 dB against 3 dB after two attempts. The chain's gain spreads from 2.0 to 8.6 dB over the crossings, wider than the 3 to 9 dB window;
 - the test replica's PMOS return mirror, whose devices keep 23 to 45 mV over V_DSsat against the 60 mV of a replica device, after three attempts. The pin current stays within 0.8% of a tail at every corner and crossing.
 
-The stretch row iip3 comes with the model and is not measured yet.
+The stretch row iip3 is unmet at tt and slow_cold (above). `signoff run signoff/pawphase.toml --release` reports what stands between the project and a release (see the end of this page).
 
 ## Commands
 
@@ -91,19 +106,22 @@ make sim         # the main benches at tt (CORNER=slow_cold or fast_hot for othe
 make layout      # the drawn 16 MHz stage into build/layout/pps_stage_16m.gds
 make test        # the measurement tests, the layout, then signoff run on every configuration in signoff/
 make crossings   # each block's shortest bench at the crossings, written to doc/crossings.rst (outside CI)
+make flow        # the test-mode controller through the stock OpenROAD flow, with its slack and violations
+make plots       # the datasheet's plots in doc/plots, from the last signoff run of signoff/pawphase.toml
 ```
 
-`make blocks` runs the block benches in benches/blocks, `make layout-png` draws doc/pps_stage_16m.png from the built layout, and `make cases` writes the known-answer tables in tests/cases again.
+`make testctl` compiles pps_testctl for the testpin bench's d_cosim (make signoff does it first), `make blocks` runs the block benches in benches/blocks, `make layout-png` draws doc/pps_stage_16m.png from the built layout, and `make cases` writes the known-answer tables in tests/cases again.
 
 ## Tools
 
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`
 - KLayout with the PDK's PCells, for the layout script, and Magic and Netgen, which signoff runs for extraction and LVS
-- Python 3 with numpy and pytest (`requirements.txt`)
+- Icarus Verilog (the controller's benches, the model, and d_cosim in ngspice), Yosys with read_slang and OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME` (the controller's flow)
+- Python 3 with numpy, pytest and matplotlib (`requirements.txt`, matplotlib for the datasheet's plots)
 - GNU make
 - `signoff`, the project's sign-off command. It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, runs DRC, LVS and extraction on the drawn stage, plants the faults listed in the configurations, and compares the limits files with the locked copies. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run of `signoff/pawphase.toml` ends with `SIGNOFF OPEN`.
 
-`.ci/run` installs make from Debian and the Python packages into a virtual environment, checks that ngspice, KLayout, Magic, Netgen, signoff and the PDK are present, and runs `make test`. The CI run quoted above took 5 min 58 s on 8 cores.
+`.ci/run` installs make from Debian and the Python packages into a virtual environment, checks that ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD, signoff, the PDK and the stock flow are present, and runs `make test`. The CI run quoted above took 11 min 40 s on 8 cores (make test 691 s).
 
 ## What sets this design apart
 
@@ -122,6 +140,8 @@ Supply ripple is kept common-mode. Every signal node hangs from vdd through a PM
 | pps_testmux | cells/pps_testmux.sp | tail replica returned to the pin through a cascoded PMOS mirror, output common mode and diode-gate tap onto the test pin |
 | pps_load | cells/pps_load.sp | replica of the receiver's input pair, a bench load fed from its own supply |
 | pawphase_core | cells/pawphase_core.sp | top level, included by the benches |
+| pps_testctl | rtl/pps_testctl.sv, flow/ | test-mode controller, 19-bit serial frame, drives en_ib, en_cm and en_vg |
+| pawphase_model | rtl/pawphase_model.sv | real-number model of the chain, fitted per corner by scripts/model_bench.py |
 
 pawphase_core's ports are listed below. iref_load and vcm bias the receiver's input pair, which is AC-coupled to vcm like a stage.
 
@@ -135,4 +155,8 @@ pawphase_core's ports are listed below. iref_load and vcm bias the receiver's in
 | vcm | common-mode level for the receiver's coupling networks |
 | vdd, vss | 1.14 to 1.26 V supply |
 
-The design review and its coverage are in doc/design_review.rst, the design failures met on the way in doc/design_notes.rst, and the test controller's serial frame in doc/test_controller.rst.
+The datasheet is doc/datasheet.rst. The design review and its coverage are in doc/design_review.rst, the design failures met on the way in doc/design_notes.rst, and the test controller's serial frame in doc/test_controller.rst.
+
+## Release
+
+`signoff run --release` on both configurations, run on the clean clone of 4fdb3f9 after its CI run, ended with SIGNOFF PASS for pawphase (22 of 22 rows, 3 of 3 faults) and for pps_stage_16m. It judges the locked rows, and every one of them is met. It does not read the project's own items in `signoff/pending`, so what still stands between the project and a release is those two items. The return mirror has three recorded attempts and its best figure, so it may stand at a release as unmet. The gain at the ss, bcs, 85 C, 1.14 V crossing has two recorded attempts, so it holds the release until a third attempt or a change of design narrows the gain's spread over the crossings.
