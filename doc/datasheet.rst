@@ -425,8 +425,8 @@ the transistor chain's AC at 26 MHz.
 
 The planted fault core_stage4_capacitors_of_stage2 gives the 30 MHz stage the
 8.5 MHz stage's C_H in the core, which the stage fits do not see. The model
-then parts from the transistors by 7.0 to 22.9 dB at 26 MHz, and the
-model_irr26 row fails.
+then parts from the transistors by 7.0 to 22.9 dB at 26 MHz in the faults
+check of the same run, and the model_irr26 row fails.
 
 Area
 ----
@@ -446,7 +446,8 @@ Beyond the three corners, each block's shortest bench and the chain's AC bench
 were run once outside CI at the crossings of the specification's ranges (slow
 and cold at both supplies, fast and hot at 1.14 V, and ss and ff devices against
 bcs and wcs passives at both temperature ends). The record is in the crossings
-document (``make crossings``). Image rejection stays at 42.3 dB or more at every
+document (``make crossings``, run outside CI with the 16 MHz stage extracted
+and the other blocks from their schematics). Image rejection stays at 42.3 dB or more at every
 crossing and the headroom budget is met at each of them. The gain at 16 MHz
 spreads from 2.01 dB (ss, bcs passives, 85 °C, 1.14 V) to 8.58 dB (ff, wcs
 passives, -20 °C, 1.14 V), so the lowest crossing misses the 3 dB floor.
@@ -454,14 +455,17 @@ passives, -20 °C, 1.14 V), so the lowest crossing misses the 3 dB floor.
 Open items
 ----------
 
-Two items stay open in signoff/pending. Neither is a locked row, and both
-are checked outside CI or by a project row.
+Three items stay open in signoff/pending. None is a locked row.
 
 - The gain at the ss, bcs passives, 85 °C, 1.14 V crossing is 2.01 dB against
-  3 dB, after two attempts. The gain spreads by 6.6 dB over the crossings,
+  3 dB, after two attempts (irr bench in the crossings record, 16 MHz stage
+  extracted). The gain spreads by 6.6 dB over the crossings,
   wider than the 6 dB window.
 - The test replica's PMOS return mirror keeps 23 to 45 mV over V_DSsat against
-  the 60 mV budget of a replica device, after three attempts. The pin current
-  stays within 0.8% of a tail at every corner and crossing.
-
-Input IIP3, a stretch figure, is met at fast_hot only (see above).
+  the 60 mV budget of a replica device, after three attempts (stage bench's
+  mirror_margin_min_v at the corners and in the crossings record, 16 MHz stage
+  extracted). The pin current stays within 0.8% of a tail at every corner and
+  crossing (testpin bench and the crossings record).
+- Input IIP3, a stretch figure, is 0.174 V at its worst against 0.25 V and is
+  met at fast_hot only (model bench of the run above). No attempt to raise it
+  has been made.

@@ -351,3 +351,37 @@ The reset test first read 6 unknown outputs. Icarus 13's ``$isunknown`` on a
 bit of an automatic local picked by a variable index returns 1 for a known 0.
 The test now compares each output with ``!== 1'b0 && !== 1'b1``, and a
 variant with en_cm left out of the reset still reads 2 unknown outputs.
+
+Controller bench too slow around the live model
+-----------------------------------------------
+
+The first controller bench drove a 16 MHz tone into the model and clocked it
+for the whole run, which took 7 minutes (logic bench), because every one of
+about a million model clocks does the chain's real arithmetic in Icarus. The
+bench checks only the model's test output, so it now holds the model's inputs
+at zero and leaves the reference copy of the model unclocked. The run takes
+17 s. The model bench, which needs the chain, settles for 10 µs and runs its
+two Icarus runs side by side (about 1.5 minutes a corner).
+
+Icarus keywords in the model's testbench
+----------------------------------------
+
+The model's first testbench named variables ``sequence`` and ``table``, which
+are SystemVerilog keywords, and iverilog -g2012 stopped with a syntax error.
+They were renamed.
+
+OpenROAD crashed on a violation count
+-------------------------------------
+
+The flow's final check first called ``sta::max_fanout_violation_count`` before
+any ``report_check_types``, and OpenROAD stopped with signal 11 (flow script).
+The slew, capacitance and fanout counts are now read from the flow's own final
+metrics.
+
+An untimed controller read as a pass
+------------------------------------
+
+With the output delays removed, the flow's timing check printed an infinite
+slack rather than an error (flow script on a copy). The final check now fails
+when any register input, asynchronous pin or output lacks a finite setup or
+hold slack, and the script rejects any slack above 1,000 ns.

@@ -73,6 +73,23 @@ def style(axis, xlabel, ylabel):
     axis.grid(True, alpha=0.3)
 
 
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def sample_curves(axis, bench_dir, data, rejected, figures):
+    """Draw each mismatch sample's rejection curve and collect its logged figures."""
+    values = {name: [] for name in figures}
+    for folder in samples(bench_dir):
+        table = read_table(folder / data)
+        axis.plot(table["frequency"] / 1e6, db(table["gain_des"] / table[rejected]), color="tab:blue", alpha=0.35, linewidth=0.8)
+        for name in figures:
+            values[name].append(read_figure(folder / "post.log", name))
+    return values
+
+
 def plot_irr(spec, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     for corner in CORNERS:
@@ -86,38 +103,25 @@ def plot_irr(spec, out):
     style(bottom, "frequency (MHz)", "desired gain (dB)")
     top.legend(fontsize=8)
     top.set_title("Image rejection and gain, 16 MHz stage extracted", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out / "irr_corners.png", dpi=90)
-    plt.close(figure)
+    save(figure, out / "irr_corners.png")
 
 
 def plot_mismatch(spec, out):
     figure, axis = plt.subplots(figsize=(6, 3.5))
-    values = []
-    for folder in samples(spec / "irr"):
-        table = read_table(folder / "irr.dat")
-        axis.plot(table["frequency"] / 1e6, db(table["gain_des"] / table["gain_img"]), color="tab:blue", alpha=0.35, linewidth=0.8)
-        values.append(read_figure(folder / "post.log", "irr16_db"))
+    values = sample_curves(axis, spec / "irr", "irr.dat", "gain_img", ["irr16_db"])["irr16_db"]
     axis.plot(np.full(len(values), 16.0), values, "k.", markersize=4, label=f"16 MHz, {len(values)} samples, lowest {min(values):.1f} dB")
     axis.axhline(30, color="k", linestyle="--", linewidth=1, label="limit 30 dB at 16 MHz")
     style(axis, "frequency (MHz)", "image rejection (dB)")
     axis.legend(fontsize=8)
     axis.set_title("Image rejection over the mismatch samples, tt", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out / "irr_mismatch.png", dpi=90)
-    plt.close(figure)
+    save(figure, out / "irr_mismatch.png")
 
 
 def plot_ripple(spec, out):
     figure, axis = plt.subplots(figsize=(6, 3.5))
-    transient = {1.0: [], 20.0: []}
-    for folder in samples(spec / "ripple"):
-        table = read_table(folder / "ripple_ac.dat")
-        axis.plot(table["frequency"] / 1e6, db(table["gain_des"] / table["gain_sup"]), color="tab:blue", alpha=0.35, linewidth=0.8)
-        transient[1.0].append(read_figure(folder / "post.log", "rej_1mhz_db"))
-        transient[20.0].append(read_figure(folder / "post.log", "rej_20mhz_db"))
-    for mhz, values in transient.items():
-        axis.plot(np.full(len(values), mhz), values, "k.", markersize=4)
+    transient = sample_curves(axis, spec / "ripple", "ripple_ac.dat", "gain_sup", ["rej_1mhz_db", "rej_20mhz_db"])
+    for mhz, name in ((1.0, "rej_1mhz_db"), (20.0, "rej_20mhz_db")):
+        axis.plot(np.full(len(transient[name]), mhz), transient[name], "k.", markersize=4)
     axis.plot([], [], "k.", label="transient, 50 mV on vdd")
     axis.plot([1, 1], [40, 40], "kv", label="limits 40 and 30 dB")
     axis.plot([20, 20], [30, 30], "kv")
@@ -126,9 +130,7 @@ def plot_ripple(spec, out):
     style(axis, "ripple frequency (MHz)", "ripple rejection (dB)")
     axis.legend(fontsize=8)
     axis.set_title("Supply ripple rejection over the mismatch samples, tt (AC lines)", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out / "ripple.png", dpi=90)
-    plt.close(figure)
+    save(figure, out / "ripple.png")
 
 
 def plot_startup(spec, out):
@@ -147,9 +149,7 @@ def plot_startup(spec, out):
         axis.set_title(f"{corner}, {len(tails)} tails", fontsize=9)
         style(axis, "time (us)", "tail current (uA)" if axis is axes[0] else "")
     figure.suptitle("Tail currents after a 2 us supply ramp (ramp end dotted, settling limit dashed)", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out / "startup.png", dpi=90)
-    plt.close(figure)
+    save(figure, out / "startup.png")
 
 
 def summary(spec):

@@ -11,14 +11,7 @@ module pps_testctl_reset_tb;
     logic test_rst_n;
     logic en_ib, en_cm, en_vg;
 
-    pps_testctl dut (
-        .test_clk(test_clk),
-        .test_rst_n(test_rst_n),
-        .test_sdi(test_sdi),
-        .en_ib(en_ib),
-        .en_cm(en_cm),
-        .en_vg(en_vg)
-    );
+    pps_testctl dut (.*);
 
     // watchdog
     int clocks = 0;

@@ -28,14 +28,7 @@ module pps_testctl_tb;
     real reference_vout, reference_pin;
     logic [2:0] expected = NONE;
 
-    pps_testctl dut (
-        .test_clk(test_clk),
-        .test_rst_n(test_rst_n),
-        .test_sdi(test_sdi),
-        .en_ib(en_ib),
-        .en_cm(en_cm),
-        .en_vg(en_vg)
-    );
+    pps_testctl dut (.*);
 
     pawphase_model model (
         .clk(model_clk),

@@ -50,7 +50,7 @@ The figures below come from one run of `.ci/run` (which runs `make test`, that i
 
 The rows stage_flat, headroom_tail and headroom_device are the project's own, and testpin_cm and testpin_vg too. The others are the specification's locked rows. iip3 is a stretch row, printed and gating nothing.
 
-Four faults are planted by signoff in copies of the project, and each is caught:
+Four faults are planted by signoff in copies of the project, in the faults checks of the same CI run, and each is caught:
 
 | Fault | Kind | Caught by |
 |---|---|---|
@@ -92,12 +92,13 @@ Each block's shortest bench, and the whole chain's AC bench, was run once outsid
 
 ## Open items
 
-`signoff/pending` lists what is not met, and every test run prints it. Every locked row runs and is met. Two project items stay open:
+`signoff/pending` lists what is not met, and every test run prints it. Every locked row runs and is met. Three project items stay open:
 
-- the gain at the ss, bcs, 85 C, 1.14 V crossing, 2.01 dB against 3 dB after two attempts. The chain's gain spreads from 2.0 to 8.6 dB over the crossings, wider than the 3 to 9 dB window;
-- the test replica's PMOS return mirror, whose devices keep 23 to 45 mV over V_DSsat against the 60 mV of a replica device, after three attempts. The pin current stays within 0.8% of a tail at every corner and crossing.
+- the gain at the ss, bcs, 85 C, 1.14 V crossing, 2.01 dB against 3 dB after two attempts (irr bench in the crossings record, 16 MHz stage extracted). The chain's gain spreads from 2.0 to 8.6 dB over the crossings, wider than the 3 to 9 dB window;
+- the test replica's PMOS return mirror, whose devices keep 23 to 45 mV over V_DSsat against the 60 mV of a replica device, after three attempts (stage bench's mirror_margin_min_v at the corners in the CI run above and at the crossings in the crossings record). The pin current stays within 0.8% of a tail at every corner and crossing;
+- the stretch row iip3, 0.174 V at slow_cold against 0.25 V (model bench in the CI run above), with no attempt made yet. It gates nothing.
 
-The stretch row iip3 is unmet at tt and slow_cold (above). `signoff run signoff/pawphase.toml --release` reports what stands between the project and a release (see the end of this page).
+ `signoff run signoff/pawphase.toml --release` reports what stands between the project and a release (see the end of this page).
 
 ## Commands
 
@@ -159,4 +160,4 @@ The datasheet is doc/datasheet.rst. The design review and its coverage are in do
 
 ## Release
 
-`signoff run --release` on both configurations, run on the clean clone of 4fdb3f9 after its CI run, ended with SIGNOFF PASS for pawphase (22 of 22 rows, 3 of 3 faults) and for pps_stage_16m. It judges the locked rows, and every one of them is met. It does not read the project's own items in `signoff/pending`, so what still stands between the project and a release is those two items. The return mirror has three recorded attempts and its best figure, so it may stand at a release as unmet. The gain at the ss, bcs, 85 C, 1.14 V crossing has two recorded attempts, so it holds the release until a third attempt or a change of design narrows the gain's spread over the crossings.
+`signoff run --release` on both configurations, run on the clean clone of 4fdb3f9 after its CI run, ended with SIGNOFF PASS for pawphase (22 of 22 spec items, 3 of 3 faults) and for pps_stage_16m. It judges the locked rows, and every row that gates is met, while the stretch row iip3 is printed unmet and gates nothing. It does not read the project's own items in `signoff/pending`, so what still stands between the project and a release is those items. The return mirror has three recorded attempts and its best figure, so it may stand at a release as unmet. The gain at the ss, bcs, 85 C, 1.14 V crossing has two recorded attempts, so it holds the release until a third attempt or a change of design narrows the gain's spread over the crossings.
