@@ -2,8 +2,7 @@
 
 * The configuration lists only the drawn stage, so the bias and the load stage come in here.
 .include cells/pps_bias.sp
-.include cells/pps_stage.sp
-.include cells/stage_values.inc
+.include cells/pps_stage_30m.sp
 .options method=gear reltol=1e-4
 
 VDD vdd 0 {vdd}
@@ -32,7 +31,7 @@ RSQN sqn in_q 1k
 XDUT ip_i in_i ip_q in_q op_i on_i op_q on_q iref_stage vcm vdds 0 pps_stage_16m
 
 * next stage as the load
-XNEXT op_i on_i op_q on_q np_i nn_i np_q nn_q iref_next vcm vdd 0 pps_stage chvss=0 chw={ch30} chl={ch30}
+XNEXT op_i on_i op_q on_q np_i nn_i np_q nn_q iref_next vcm vdd 0 pps_stage_30m
 
 .control
 set num_threads=1

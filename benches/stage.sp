@@ -1,7 +1,6 @@
 * pawphase stage bench: LP, HP, pole and headroom of each stage, the test replica's headroom, and a quadrature check
 
 * C_H sides, shared with pawphase_core
-.include cells/stage_values.inc
 .options method=gear reltol=1e-4
 
 VDDL vddl 0 {vdd}
@@ -32,8 +31,8 @@ RS1PI sip a1pi 1k
 RS1NI sin a1ni 1k
 RS1PQ sq a1pq 1k
 RS1NQ sq a1nq 1k
-XS1 a1pi a1ni a1pq a1nq b1pi b1ni b1pq b1nq r1 vcm vdd1 0 pps_stage chvss=1 chw={ch5} chl={ch5}
-XL1 b1pi b1ni b1pq b1nq c1pi c1ni c1pq c1nq rl1 vcm vddl 0 pps_stage chvss=0 chw={ch8} chl={ch8}
+XS1 a1pi a1ni a1pq a1nq b1pi b1ni b1pq b1nq r1 vcm vdd1 0 pps_stage_5m
+XL1 b1pi b1ni b1pq b1nq c1pi c1ni c1pq c1nq rl1 vcm vddl 0 pps_stage_8m5
 
 * test mux on stage 1 as the core connects it, replica selected, pin forced to 0.3 V
 VDDM vddm 0 {vdd}
@@ -55,7 +54,7 @@ RS2PI sip a2pi 1k
 RS2NI sin a2ni 1k
 RS2PQ sq a2pq 1k
 RS2NQ sq a2nq 1k
-XS2 a2pi a2ni a2pq a2nq b2pi b2ni b2pq b2nq r2 vcm vdd2 0 pps_stage chvss=0 chw={ch8} chl={ch8}
+XS2 a2pi a2ni a2pq a2nq b2pi b2ni b2pq b2nq r2 vcm vdd2 0 pps_stage_8m5
 XL2 b2pi b2ni b2pq b2nq c2pi c2ni c2pq c2nq rl2 vcm vddl 0 pps_stage_16m
 
 * stage 3
@@ -65,7 +64,7 @@ RS3NI sin a3ni 1k
 RS3PQ sq a3pq 1k
 RS3NQ sq a3nq 1k
 XS3 a3pi a3ni a3pq a3nq b3pi b3ni b3pq b3nq r3 vcm vdd3 0 pps_stage_16m
-XL3 b3pi b3ni b3pq b3nq c3pi c3ni c3pq c3nq rl3 vcm vddl 0 pps_stage chvss=0 chw={ch30} chl={ch30}
+XL3 b3pi b3ni b3pq b3nq c3pi c3ni c3pq c3nq rl3 vcm vddl 0 pps_stage_30m
 
 * stage 4
 VDD4 vdd4 0 {vdd}
@@ -73,8 +72,8 @@ RS4PI sip a4pi 1k
 RS4NI sin a4ni 1k
 RS4PQ sq a4pq 1k
 RS4NQ sq a4nq 1k
-XS4 a4pi a4ni a4pq a4nq b4pi b4ni b4pq b4nq r4 vcm vdd4 0 pps_stage chvss=0 chw={ch30} chl={ch30}
-XL4 b4pi b4ni b4pq b4nq c4pi c4ni c4pq c4nq rl4 vcm vddl 0 pps_stage chvss=0 chw={ch30} chl={ch30}
+XS4 a4pi a4ni a4pq a4nq b4pi b4ni b4pq b4nq r4 vcm vdd4 0 pps_stage_30m
+XL4 b4pi b4ni b4pq b4nq c4pi c4ni c4pq c4nq rl4 vcm vddl 0 pps_stage_30m
 
 * quadrature check on the 16 MHz stage, desired (Q leads I) and image sequence
 VQDP qdp 0 dc 0.6 ac 0.5 90
@@ -86,13 +85,13 @@ RSDNI sin adni 1k
 RSDPQ qdp adpq 1k
 RSDNQ qdn adnq 1k
 XSD adpi adni adpq adnq bdpi bdni bdpq bdnq rd vcm vddl 0 pps_stage_16m
-XLD bdpi bdni bdpq bdnq cdpi cdni cdpq cdnq rld vcm vddl 0 pps_stage chvss=0 chw={ch30} chl={ch30}
+XLD bdpi bdni bdpq bdnq cdpi cdni cdpq cdnq rld vcm vddl 0 pps_stage_30m
 RSIPI sip aipi 1k
 RSINI sin aini 1k
 RSIPQ qip aipq 1k
 RSINQ qin ainq 1k
 XSI aipi aini aipq ainq bipi bini bipq binq ri vcm vddl 0 pps_stage_16m
-XLI bipi bini bipq binq cipi cini cipq cinq rli vcm vddl 0 pps_stage chvss=0 chw={ch30} chl={ch30}
+XLI bipi bini bipq binq cipi cini cipq cinq rli vcm vddl 0 pps_stage_30m
 
 .control
 set num_threads=1

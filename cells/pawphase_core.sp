@@ -1,5 +1,4 @@
 * pawphase_core: four-stage active polyphase filter, I/Q sum and test mux
-.include cells/stage_values.inc
 
 .subckt pawphase_core inp_i inn_i inp_q inn_q outp outn test en_ib en_cm en_vg iref_load vcm vdd vss
 
@@ -8,10 +7,10 @@ xbias vdd vss iref1 iref2 iref3 iref4 iref5 iref_test iref_load vcm pc pps_bias
 
 * stages, poles at 5, 8.5, 16 and 30 MHz
 * The first stage's gates follow the ground-referenced mixer, so its C_H go to vss.
-xs1 inp_i inn_i inp_q inn_q s1_pi s1_ni s1_pq s1_nq iref1 vcm vdd vss pps_stage chvss=1 chw={ch5} chl={ch5}
-xs2 s1_pi s1_ni s1_pq s1_nq s2_pi s2_ni s2_pq s2_nq iref2 vcm vdd vss pps_stage chvss=0 chw={ch8} chl={ch8}
+xs1 inp_i inn_i inp_q inn_q s1_pi s1_ni s1_pq s1_nq iref1 vcm vdd vss pps_stage_5m
+xs2 s1_pi s1_ni s1_pq s1_nq s2_pi s2_ni s2_pq s2_nq iref2 vcm vdd vss pps_stage_8m5
 xs3 s2_pi s2_ni s2_pq s2_nq s3_pi s3_ni s3_pq s3_nq iref3 vcm vdd vss pps_stage_16m
-xs4 s3_pi s3_ni s3_pq s3_nq s4_pi s4_ni s4_pq s4_nq iref4 vcm vdd vss pps_stage chvss=0 chw={ch30} chl={ch30}
+xs4 s3_pi s3_ni s3_pq s3_nq s4_pi s4_ni s4_pq s4_nq iref4 vcm vdd vss pps_stage_30m
 
 * I/Q sum
 xsum s4_pi s4_ni s4_pq s4_nq outp outn iref5 vcm vdd vss pps_sum

@@ -1,7 +1,6 @@
 * model stage fits: each stage through 1 kOhm, loaded by the next, AC with I then Q driven, two tones on I
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/stage_values.inc
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
@@ -41,15 +40,15 @@ R1pi t1pi s1_ip_i 1k
 R1ni t1ni s1_in_i 1k
 R1pq tq_p s1_ip_q 1k
 R1nq tq_n s1_in_q 1k
-xs1 s1_ip_i s1_in_i s1_ip_q s1_in_q s1_op_i s1_on_i s1_op_q s1_on_q r1 vcm vdd 0 pps_stage chvss=1 chw={ch5} chl={ch5}
-xs1_load s1_op_i s1_on_i s1_op_q s1_on_q n1pi n1ni n1pq n1nq l1 vcm_load vddl 0 pps_stage chvss=0 chw={ch8} chl={ch8}
+xs1 s1_ip_i s1_in_i s1_ip_q s1_in_q s1_op_i s1_on_i s1_op_q s1_on_q r1 vcm vdd 0 pps_stage_5m
+xs1_load s1_op_i s1_on_i s1_op_q s1_on_q n1pi n1ni n1pq n1nq l1 vcm_load vddl 0 pps_stage_8m5
 
 * stage 2, 8.5 MHz
 R2pi t2pi s2_ip_i 1k
 R2ni t2ni s2_in_i 1k
 R2pq tq_p s2_ip_q 1k
 R2nq tq_n s2_in_q 1k
-xs2 s2_ip_i s2_in_i s2_ip_q s2_in_q s2_op_i s2_on_i s2_op_q s2_on_q r2 vcm vdd 0 pps_stage chvss=0 chw={ch8} chl={ch8}
+xs2 s2_ip_i s2_in_i s2_ip_q s2_in_q s2_op_i s2_on_i s2_op_q s2_on_q r2 vcm vdd 0 pps_stage_8m5
 xs2_load s2_op_i s2_on_i s2_op_q s2_on_q n2pi n2ni n2pq n2nq l2 vcm_load vddl 0 pps_stage_16m
 
 * stage 3, 16 MHz, drawn
@@ -58,15 +57,15 @@ R3ni t3ni s3_in_i 1k
 R3pq tq_p s3_ip_q 1k
 R3nq tq_n s3_in_q 1k
 xs3 s3_ip_i s3_in_i s3_ip_q s3_in_q s3_op_i s3_on_i s3_op_q s3_on_q r3 vcm vdd 0 pps_stage_16m
-xs3_load s3_op_i s3_on_i s3_op_q s3_on_q n3pi n3ni n3pq n3nq l3 vcm_load vddl 0 pps_stage chvss=0 chw={ch30} chl={ch30}
+xs3_load s3_op_i s3_on_i s3_op_q s3_on_q n3pi n3ni n3pq n3nq l3 vcm_load vddl 0 pps_stage_30m
 
 * stage 4, 30 MHz, loaded by a copy of itself in place of the sum
 R4pi t4pi s4_ip_i 1k
 R4ni t4ni s4_in_i 1k
 R4pq tq_p s4_ip_q 1k
 R4nq tq_n s4_in_q 1k
-xs4 s4_ip_i s4_in_i s4_ip_q s4_in_q s4_op_i s4_on_i s4_op_q s4_on_q r4 vcm vdd 0 pps_stage chvss=0 chw={ch30} chl={ch30}
-xs4_load s4_op_i s4_on_i s4_op_q s4_on_q n4pi n4ni n4pq n4nq l4 vcm_load vddl 0 pps_stage chvss=0 chw={ch30} chl={ch30}
+xs4 s4_ip_i s4_in_i s4_ip_q s4_in_q s4_op_i s4_on_i s4_op_q s4_on_q r4 vcm vdd 0 pps_stage_30m
+xs4_load s4_op_i s4_on_i s4_op_q s4_on_q n4pi n4ni n4pq n4nq l4 vcm_load vddl 0 pps_stage_30m
 
 .control
 set num_threads=1
