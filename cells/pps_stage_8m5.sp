@@ -203,19 +203,26 @@ XCH_NI_10 fh_ni vdd cap_cmim w=21.54u l=21.54u
 XCH_NI_11 fh_ni vdd cap_cmim w=21.54u l=21.54u
 XCH_NI_12 fh_ni vdd cap_cmim w=21.54u l=21.54u
 
-* diode loads, 1.5 units each, set gmL for A = 0.81
+* diode loads, 1.33 units each, set gmL for A = 0.83 at tt
 * Wide at low current, so that V_SG leaves the pairs their V_DS when hot at 1.14 V.
 XMD_PI op_i op_i vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 XMD_NI on_i on_i vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 XMD_PQ op_q op_q vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 XMD_NQ on_q on_q vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
-* bleeders, 1.5 units each: three 4 um fingers against the reference's two,
-* which is fed by the 13th tail unit
-XMB_PI op_i bg vdd vdd sg13_lv_pmos w=12u l=1u ng=3 ad=2.72p as=4.08p pd=9.36u ps=16.72u
-XMB_NI on_i bg vdd vdd sg13_lv_pmos w=12u l=1u ng=3 ad=2.72p as=4.08p pd=9.36u ps=16.72u
-XMB_PQ op_q bg vdd vdd sg13_lv_pmos w=12u l=1u ng=3 ad=2.72p as=4.08p pd=9.36u ps=16.72u
-XMB_NQ on_q bg vdd vdd sg13_lv_pmos w=12u l=1u ng=3 ad=2.72p as=4.08p pd=9.36u ps=16.72u
-XMBR bg bg vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=4.68u ps=9.36u
-XMTB bg iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+* bleeders, 1.67 units each: five 8 um fingers against the reference's three, so
+* that the diode keeps the 1.33 units that set A
+XMB_PI op_i bg vdd vdd sg13_lv_pmos w=40u l=1u ng=5 ad=8.16p as=10.88p pd=22.04u ps=33.4u
+XMB_NI on_i bg vdd vdd sg13_lv_pmos w=40u l=1u ng=5 ad=8.16p as=10.88p pd=22.04u ps=33.4u
+XMB_PQ op_q bg vdd vdd sg13_lv_pmos w=40u l=1u ng=5 ad=8.16p as=10.88p pd=22.04u ps=33.4u
+XMB_NQ on_q bg vdd vdd sg13_lv_pmos w=40u l=1u ng=5 ad=8.16p as=10.88p pd=22.04u ps=33.4u
+XMBR bg bg vdd vdd sg13_lv_pmos w=24u l=1u ng=3 ad=5.44p as=5.44p pd=17.36u ps=17.36u
+
+* reference feed, the 13th tail unit
+* Its drain is held where the tails' drains sit by a follower copy with its gate on vcm,
+* so that it mirrors the tail current exactly. Without the copy it sat 0.3 V higher and
+* took 1.05 to 1.22 units, which moved the diode's share and A by 1.1 dB.
+XMBC_1 bg vcm bf vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMBC_2 bg vcm bf vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMTB bf iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 .ends pps_stage_8m5
