@@ -6,17 +6,35 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := func irr stage ripple startup testpin idd
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+SIM_ARGS ?=
 
-.PHONY: all sim blocks crossings layout layout-png plots flow testctl test measure-test signoff cases clean
+# Python environment of the tests and the benches' post scripts, built from requirements.txt
+# It sees the system's packages too, and its python3 comes first on the path of every recipe,
+# signoff's post scripts included.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all sim venv blocks crossings layout layout-png plots flow testctl test measure-test signoff cases clean
 
 all: test
 
-# every main bench at one corner, then the figures in one table
-sim: testctl
-	@mkdir -p build/sim
-	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
-	  '$(SIGNOFF) sim $(CONFIG) {} --corner $(CORNER) > build/sim/{}.txt 2>&1 || echo "{}: bench failed" >> build/sim/{}.txt'
-	@$(PYTHON) scripts/results_table.py $(foreach bench,$(BENCHES),build/sim/$(bench).txt)
+# every main bench at one corner, then the figures in one table (SIM_ARGS="--samples 0"
+# leaves out the mismatch rows)
+# signoff empties its --out folder first, so its own output goes beside it. A bench that
+# fails, or gives no figures, fails the target after the table is printed.
+sim: layout testctl venv
+	@echo "== $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER), log in build/sim.log"
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) --out build/sim -j $(JOBS) $(SIM_ARGS) > build/sim.log 2>&1 || status=1; \
+	$(PYTHON) scripts/results_table.py build/sim.log --runs build/sim/spec $(BENCHES) || status=1; \
+	exit $$status
+
+venv: $(VENV)/.ready
+
+$(VENV)/.ready: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir -q -r requirements.txt
+	@touch $@
 
 # the block benches, each at one corner
 blocks:
@@ -24,15 +42,16 @@ blocks:
 	  $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
-# each block's shortest bench at the crossings, outside CI, recorded in doc/crossings.rst
+# the chain and each block's shortest bench over the grid of crossings, outside CI, recorded in doc/crossings.rst
+CROSSINGS_JOBS ?= 8
 crossings: layout
-	$(PYTHON) scripts/crossings.py --signoff $(SIGNOFF)
+	$(PYTHON) scripts/crossings.py --signoff $(SIGNOFF) --jobs $(CROSSINGS_JOBS)
 
-# the drawn 16 MHz stage, from its klayout.db script
+# the four drawn stages, from one klayout.db script
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pps_stage_16m.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pps_stages.py
 
-# picture of the drawn stage for the README
+# one picture of the four drawn stages for the README
 layout-png: layout
 	klayout -zz -r scripts/layout_png.py
 
@@ -51,10 +70,10 @@ build/logic/pps_testctl.vvp: rtl/pps_testctl.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ rtl/pps_testctl.sv
 
-measure-test:
+measure-test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout testctl
+signoff: layout testctl venv
 	@set -e; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \

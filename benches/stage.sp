@@ -93,76 +93,118 @@ RSINQ qin ainq 1k
 XSI aipi aini aipq ainq bipi bini bipq binq ri vcm vddl 0 pps_stage_16m
 XLI bipi bini bipq binq cipi cini cipq cinq rli vcm vddl 0 pps_stage_30m
 
+* device copies of one stage, for its headroom
+* The stages are drawn, and their extracted devices are renumbered, so V_DS is read
+* from the stage's nets and V_DSsat from a bench-level copy of each kind of device.
+* Every terminal of a copy is driven from the stage's own net through a unity
+* buffer, so the copy sits at the same bias without loading the stage. The copies are
+* one half of XMA_PI, XMH_PI and XML_NI, one unit of XMT_I, XMTH_PI, XMTL_NI and XMTB,
+* and one half of XMBC.
+.subckt stage_copies iref vcm op_i op_q gp_i gn_i sp_i fh_pi fl_ni bg bf
+Eiref c_iref 0 iref 0 1
+Evcm c_vcm 0 vcm 0 1
+Eop_i c_op_i 0 op_i 0 1
+Eop_q c_op_q 0 op_q 0 1
+Egp_i c_gp_i 0 gp_i 0 1
+Egn_i c_gn_i 0 gn_i 0 1
+Esp_i c_sp_i 0 sp_i 0 1
+Efh_pi c_fh_pi 0 fh_pi 0 1
+Efl_ni c_fl_ni 0 fl_ni 0 1
+Ebg c_bg 0 bg 0 1
+Ebf c_bf 0 bf 0 1
+XPAIR c_op_i c_gp_i c_sp_i 0 sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XHP c_op_q c_gp_i c_fh_pi 0 sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XLP c_op_i c_gn_i c_fl_ni 0 sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XREF c_bg c_vcm c_bf 0 sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XPAIR_TAIL c_sp_i c_iref 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+XHP_TAIL c_fh_pi c_iref 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+XLP_TAIL c_fl_ni c_iref 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+XREF_TAIL c_bf c_iref 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+.ends stage_copies
+
+XC1 r1 vcm b1pi b1pq xs1.gp_i xs1.gn_i xs1.sp_i xs1.fh_pi xs1.fl_ni xs1.bg xs1.bf stage_copies
+XC2 r2 vcm b2pi b2pq xs2.gp_i xs2.gn_i xs2.sp_i xs2.fh_pi xs2.fl_ni xs2.bg xs2.bf stage_copies
+XC3 r3 vcm b3pi b3pq xs3.gp_i xs3.gn_i xs3.sp_i xs3.fh_pi xs3.fl_ni xs3.bg xs3.bf stage_copies
+XC4 r4 vcm b4pi b4pq xs4.gp_i xs4.gn_i xs4.sp_i xs4.fh_pi xs4.fl_ni xs4.bg xs4.bf stage_copies
+
 .control
 set num_threads=1
 op
 let vcm_dc = v(vcm)
-let iref_ua = @n.xs1.xmtr.nsg13_lv_nmos[ids]*1e6
+let iref_ua = abs(@n.xb1.xl1c.nsg13_lv_pmos[ids])*1e6
 echo "vcm_dc = $&vcm_dc"
 echo "iref_ua = $&iref_ua"
 
-* headroom of the schematic stages, V_DS over V_DSsat of each kind of device
+* headroom of each stage, V_DS from its nets over V_DSsat of the copies
 let s1_out_dc = v(b1pi)
-let s1_pair_margin = @n.xs1.xma_pi_1.nsg13_lv_nmos[vds] - @n.xs1.xma_pi_1.nsg13_lv_nmos[vdss]
-let s1_follower_margin = @n.xs1.xmh_pi_1.nsg13_lv_nmos[vds] - @n.xs1.xmh_pi_1.nsg13_lv_nmos[vdss]
-let s1_lp_follower_margin = @n.xs1.xml_ni_1.nsg13_lv_nmos[vds] - @n.xs1.xml_ni_1.nsg13_lv_nmos[vdss]
-let s1_pair_tail_margin = @n.xs1.xmt_i.nsg13_lv_nmos[vds] - @n.xs1.xmt_i.nsg13_lv_nmos[vdss]
-let s1_follower_tail_margin = @n.xs1.xmth_pi.nsg13_lv_nmos[vds] - @n.xs1.xmth_pi.nsg13_lv_nmos[vdss]
-let s1_lp_follower_tail_margin = @n.xs1.xmtl_ni.nsg13_lv_nmos[vds] - @n.xs1.xmtl_ni.nsg13_lv_nmos[vdss]
+let s1_pair_margin = v(b1pi) - v(xs1.sp_i) - @n.xc1.xpair.nsg13_lv_nmos[vdss]
+let s1_follower_margin = v(b1pq) - v(xs1.fh_pi) - @n.xc1.xhp.nsg13_lv_nmos[vdss]
+let s1_lp_follower_margin = v(b1pi) - v(xs1.fl_ni) - @n.xc1.xlp.nsg13_lv_nmos[vdss]
+let s1_ref_copy_margin = v(xs1.bg) - v(xs1.bf) - @n.xc1.xref.nsg13_lv_nmos[vdss]
+let s1_pair_tail_margin = v(xs1.sp_i) - @n.xc1.xpair_tail.nsg13_lv_nmos[vdss]
+let s1_follower_tail_margin = v(xs1.fh_pi) - @n.xc1.xhp_tail.nsg13_lv_nmos[vdss]
+let s1_lp_follower_tail_margin = v(xs1.fl_ni) - @n.xc1.xlp_tail.nsg13_lv_nmos[vdss]
+let s1_ref_tail_margin = v(xs1.bf) - @n.xc1.xref_tail.nsg13_lv_nmos[vdss]
 let s1_idd_ma = -i(vdd1)*1e3
-let gf1 = @n.xs1.xmh_pi_1.nsg13_lv_nmos[gm]
-let gt1 = @n.xs1.xmth_pi.nsg13_lv_nmos[gds]
-let gg1 = gf1 + @n.xs1.xmh_pi_1.nsg13_lv_nmos[gmb] + @n.xs1.xmh_pi_1.nsg13_lv_nmos[gds] + gt1
+let gf1 = @n.xc1.xhp.nsg13_lv_nmos[gm]
+let gt1 = @n.xc1.xhp_tail.nsg13_lv_nmos[gds]
+let gg1 = gf1 + @n.xc1.xhp.nsg13_lv_nmos[gmb] + @n.xc1.xhp.nsg13_lv_nmos[gds] + gt1
 let s1_g_over_gm = gg1/gf1
 let s1_floor_op_pct = 100*gt1/gg1
-
 let s2_out_dc = v(b2pi)
-let s2_pair_margin = @n.xs2.xma_pi_1.nsg13_lv_nmos[vds] - @n.xs2.xma_pi_1.nsg13_lv_nmos[vdss]
-let s2_follower_margin = @n.xs2.xmh_pi_1.nsg13_lv_nmos[vds] - @n.xs2.xmh_pi_1.nsg13_lv_nmos[vdss]
-let s2_lp_follower_margin = @n.xs2.xml_ni_1.nsg13_lv_nmos[vds] - @n.xs2.xml_ni_1.nsg13_lv_nmos[vdss]
-let s2_pair_tail_margin = @n.xs2.xmt_i.nsg13_lv_nmos[vds] - @n.xs2.xmt_i.nsg13_lv_nmos[vdss]
-let s2_follower_tail_margin = @n.xs2.xmth_pi.nsg13_lv_nmos[vds] - @n.xs2.xmth_pi.nsg13_lv_nmos[vdss]
-let s2_lp_follower_tail_margin = @n.xs2.xmtl_ni.nsg13_lv_nmos[vds] - @n.xs2.xmtl_ni.nsg13_lv_nmos[vdss]
+let s2_pair_margin = v(b2pi) - v(xs2.sp_i) - @n.xc2.xpair.nsg13_lv_nmos[vdss]
+let s2_follower_margin = v(b2pq) - v(xs2.fh_pi) - @n.xc2.xhp.nsg13_lv_nmos[vdss]
+let s2_lp_follower_margin = v(b2pi) - v(xs2.fl_ni) - @n.xc2.xlp.nsg13_lv_nmos[vdss]
+let s2_ref_copy_margin = v(xs2.bg) - v(xs2.bf) - @n.xc2.xref.nsg13_lv_nmos[vdss]
+let s2_pair_tail_margin = v(xs2.sp_i) - @n.xc2.xpair_tail.nsg13_lv_nmos[vdss]
+let s2_follower_tail_margin = v(xs2.fh_pi) - @n.xc2.xhp_tail.nsg13_lv_nmos[vdss]
+let s2_lp_follower_tail_margin = v(xs2.fl_ni) - @n.xc2.xlp_tail.nsg13_lv_nmos[vdss]
+let s2_ref_tail_margin = v(xs2.bf) - @n.xc2.xref_tail.nsg13_lv_nmos[vdss]
 let s2_idd_ma = -i(vdd2)*1e3
-let gf2 = @n.xs2.xmh_pi_1.nsg13_lv_nmos[gm]
-let gt2 = @n.xs2.xmth_pi.nsg13_lv_nmos[gds]
-let gg2 = gf2 + @n.xs2.xmh_pi_1.nsg13_lv_nmos[gmb] + @n.xs2.xmh_pi_1.nsg13_lv_nmos[gds] + gt2
+let gf2 = @n.xc2.xhp.nsg13_lv_nmos[gm]
+let gt2 = @n.xc2.xhp_tail.nsg13_lv_nmos[gds]
+let gg2 = gf2 + @n.xc2.xhp.nsg13_lv_nmos[gmb] + @n.xc2.xhp.nsg13_lv_nmos[gds] + gt2
 let s2_g_over_gm = gg2/gf2
 let s2_floor_op_pct = 100*gt2/gg2
-
+let s3_out_dc = v(b3pi)
+let s3_pair_margin = v(b3pi) - v(xs3.sp_i) - @n.xc3.xpair.nsg13_lv_nmos[vdss]
+let s3_follower_margin = v(b3pq) - v(xs3.fh_pi) - @n.xc3.xhp.nsg13_lv_nmos[vdss]
+let s3_lp_follower_margin = v(b3pi) - v(xs3.fl_ni) - @n.xc3.xlp.nsg13_lv_nmos[vdss]
+let s3_ref_copy_margin = v(xs3.bg) - v(xs3.bf) - @n.xc3.xref.nsg13_lv_nmos[vdss]
+let s3_pair_tail_margin = v(xs3.sp_i) - @n.xc3.xpair_tail.nsg13_lv_nmos[vdss]
+let s3_follower_tail_margin = v(xs3.fh_pi) - @n.xc3.xhp_tail.nsg13_lv_nmos[vdss]
+let s3_lp_follower_tail_margin = v(xs3.fl_ni) - @n.xc3.xlp_tail.nsg13_lv_nmos[vdss]
+let s3_ref_tail_margin = v(xs3.bf) - @n.xc3.xref_tail.nsg13_lv_nmos[vdss]
+let s3_idd_ma = -i(vdd3)*1e3
+let gf3 = @n.xc3.xhp.nsg13_lv_nmos[gm]
+let gt3 = @n.xc3.xhp_tail.nsg13_lv_nmos[gds]
+let gg3 = gf3 + @n.xc3.xhp.nsg13_lv_nmos[gmb] + @n.xc3.xhp.nsg13_lv_nmos[gds] + gt3
+let s3_g_over_gm = gg3/gf3
+let s3_floor_op_pct = 100*gt3/gg3
 let s4_out_dc = v(b4pi)
-let s4_pair_margin = @n.xs4.xma_pi_1.nsg13_lv_nmos[vds] - @n.xs4.xma_pi_1.nsg13_lv_nmos[vdss]
-let s4_follower_margin = @n.xs4.xmh_pi_1.nsg13_lv_nmos[vds] - @n.xs4.xmh_pi_1.nsg13_lv_nmos[vdss]
-let s4_lp_follower_margin = @n.xs4.xml_ni_1.nsg13_lv_nmos[vds] - @n.xs4.xml_ni_1.nsg13_lv_nmos[vdss]
-let s4_pair_tail_margin = @n.xs4.xmt_i.nsg13_lv_nmos[vds] - @n.xs4.xmt_i.nsg13_lv_nmos[vdss]
-let s4_follower_tail_margin = @n.xs4.xmth_pi.nsg13_lv_nmos[vds] - @n.xs4.xmth_pi.nsg13_lv_nmos[vdss]
-let s4_lp_follower_tail_margin = @n.xs4.xmtl_ni.nsg13_lv_nmos[vds] - @n.xs4.xmtl_ni.nsg13_lv_nmos[vdss]
+let s4_pair_margin = v(b4pi) - v(xs4.sp_i) - @n.xc4.xpair.nsg13_lv_nmos[vdss]
+let s4_follower_margin = v(b4pq) - v(xs4.fh_pi) - @n.xc4.xhp.nsg13_lv_nmos[vdss]
+let s4_lp_follower_margin = v(b4pi) - v(xs4.fl_ni) - @n.xc4.xlp.nsg13_lv_nmos[vdss]
+let s4_ref_copy_margin = v(xs4.bg) - v(xs4.bf) - @n.xc4.xref.nsg13_lv_nmos[vdss]
+let s4_pair_tail_margin = v(xs4.sp_i) - @n.xc4.xpair_tail.nsg13_lv_nmos[vdss]
+let s4_follower_tail_margin = v(xs4.fh_pi) - @n.xc4.xhp_tail.nsg13_lv_nmos[vdss]
+let s4_lp_follower_tail_margin = v(xs4.fl_ni) - @n.xc4.xlp_tail.nsg13_lv_nmos[vdss]
+let s4_ref_tail_margin = v(xs4.bf) - @n.xc4.xref_tail.nsg13_lv_nmos[vdss]
 let s4_idd_ma = -i(vdd4)*1e3
-let gf4 = @n.xs4.xmh_pi_1.nsg13_lv_nmos[gm]
-let gt4 = @n.xs4.xmth_pi.nsg13_lv_nmos[gds]
-let gg4 = gf4 + @n.xs4.xmh_pi_1.nsg13_lv_nmos[gmb] + @n.xs4.xmh_pi_1.nsg13_lv_nmos[gds] + gt4
+let gf4 = @n.xc4.xhp.nsg13_lv_nmos[gm]
+let gt4 = @n.xc4.xhp_tail.nsg13_lv_nmos[gds]
+let gg4 = gf4 + @n.xc4.xhp.nsg13_lv_nmos[gmb] + @n.xc4.xhp.nsg13_lv_nmos[gds] + gt4
 let s4_g_over_gm = gg4/gf4
 let s4_floor_op_pct = 100*gt4/gg4
-
-* headroom of the 16 MHz stage from its nodes alone, because its drawn devices are
-* renumbered. V_DSsat comes from the equal device of stage 4, at the same bias. Its
-* pair tails are single tail units, so they take a follower tail's.
-let s3_out_dc = v(b3pi)
-let s3_pair_margin = v(b3pi) - v(xs3.sp_i) - @n.xs4.xma_pi_1.nsg13_lv_nmos[vdss]
-let s3_follower_margin = v(b3pq) - v(xs3.fh_pi) - @n.xs4.xmh_pi_1.nsg13_lv_nmos[vdss]
-let s3_lp_follower_margin = v(b3pi) - v(xs3.fl_ni) - @n.xs4.xml_ni_1.nsg13_lv_nmos[vdss]
-let s3_pair_tail_margin = v(xs3.sp_i) - @n.xs4.xmth_pi.nsg13_lv_nmos[vdss]
-let s3_follower_tail_margin = v(xs3.fh_pi) - @n.xs4.xmth_pi.nsg13_lv_nmos[vdss]
-let s3_lp_follower_tail_margin = v(xs3.fl_ni) - @n.xs4.xmtl_ni.nsg13_lv_nmos[vdss]
-let s3_idd_ma = -i(vdd3)*1e3
-
 echo "s1_out_dc = $&s1_out_dc"
 echo "s1_pair_margin = $&s1_pair_margin"
 echo "s1_follower_margin = $&s1_follower_margin"
 echo "s1_lp_follower_margin = $&s1_lp_follower_margin"
+echo "s1_ref_copy_margin = $&s1_ref_copy_margin"
 echo "s1_pair_tail_margin = $&s1_pair_tail_margin"
 echo "s1_follower_tail_margin = $&s1_follower_tail_margin"
 echo "s1_lp_follower_tail_margin = $&s1_lp_follower_tail_margin"
+echo "s1_ref_tail_margin = $&s1_ref_tail_margin"
 echo "s1_idd_ma = $&s1_idd_ma"
 echo "s1_g_over_gm = $&s1_g_over_gm"
 echo "s1_floor_op_pct = $&s1_floor_op_pct"
@@ -170,9 +212,11 @@ echo "s2_out_dc = $&s2_out_dc"
 echo "s2_pair_margin = $&s2_pair_margin"
 echo "s2_follower_margin = $&s2_follower_margin"
 echo "s2_lp_follower_margin = $&s2_lp_follower_margin"
+echo "s2_ref_copy_margin = $&s2_ref_copy_margin"
 echo "s2_pair_tail_margin = $&s2_pair_tail_margin"
 echo "s2_follower_tail_margin = $&s2_follower_tail_margin"
 echo "s2_lp_follower_tail_margin = $&s2_lp_follower_tail_margin"
+echo "s2_ref_tail_margin = $&s2_ref_tail_margin"
 echo "s2_idd_ma = $&s2_idd_ma"
 echo "s2_g_over_gm = $&s2_g_over_gm"
 echo "s2_floor_op_pct = $&s2_floor_op_pct"
@@ -180,17 +224,23 @@ echo "s3_out_dc = $&s3_out_dc"
 echo "s3_pair_margin = $&s3_pair_margin"
 echo "s3_follower_margin = $&s3_follower_margin"
 echo "s3_lp_follower_margin = $&s3_lp_follower_margin"
+echo "s3_ref_copy_margin = $&s3_ref_copy_margin"
 echo "s3_pair_tail_margin = $&s3_pair_tail_margin"
 echo "s3_follower_tail_margin = $&s3_follower_tail_margin"
 echo "s3_lp_follower_tail_margin = $&s3_lp_follower_tail_margin"
+echo "s3_ref_tail_margin = $&s3_ref_tail_margin"
 echo "s3_idd_ma = $&s3_idd_ma"
+echo "s3_g_over_gm = $&s3_g_over_gm"
+echo "s3_floor_op_pct = $&s3_floor_op_pct"
 echo "s4_out_dc = $&s4_out_dc"
 echo "s4_pair_margin = $&s4_pair_margin"
 echo "s4_follower_margin = $&s4_follower_margin"
 echo "s4_lp_follower_margin = $&s4_lp_follower_margin"
+echo "s4_ref_copy_margin = $&s4_ref_copy_margin"
 echo "s4_pair_tail_margin = $&s4_pair_tail_margin"
 echo "s4_follower_tail_margin = $&s4_follower_tail_margin"
 echo "s4_lp_follower_tail_margin = $&s4_lp_follower_tail_margin"
+echo "s4_ref_tail_margin = $&s4_ref_tail_margin"
 echo "s4_idd_ma = $&s4_idd_ma"
 echo "s4_g_over_gm = $&s4_g_over_gm"
 echo "s4_floor_op_pct = $&s4_floor_op_pct"
@@ -205,7 +255,7 @@ let mirror_out_margin = abs(@n.xmux.xpo.nsg13_lv_pmos[vds]) - abs(@n.xmux.xpo.ns
 let mirror_out_cascode_margin = abs(@n.xmux.xpoca.nsg13_lv_pmos[vds]) - abs(@n.xmux.xpoca.nsg13_lv_pmos[vdss])
 let replica_drain_offset_mv = 1e3*(v(xmux.rt) - v(xs2.fh_pi))
 let replica_pin_ua = i(vpin)*1e6
-let replica_error_pct = 100*(i(vpin)/@n.xs2.xmth_pi.nsg13_lv_nmos[ids] - 1)
+let replica_error_pct = 100*(i(vpin)/@n.xc2.xhp_tail.nsg13_lv_nmos[ids] - 1)
 echo "replica_tail_margin = $&replica_tail_margin"
 echo "replica_copy_margin = $&replica_copy_margin"
 echo "mirror_in_margin = $&mirror_in_margin"
@@ -228,6 +278,9 @@ end
 if s1_lp_follower_tail_margin < tail_margin_min_v
   let tail_margin_min_v = s1_lp_follower_tail_margin
 end
+if s1_ref_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s1_ref_tail_margin
+end
 if s1_pair_margin < device_margin_min_v
   let device_margin_min_v = s1_pair_margin
 end
@@ -236,6 +289,9 @@ if s1_follower_margin < device_margin_min_v
 end
 if s1_lp_follower_margin < device_margin_min_v
   let device_margin_min_v = s1_lp_follower_margin
+end
+if s1_ref_copy_margin < device_margin_min_v
+  let device_margin_min_v = s1_ref_copy_margin
 end
 if s2_pair_tail_margin < tail_margin_min_v
   let tail_margin_min_v = s2_pair_tail_margin
@@ -246,6 +302,9 @@ end
 if s2_lp_follower_tail_margin < tail_margin_min_v
   let tail_margin_min_v = s2_lp_follower_tail_margin
 end
+if s2_ref_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s2_ref_tail_margin
+end
 if s2_pair_margin < device_margin_min_v
   let device_margin_min_v = s2_pair_margin
 end
@@ -254,6 +313,9 @@ if s2_follower_margin < device_margin_min_v
 end
 if s2_lp_follower_margin < device_margin_min_v
   let device_margin_min_v = s2_lp_follower_margin
+end
+if s2_ref_copy_margin < device_margin_min_v
+  let device_margin_min_v = s2_ref_copy_margin
 end
 if s3_pair_tail_margin < tail_margin_min_v
   let tail_margin_min_v = s3_pair_tail_margin
@@ -264,6 +326,9 @@ end
 if s3_lp_follower_tail_margin < tail_margin_min_v
   let tail_margin_min_v = s3_lp_follower_tail_margin
 end
+if s3_ref_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s3_ref_tail_margin
+end
 if s3_pair_margin < device_margin_min_v
   let device_margin_min_v = s3_pair_margin
 end
@@ -272,6 +337,9 @@ if s3_follower_margin < device_margin_min_v
 end
 if s3_lp_follower_margin < device_margin_min_v
   let device_margin_min_v = s3_lp_follower_margin
+end
+if s3_ref_copy_margin < device_margin_min_v
+  let device_margin_min_v = s3_ref_copy_margin
 end
 if s4_pair_tail_margin < tail_margin_min_v
   let tail_margin_min_v = s4_pair_tail_margin
@@ -282,6 +350,9 @@ end
 if s4_lp_follower_tail_margin < tail_margin_min_v
   let tail_margin_min_v = s4_lp_follower_tail_margin
 end
+if s4_ref_tail_margin < tail_margin_min_v
+  let tail_margin_min_v = s4_ref_tail_margin
+end
 if s4_pair_margin < device_margin_min_v
   let device_margin_min_v = s4_pair_margin
 end
@@ -290,6 +361,9 @@ if s4_follower_margin < device_margin_min_v
 end
 if s4_lp_follower_margin < device_margin_min_v
   let device_margin_min_v = s4_lp_follower_margin
+end
+if s4_ref_copy_margin < device_margin_min_v
+  let device_margin_min_v = s4_ref_copy_margin
 end
 let mirror_margin_min_v = mirror_in_margin
 if mirror_in_cascode_margin < mirror_margin_min_v

@@ -54,14 +54,23 @@ Vsw ctl 0 pwl(0 1 19u 1 19.001u 0)
 Shold tester hold ctl 0 tester_switch
 .model tester_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
+* compared tail: a copy of the 8.5 MHz stage's low-pass follower tail (XMTL_NI)
+* The stage is drawn, and its extracted devices are renumbered, so a bench-level tail
+* unit stands in for it. Its gate and drain are driven from the stage's gate line
+* (iref2) and from that tail's drain (fl_ni) through unity buffers, so it carries the
+* tail's current without loading either node.
+Etail_g tail_g 0 xcore.iref2 0 1
+Etail_d tail_d 0 xcore.xs2.fl_ni 0 1
+XTAIL tail_d tail_g 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+
 .control
 set num_threads=1
-save i(vpin) test outp outn xcore.s1_pi @n.xcore.xs2.xmtl_ni.nsg13_lv_nmos[ids]
+save i(vpin) test outp outn xcore.s1_pi @n.xtail.nsg13_lv_nmos[ids]
 tran 2n 42u 0 5n
 linearize
 * the replica's mirror sources its current out of the pin
 let pin_ua = -i(vpin) * 1e6
-let tail_ua = @n.xcore.xs2.xmtl_ni.nsg13_lv_nmos[ids] * 1e6
+let tail_ua = @n.xtail.nsg13_lv_nmos[ids] * 1e6
 let vtest = v(test)
 let vcm_out = (v(outp) + v(outn)) / 2
 let vgate = v(xcore.s1_pi)

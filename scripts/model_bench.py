@@ -302,12 +302,17 @@ def compile_model(work):
 
 
 def run_model(work, binary, name, tones, amplitude, sequence, settle, window):
-    path = os.path.join(work, f"model_{name}.dat")
-    arguments = ["vvp", "-n", binary, f"+first={tones[0]:.9e}", f"+amplitude={amplitude:.9e}",
-                 f"+sequence={sequence:g}", f"+settle={settle:.9e}", f"+window={window:.9e}", f"+out={path}"]
+    # The testbench runs in the work folder and gets its record's name relative to it,
+    # so the path it reads does not grow with the depth of the clone or the run.
+    record = f"model_{name}.dat"
+    path = os.path.join(work, record)
+    if os.path.exists(path):
+        os.remove(path)
+    arguments = ["vvp", "-n", os.path.relpath(binary, work), f"+first={tones[0]:.9e}", f"+amplitude={amplitude:.9e}",
+                 f"+sequence={sequence:g}", f"+settle={settle:.9e}", f"+window={window:.9e}", f"+out={record}"]
     if len(tones) > 1:
         arguments.append(f"+second={tones[1]:.9e}")
-    result = subprocess.run(arguments, capture_output=True, text=True)
+    result = subprocess.run(arguments, cwd=work, capture_output=True, text=True)
     if result.returncode != 0 or not os.path.isfile(path):
         raise BenchError(f"model run {name} failed: {(result.stdout + result.stderr).strip()}")
     return fit.read_record(path)

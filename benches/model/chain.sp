@@ -17,6 +17,14 @@ Rcm en_cm 0 1k
 Rvg en_vg 0 1k
 Rtest test 0 1meg
 
+* tail unit for the test pin's current level
+* The 8.5 MHz stage is drawn and its extracted devices are renumbered, so a bench-level
+* copy of its high-pass follower tail (XMTH_PI) stands in. Its gate and drain follow the
+* stage's gate line and that tail's drain through unity buffers.
+Etail_g tail_g 0 xcore.iref2 0 1
+Etail_d tail_d 0 xcore.xs2.fh_pi 0 1
+XTAIL tail_d tail_g 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -26,7 +34,7 @@ set wr_vecnames
 op
 let output_cm_v = (v(outp) + v(outn))/2
 let diode_gate_v = v(xcore.s1_pi)
-let tail_unit_a = @n.xcore.xs2.xmth_pi.nsg13_lv_nmos[ids]
+let tail_unit_a = @n.xtail.nsg13_lv_nmos[ids]
 wrdata chain_op.dat output_cm_v diode_gate_v tail_unit_a
 
 save ip_i in_i ip_q in_q outp outn

@@ -26,7 +26,8 @@ module tb_model;
 
     real first_hz, second_hz, amplitude, sequence_sign, settle_s, window_s, time_s;
     integer samples, settle_samples, index, record_file;
-    reg [1023:0] path;
+    // A string has no fixed width, so a long path keeps its front.
+    string path;
 
     initial begin
         if (!$value$plusargs("first=%f", first_hz) || !$value$plusargs("amplitude=%f", amplitude) ||

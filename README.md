@@ -104,14 +104,19 @@ Each block's shortest bench, and the whole chain's AC bench, was run once outsid
 
 ```
 make sim         # the main benches at tt (CORNER=slow_cold or fast_hot for others), one table of figures
-make layout      # the drawn 16 MHz stage into build/layout/pps_stage_16m.gds
-make test        # the measurement tests, the layout, then signoff run on every configuration in signoff/
-make crossings   # each block's shortest bench at the crossings, written to doc/crossings.rst (outside CI)
+make test        # the measurement tests, then signoff run on every configuration in signoff/
+```
+
+These two do all the set-up on a fresh machine that has the tools below. Each builds the drawn stages' GDS (`make layout`), compiles the test controller for d_cosim (`make testctl`), and creates the Python environment build/venv from requirements.txt (with the system's packages visible), which comes first on the path of the benches' post scripts. `make sim` writes signoff's output to build/sim.log and its runs to build/sim, and exits non-zero when a bench fails or gives no figures. It runs the benches in parallel on JOBS cores (every core by default).
+
+```
+make layout      # the four drawn stages into build/layout/
+make crossings   # the chain and each block's shortest bench over the grid of crossings, written to doc/crossings.rst (outside CI)
 make flow        # the test-mode controller through the stock OpenROAD flow, with its slack and violations
 make plots       # the datasheet's plots in doc/plots, from the last signoff run of signoff/pawphase.toml
 ```
 
-`make testctl` compiles pps_testctl for the testpin bench's d_cosim (make signoff does it first), `make blocks` runs the block benches in benches/blocks, `make layout-png` draws doc/pps_stage_16m.png from the built layout, and `make cases` writes the known-answer tables in tests/cases again.
+`make venv` builds the Python environment alone, `make blocks` runs the block benches in benches/blocks, `make layout-png` draws doc/pps_stages.png from the built layout, and `make cases` writes the known-answer tables in tests/cases again.
 
 ## Tools
 
