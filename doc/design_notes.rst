@@ -277,6 +277,124 @@ fast crossing to 9.0 dB and it went back to 37.5 µm (irr bench, crossings
 configuration, all blocks from the schematic). The hot, slow corner
 with low passives is listed as open with its figure.
 
+The diode's share followed the bleeder reference's feed
+-------------------------------------------------------
+
+Over the grid of crossings the chain's gain at 16 MHz ran from 2.0 to 10.5 dB,
+and one stage's A from 0.744 to 0.917. We printed the gain's operating point at
+ten points of the grid, the extremes included, with every block from its
+schematic (``python3 scripts/gain_points.py``, which runs the gain_op and irr
+benches of benches/blocks/gain_points.toml). The columns are the 8.5 MHz stage's
+pair unit current, the gm of its two pair halves and of its diode, the sum of
+drain conductances on its op_i node, the diode's current in pair units, A from
+those (gm over the diode's gm plus the drain conductances), the sum's gm·R and
+its gain from the same operating point, and the chain's gain from the irr bench.
+The four stages are the same devices and read the same at DC. Before the change:
+
+.. table:: Gain operating points before the load change (schematic)
+
+   ================  =======  ==========  ===========  ======  ===========  =====  =====  ========  ======  ========
+   point             unit uA  gm pair uS  gm diode uS  gds uS  diode share  A      A dB   sum gm*R  sum dB  chain dB
+   ================  =======  ==========  ===========  ======  ===========  =====  =====  ========  ======  ========
+   tt_typ_27c_1v20   29.8     383         397          65.2    1.330        0.828  -1.64  1.263     1.27    6.77    
+   tt_typ_85c_1v14   37.1     378         424          79.7    1.419        0.751  -2.48  1.259     1.09    3.27    
+   ss_bcs_85c_1v14   39.8     391         439          86.3    1.432        0.744  -2.57  1.176     0.58    2.43    
+   ss_wcs_85c_1v14   31.6     339         383          73.6    1.422        0.742  -2.59  1.238     0.95    2.45    
+   fs_bcs_85c_1v14   41.7     409         454          88.4    1.433        0.755  -2.44  1.231     0.94    3.38    
+   ss_wcs_m20c_1v14  20.6     340         345          55.9    1.299        0.847  -1.45  1.236     1.16    7.14    
+   ff_bcs_85c_1v26   45.1     433         473          79.7    1.378        0.784  -2.12  1.297     1.42    4.98    
+   ff_wcs_m20c_1v14  21.7     358         352          54.8    1.254        0.879  -1.12  1.303     1.61    8.96    
+   sf_wcs_m20c_1v26  21.2     347         337          49.6    1.193        0.898  -0.93  1.264     1.41    9.38    
+   ff_bcs_m20c_1v26  28.6     429         408          59.9    1.217        0.917  -0.75  1.278     1.51    10.52   
+   ================  =======  ==========  ===========  ======  ===========  =====  =====  ========  ======  ========
+
+The mirrors that set the bleeder were exact (1.487 against 1.5 at every point),
+but the bleeder reference was fed by the 13th tail unit XMTB with its drain at
+vdd − V_SG of the reference, 0.47 to 0.66 V, while every other tail sits at 0.2
+to 0.3 V. XMTB therefore carried 1.05 to 1.22 pair units, the most when cold,
+and the diode kept whatever the node's three units left. Its share moved from
+1.19 to 1.43 units and A by 1.6 dB, four times over in the chain.
+
+XMTB now feeds the reference through a follower copy (XMBC, two 3 µm halves,
+gate on vcm), so its drain sits where the tails' drains sit, and it carries
+0.998 to 0.999 units at all ten points. The bleeders are five fingers against
+the reference's three, so the diode keeps the 1.33 units that tt had before.
+After the change (the sum's load at 41 µm, see below):
+
+.. table:: Gain operating points after the load change (schematic)
+
+   ================  =======  ==========  ===========  ======  ===========  =====  =====  ========  ======  ========
+   point             unit uA  gm pair uS  gm diode uS  gds uS  diode share  A      A dB   sum gm*R  sum dB  chain dB
+   ================  =======  ==========  ===========  ======  ===========  =====  =====  ========  ======  ========
+   tt_typ_27c_1v20   29.8     383         397          65.3    1.330        0.828  -1.64  1.380     1.96    7.43    
+   tt_typ_85c_1v14   37.1     379         408          78.4    1.330        0.777  -2.19  1.377     1.77    5.13    
+   ss_bcs_85c_1v14   39.8     391         421          84.6    1.330        0.773  -2.23  1.285     1.26    4.45    
+   ss_wcs_85c_1v14   31.6     339         368          72.6    1.330        0.769  -2.28  1.354     1.63    4.33    
+   fs_bcs_85c_1v14   41.7     410         435          86.5    1.330        0.786  -2.10  1.346     1.62    5.41    
+   ss_wcs_m20c_1v14  20.6     340         350          56.4    1.330        0.835  -1.56  1.350     1.86    7.35    
+   ff_bcs_85c_1v26   45.1     433         464          77.5    1.330        0.801  -1.93  1.418     2.10    6.39    
+   ff_wcs_m20c_1v14  21.7     358         365          55.3    1.329        0.852  -1.39  1.423     2.30    8.53    
+   sf_wcs_m20c_1v26  21.2     347         359          50.3    1.329        0.848  -1.43  1.381     2.11    8.02    
+   ff_bcs_m20c_1v26  28.6     429         429          60.5    1.329        0.876  -1.15  1.395     2.21    9.58    
+   ================  =======  ==========  ===========  ======  ===========  =====  =====  ========  ======  ========
+
+The diode's share is now 1.329 to 1.330 at every point and A moves by 1.13 dB
+instead of 1.84 dB over these ten points. With the four stages extracted the
+chain's gain at 16 MHz spans 3.40 to 8.55 dB over the whole grid (doc/crossings.rst).
+
+Follower copy starved when hot
+------------------------------
+
+With the reference at three 4 µm fingers its V_SG reached 0.76 V at ss, bcs
+passives, 85 C and 1.14 V, which left the new follower copy XMBC 29 mV over
+V_DSsat against the 60 mV of the headroom budget (gain_op bench at that point).
+The reference and the bleeders went to 8 µm fingers, the same five to three.
+XMBC now keeps 122 mV there and XMTB 46 mV.
+
+A still moves 1.1 dB over the grid
+----------------------------------
+
+With the share held, what is left of A's spread is the ratio of the two
+transconductances and the output conductance. The constant-gm bias holds gm1
+by letting the unit current run from 21 µA cold to 45 µA hot, so the pair moves
+from moderate toward strong inversion, and its gm/Id falls faster than the
+PMOS diode's (their ratio runs from 1.24 hot to 1.31 cold). The drain
+conductances on each output, mostly the three NMOS drains at L = 0.5 µm, take
+12% of the load's conductance cold at 1.26 V and 16.5% hot at 1.14 V. Both lower
+A when hot, so over the grid A spans −2.28 to −1.15 dB against the budget's
+±0.3 dB. Three tries, each at the ten points above:
+
+- a 32 µm diode at 1.0 units (bleeders two to one), which moves the PMOS toward weak inversion: A spans 1.2 dB at eight of the points;
+- a 10 µm diode at 1.5 units: 1.3 dB, with the output conductance at 22% when hot;
+- every signal device of the 8.5 MHz stage at L = 0.7 µm, W = 4.2 µm: 1.29 dB, because the pair's gm rises when cold.
+
+None beats the held share, so the budget stays open in signoff/pending. Holding
+it needs the constant-gain bias of the plan, a replica whose loop sets the
+bleeder, which is not built.
+
+The sum's gain follows the bias core's gm·R
+-------------------------------------------
+
+The sum's gm·R is the core's gm1·R_S times a ratio of rppd lengths, and the
+core's gm1·R_S is not a constant in moderate inversion. It sits nearer ln 4 when
+the core is weakly inverted (cold) and nearer 1 when it is strongly inverted
+(hot), so the sum's gm·R runs from 1.29 to 1.42 and its gain by about 1 dB over
+the ten points, against ±0.4 dB. Three tries: the sum's pairs at 12 µm and at
+24 µm, which moved them toward weak inversion (the spread grew to 1.13 and
+1.2 dB at eight of the points), and pairs degenerated by rppd to gm·R_E ≈ 1 with
+the load doubled, which halved the gm term but cost the pairs their V_DS when
+hot at 1.14 V, so the chain's spread did not shrink (3.14 to 8.49 dB over the
+grid on the schematic, against 3.67 to 8.90 dB without it). The sum stays as it
+was and the budget stays open.
+
+Extraction took 1 dB off the chain
+----------------------------------
+
+With all four stages extracted the chain's gain at tt fell from 6.75 dB
+(schematic) to 5.77 dB (irr bench, tt), and over the grid it ran from 2.73 to
+7.86 dB. The sum's rppd loads went from 37.5 to 41 µm, which centres the grid
+at 3.40 to 8.55 dB with the stages extracted (irr bench at all 81 points).
+
 A bench read a margin as zero
 -----------------------------
 
@@ -385,3 +503,35 @@ With the output delays removed, the flow's timing check printed an infinite
 slack rather than an error (flow script on a copy). The final check now fails
 when any register input, asynchronous pin or output lacks a finite setup or
 hold slack, and the script rejects any slack above 1,000 ns.
+
+Model: the drawn stages' Q inputs need fits of their own
+--------------------------------------------------------
+
+With every stage extracted from its layout, the model's image rejection at 26 MHz
+was 1.28 dB off the transistors at tt, 1.97 dB at slow_cold and 0.75 dB at
+fast_hot (model bench). When we cascade the stage bench's own I-driven and
+Q-driven responses at 26 MHz, with the sum bench's gains, we get the chain
+within 0.2 dB at all three corners, so the stage benches see what the chain sees
+and the fault was in the model. The Q input of every drawn stage reads a pole
+1 to 4% below that of its I input, and in stages 2 to 4 a floor up to 0.17
+points higher. A
+constant gain and phase ratio on the Q path, fitted over the whole sweep, cannot
+follow that and came out at 0.01% and 0.05°. It matters because the later
+stages pass the desired sequence and reject the image, so a 0.1% conversion of
+image into desired in stage 1 or 2 moves the chain's rejection by about 1 dB.
+The model also realised the phase error with an all-pass that is exact only at
+the stage's pole, which gave stage 1 six times its fitted phase at 26 MHz. At
+slow_cold the Icarus model read 45.5 dB while the analytic response of the same
+parameters read 44.2 dB, and with the phase error set to zero the two agree
+within 0.02 dB.
+
+The bench now fits each input of a stage from the sweep that drives it, with
+its own A, pole, floor, coupling corner, load doublet and parasitic pole, and
+the model carries both sets. Each input's currents reach the output nodes
+through the load terms fitted with them, and the all-pass is gone. The constant
+Q ratio is still fitted and checked, and only reported. The error is now
+0.017 dB at tt, 0.020 dB at slow_cold and 0.071 dB at fast_hot (model bench).
+Note that each input's fit still leaves 0.3 to 0.7% of shape residual, and
+putting one stage's fit in place of its measured response in the cascade moves
+the rejection by up to 0.8 dB, so part of the agreement comes from errors that
+cancel between stages. No run has shown which wiring makes the Q half slower.

@@ -210,6 +210,129 @@ Review of the first circuit
      - ``logic_bench`` row (its case of a lost count after the key and a first
        code bit of 1), and the planted fault ``testctl_stop_bit_unchecked``
 
+Review of the drawn stage, the model and the logic
+--------------------------------------------------
+
+The landed circuit was read again device by device and its irr bench was run at
+17 crossings, with the operating point of one stage printed at eight of them.
+That gave R4-1 to R4-5. The plan was then revised (gain over process, supply
+and temperature, all four stages drawn, the programmable modes, the load,
+gain and area budgets) and read once more by arithmetic, which gave R4-6 to
+R4-12. R4-6 belongs to the narrow mode, which is not built yet and stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The chain's gain at 16 MHz ran from 2.01 dB (ss, 85 C, 1.14 V, bcs
+       passives) to 8.99 dB (sf, −20 C, 1.26 V, wcs passives), and to 2.88 dB
+       with typical devices at 85 C and 1.14 V. Each stage's A moved from
+       0.744 to 0.898 and counts four times.
+     - blocks gain at crossings
+     - The diode's share is held at its tt value by feeding the bleeder
+       reference at a tail's drain voltage (follower copy XMBC), and the sum's
+       load was recentred with the stages extracted. The chain now spans 3.40
+       to 8.55 dB over the whole grid. The budget of ±0.3 dB on A and 3.75 to
+       8.25 dB on the chain is not met and stands in signoff/pending
+       (doc/design_notes.rst, "A still moves 1.1 dB over the grid").
+     - irr bench at all 81 points of the grid (``make crossings``,
+       doc/crossings.rst); ``gain`` row; the gain_op bench at ten points
+       (scripts/gain_points.py)
+   * - R4-2
+     - The sum's gain moved 1.15 dB over the crossings, because its pair and
+       the core's M1 differ in V_DS and inversion level.
+     - costs margin
+     - Three tries recorded, none better (doc/design_notes.rst, "The sum's
+       gain follows the bias core's gm·R"); the ±0.4 dB budget stands in
+       signoff/pending.
+     - pps_sum_tb at all 81 points of the grid (doc/crossings.rst)
+   * - R4-3
+     - The crossings held no sf or fs point, and the gain's upper edge lies at
+       sf, −20 C, 1.26 V.
+     - costs margin
+     - The grid takes all five device corners, both passive corners, three
+       temperatures and three supplies.
+     - doc/crossings.rst, written by scripts/crossings.py
+   * - R4-4
+     - Within the band the desired gain droops about 2 dB from 10 to 26 MHz,
+       and no figure states it.
+     - minor
+     - The datasheet states the in-band gain ripple at each corner, from the
+       irr bench's sweep. The narrow mode will add its own.
+     - the datasheet's in-band gain table, written by
+       scripts/datasheet_plots.py from the irr runs of the CI run
+   * - R4-5
+     - Three of the four stages were schematic, so the main figure rested on
+       one drawn stage.
+     - costs margin
+     - All four stages are drawn by layout/pps_stages.py, each with its own
+       analog configuration and notch row, and the whole-circuit rows run on
+       all four extractions.
+     - ``signoff run`` of signoff/pps_stage_5m.toml, pps_stage_8m5.toml,
+       pps_stage_16m.toml and pps_stage_30m.toml; every row of
+       signoff/pawphase.toml
+   * - R4-7
+     - Holding the load split at the netlist's nominal 1.5 to 1.5 would give
+       A of about 0.78 and take about 2 dB off the chain.
+     - blocks gain
+     - The split is held at 1.33 to 1.67, five bleeder fingers against the
+       reference's three.
+     - gain_op bench (diode share 1.329 to 1.330 at ten points); ``gain`` row
+   * - R4-8
+     - Once a stage is drawn, benches that read its devices by instance name
+       lose them (the testpin bench's compared tail, 33 of the 37 start-up
+       probes, the headroom rows' V_DSsat).
+     - blocks testpin, startup, headroom rows
+     - Each bench reads the stages through their labelled nets and gate
+       lines, with bench-level copies of a tail or signal device driven from
+       those nets for the currents and V_DSsat, and says so in a comment.
+     - ``testpin``, ``startup_settle``, ``startup_nonzero``,
+       ``headroom_tail`` and ``headroom_device`` rows with all four stages
+       extracted
+   * - R4-9
+     - The planted circuit faults edited the parameterised stage, which the
+       fixed cells removed, and the layout fault's offsets move when one script
+       draws four stages.
+     - blocks the faults check
+     - The follower fault edits the four stage netlists and the layout
+       script's shared signal table alike, so LVS matches and irr catches it.
+       The core fault gives the core's 30 MHz place the 8.5 MHz cell, which
+       only the model's chain sees. The layout fault is rebased.
+     - faults check of ``signoff run`` on signoff/pawphase.toml and
+       signoff/pps_stage_16m.toml
+   * - R4-10
+     - The drawn stage has about 24,800 µm² that does not scale with C_H, so
+       four stages take at least 0.288 mm² against the plan's 0.256.
+     - costs the area budget
+     - Area per stage is budgeted at 0.109, 0.078, 0.056 and 0.046 mm². The
+       drawn 5 and 8.5 MHz stages exceed theirs, because every capacitor unit
+       keeps a 1.84 µm gap, and stand in signoff/pending.
+     - area figures of the four analog configurations
+   * - R4-11
+     - CI failed in a clone whose root path was longer than about 16
+       characters, because the model's testbench read its output path into a
+       128-character register.
+     - blocks CI
+     - The model bench runs vvp in its run folder with a relative output
+       path, read into a string.
+     - CI in a clone whose root path is at least 60 characters long
+   * - R4-12
+     - ``make sim`` in a fresh clone ran no bench, because it did not build
+       the GDS, and still exited 0. The README gave no set-up command.
+     - blocks the main job on a fresh machine
+     - ``make sim`` and ``make test`` build the layout, the controller and a
+       Python environment in build/venv, and ``make sim`` fails when a bench
+       fails. The README opens its commands with the two.
+     - ``make sim`` in a fresh clone with an empty HOME; ``.ci/run``, which
+       calls ``make test``
+
 Not adopted
 -----------
 

@@ -182,6 +182,31 @@ def summary(spec):
     return "\n".join(lines)
 
 
+def inband(spec, band=(6e6, 26e6)):
+    """In-band desired gain at each corner from the irr sweep: lowest, highest and their difference."""
+    rows = []
+    for corner in CORNERS:
+        table = read_table(spec / "irr" / corner / "irr.dat")
+        frequency = table["frequency"]
+        inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+        if frequency[inside].min() > band[0] * 1.001 or frequency[inside].max() < band[1] * 0.999:
+            raise PlotError(f"{corner}: the irr sweep does not cover {band[0]:g} to {band[1]:g} Hz")
+        gain = db(table["gain_des"][inside])
+        at = frequency[inside]
+        rows.append((corner, float(gain.max()), float(at[np.argmax(gain)]), float(gain.min()),
+                     float(at[np.argmin(gain)]), float(gain.max() - gain.min())))
+    header = ["corner", "highest (dB)", "at (MHz)", "lowest (dB)", "at (MHz)", "ripple (dB)"]
+    cells = [[corner, f"{high:.2f}", f"{high_at / 1e6:.1f}", f"{low:.2f}", f"{low_at / 1e6:.1f}", f"{ripple:.2f}"]
+             for corner, high, high_at, low, low_at, ripple in rows]
+    widths = [max(len(row[index]) for row in cells + [header]) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [".. Written by scripts/datasheet_plots.py from the irr runs of signoff/pawphase.toml.", "",
+             rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)), rule]
+    lines += ["  ".join(c.ljust(w) for c, w in zip(row, widths)) for row in cells]
+    lines.append(rule)
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/pawphase", help="signoff's folder of the run")
@@ -201,10 +226,11 @@ def main(argv=None):
     try:
         for plot in (plot_irr, plot_mismatch, plot_ripple, plot_startup):
             plot(spec, out)
+        (out / "inband_gain.rst").write_text(inband(spec))
     except PlotError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
-    print(f"datasheet_plots: four plots in {out} from {spec}")
+    print(f"datasheet_plots: four plots and the in-band gain table in {out} from {spec}")
     return 0
 
 

@@ -60,3 +60,34 @@ def test_summary_refuses_a_bad_value(tmp_path):
     write(tmp_path / "values.csv", "row,where,value,unit,netlist\ngain,tt,none,dB,schematic\n")
     with pytest.raises(plots.PlotError):
         plots.summary(tmp_path)
+
+
+def irr_sweep(folder, gains):
+    folder.mkdir(parents=True)
+    lines = [" frequency gain_des gain_img"]
+    for frequency, gain in gains:
+        lines.append(f" {frequency:g} {gain:g} 0.01")
+    write(folder / "irr.dat", "\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_inband_ripple_both_orders(tmp_path, falling):
+    spec = tmp_path / "spec"
+    points = [(5e6, 9.0), (6e6, 2.0), (16e6, 1.5), (26e6, 1.0), (30e6, 0.1)]
+    if not falling:
+        points = [(5e6, 0.1), (6e6, 1.0), (16e6, 1.5), (26e6, 2.0), (30e6, 9.0)]
+    for corner in plots.CORNERS:
+        irr_sweep(spec / "irr" / corner, points)
+    table = plots.inband(spec)
+    row = [line for line in table.splitlines() if line.startswith("tt ")][0].split()
+    # 20*log10(2) - 20*log10(1) = 6.02 dB; the 5 and 30 MHz points lie outside the band
+    assert float(row[5]) == pytest.approx(6.02, abs=0.01)
+    assert float(row[2]) == (6.0 if falling else 26.0)
+
+
+def test_inband_short_sweep_fails(tmp_path):
+    spec = tmp_path / "spec"
+    for corner in plots.CORNERS:
+        irr_sweep(spec / "irr" / corner, [(6e6, 2.0), (16e6, 1.5), (20e6, 1.2)])
+    with pytest.raises(plots.PlotError):
+        plots.inband(spec)
