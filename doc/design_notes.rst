@@ -507,31 +507,30 @@ hold slack, and the script rejects any slack above 1,000 ns.
 Model: the drawn stages' Q inputs need fits of their own
 --------------------------------------------------------
 
-With every stage extracted from its layout, the model's image rejection at 26 MHz
-was 1.28 dB off the transistors at tt, 1.97 dB at slow_cold and 0.75 dB at
+With every stage extracted from its layout, the model's image rejection at 26
+MHz was 1.28 dB off the transistors at tt, 1.97 dB at slow_cold and 0.75 dB at
 fast_hot (model bench). When we cascade the stage bench's own I-driven and
 Q-driven responses at 26 MHz, with the sum bench's gains, we get the chain
 within 0.2 dB at all three corners, so the stage benches see what the chain sees
-and the fault was in the model. The Q input of every drawn stage reads a pole
-1 to 4% below that of its I input, and in stages 2 to 4 a floor up to 0.17
-points higher. A
-constant gain and phase ratio on the Q path, fitted over the whole sweep, cannot
-follow that and came out at 0.01% and 0.05°. It matters because the later
-stages pass the desired sequence and reject the image, so a 0.1% conversion of
-image into desired in stage 1 or 2 moves the chain's rejection by about 1 dB.
-The model also realised the phase error with an all-pass that is exact only at
-the stage's pole, which gave stage 1 six times its fitted phase at 26 MHz. At
-slow_cold the Icarus model read 45.5 dB while the analytic response of the same
-parameters read 44.2 dB, and with the phase error set to zero the two agree
-within 0.02 dB.
+and the fault was in the model. The Q input of every drawn stage reads a pole 1
+to 4% below that of its I input, and in stages 2 to 4 a floor up to 0.17 points
+higher. A constant gain and phase ratio on the Q path, fitted over the whole
+sweep, cannot follow that and came out at 0.01% and 0.05°. It matters because
+the later stages pass the desired sequence and reject the image, so a 0.1%
+conversion of image into desired in stage 1 or 2 moves the chain's rejection by
+about 1 dB. The model also realised the phase error with an all-pass that is
+exact only at the stage's pole, which gave stage 1 six times its fitted phase at
+26 MHz. At slow_cold the Icarus model read 45.5 dB while the analytic response
+of the same parameters read 44.2 dB, and with the phase error set to zero the
+two agree within 0.02 dB.
 
-The bench now fits each input of a stage from the sweep that drives it, with
-its own A, pole, floor, coupling corner, load doublet and parasitic pole, and
-the model carries both sets. Each input's currents reach the output nodes
-through the load terms fitted with them, and the all-pass is gone. The constant
-Q ratio is still fitted and checked, and only reported. The error is now
-0.017 dB at tt, 0.020 dB at slow_cold and 0.071 dB at fast_hot (model bench).
-Note that each input's fit still leaves 0.3 to 0.7% of shape residual, and
-putting one stage's fit in place of its measured response in the cascade moves
-the rejection by up to 0.8 dB, so part of the agreement comes from errors that
-cancel between stages. No run has shown which wiring makes the Q half slower.
+The bench now fits each input of a stage from the sweep that drives it, with its
+own A, pole, floor, coupling corner, load doublet and parasitic pole, and the
+model carries both sets. Each input's currents reach the output nodes through
+the load terms fitted with them, and the all-pass is gone. The constant Q ratio
+is still fitted and checked, and only reported. The error is now 0.017 dB at tt,
+0.020 dB at slow_cold and 0.071 dB at fast_hot (model bench). Note that each
+input's fit still leaves 0.2 to 0.7% of residual, and putting one stage's fit in
+place of its measured response in the cascade moves the rejection by up to 0.8
+dB, so part of the agreement comes from errors that cancel between stages. No
+run has shown which wiring makes the Q half slower.

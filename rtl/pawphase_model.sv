@@ -2,8 +2,9 @@
 // Each stage couples its inputs onto the gates through a high-pass corner, splits them into the
 // follower's high-pass current H_H = A(s + wz)/(s + wp) and the common-source pair's A*x, and
 // takes the low-pass as their difference, so the null sits at wp - wz. The pair carries the
-// stage's cubic term and the Q path its gain and phase error. Each output node adds the load's
-// doublet and a parasitic pole. Every section is a first-order bilinear step on clk, prewarped at
+// stage's cubic term. The I and Q inputs each have their own values, fitted from the stage
+// driven on that input, and each input's currents reach the output nodes through their own load
+// doublet and parasitic pole. Every section is a first-order bilinear step on clk, prewarped at
 // its own corner.
 `timescale 1ns / 1ps
 
@@ -39,26 +40,28 @@ module pawphase_model_section #(
 endmodule
 
 
-module pawphase_model_allpass #(
+module pawphase_model_node #(
     parameter real STEP_S = 0.5e-9,
-    parameter real PHASE_DEG = 0.0,
-    parameter real WARP_HZ = 1.0e6
+    parameter real LOAD_ZERO_HZ = 17.6e6,
+    parameter real LOAD_POLE_HZ = 14.4e6,
+    parameter real PARASITIC_HZ = 300.0e6
 ) (
     input  logic clk,
     input  real  x,
     output real  y
 );
 
-    // first-order all-pass lagging by PHASE_DEG exactly at WARP_HZ
-    localparam real PI = 3.14159265358979323846;
-    localparam real C = $tan(PHASE_DEG * PI / 360.0) / $tan(PI * WARP_HZ * STEP_S);
-    localparam real B0 = (1.0 - C) / (1.0 + C);
+    real loaded;
 
-    real state;
+    // load doublet, unity below it
+    // Each follower's drain looks into its source's C_H, so the followers' output conductance
+    // rises across the stage's pole and the output node loses several percent of its gain there.
+    pawphase_model_section #(.STEP_S(STEP_S), .GAIN(LOAD_POLE_HZ / LOAD_ZERO_HZ), .ZERO_HZ(LOAD_ZERO_HZ),
+        .POLE_HZ(LOAD_POLE_HZ), .DIRECT(1.0), .WARP_HZ(LOAD_POLE_HZ)) load (.clk(clk), .x(x), .y(loaded));
 
-    always_comb y = B0 * x + state;
-
-    always_ff @(posedge clk) state <= x - B0 * y;
+    // output parasitic pole
+    pawphase_model_section #(.STEP_S(STEP_S), .GAIN(1.0), .ZERO_HZ(PARASITIC_HZ), .POLE_HZ(PARASITIC_HZ),
+        .DIRECT(0.0), .WARP_HZ(PARASITIC_HZ)) parasitic (.clk(clk), .x(loaded), .y(y));
 
 endmodule
 
@@ -72,8 +75,13 @@ module pawphase_model_stage #(
     parameter real LOAD_ZERO_HZ = 17.6e6,
     parameter real LOAD_POLE_HZ = 14.4e6,
     parameter real PARASITIC_HZ = 300.0e6,
-    parameter real GAIN_ERR = 0.0,
-    parameter real PHASE_ERR_DEG = 0.0,
+    parameter real Q_A = A,
+    parameter real Q_POLE_HZ = POLE_HZ,
+    parameter real Q_FLOOR = FLOOR,
+    parameter real Q_COUPLING_HZ = COUPLING_HZ,
+    parameter real Q_LOAD_ZERO_HZ = LOAD_ZERO_HZ,
+    parameter real Q_LOAD_POLE_HZ = LOAD_POLE_HZ,
+    parameter real Q_PARASITIC_HZ = PARASITIC_HZ,
     parameter real K3 = 5.5
 ) (
     input  logic clk,
@@ -83,56 +91,44 @@ module pawphase_model_stage #(
     output real  out_q
 );
 
-    real gate_i, gate_q, lag_i, lag_q, path_i, path_q;
-    real hp_i, hp_q, pair_i, pair_q, node_i, node_q, loaded_i, loaded_q;
+    real gate_i, gate_q, hp_i, hp_q, low_i, low_q;
+    real low_i_out, low_q_out, hp_i_out, hp_q_out;
 
     // input coupling
     pawphase_model_section #(.STEP_S(STEP_S), .GAIN(1.0), .ZERO_HZ(0.0), .POLE_HZ(COUPLING_HZ),
         .DIRECT(1.0), .WARP_HZ(COUPLING_HZ)) coupling_i (.clk(clk), .x(in_i), .y(gate_i));
-    pawphase_model_section #(.STEP_S(STEP_S), .GAIN(1.0), .ZERO_HZ(0.0), .POLE_HZ(COUPLING_HZ),
-        .DIRECT(1.0), .WARP_HZ(COUPLING_HZ)) coupling_q (.clk(clk), .x(in_q), .y(gate_q));
-
-    // Q path error
-    // A phase lead of Q is taken as a lag of I, which is the same up to a delay common to both.
-    pawphase_model_allpass #(.STEP_S(STEP_S), .PHASE_DEG(PHASE_ERR_DEG > 0.0 ? PHASE_ERR_DEG : 0.0),
-        .WARP_HZ(POLE_HZ)) skew_i (.clk(clk), .x(gate_i), .y(lag_i));
-    pawphase_model_allpass #(.STEP_S(STEP_S), .PHASE_DEG(PHASE_ERR_DEG < 0.0 ? -PHASE_ERR_DEG : 0.0),
-        .WARP_HZ(POLE_HZ)) skew_q (.clk(clk), .x(gate_q), .y(lag_q));
-
-    always_comb begin
-        path_i = lag_i;
-        path_q = (1.0 + GAIN_ERR) * lag_q;
-    end
+    pawphase_model_section #(.STEP_S(STEP_S), .GAIN(1.0), .ZERO_HZ(0.0), .POLE_HZ(Q_COUPLING_HZ),
+        .DIRECT(1.0), .WARP_HZ(Q_COUPLING_HZ)) coupling_q (.clk(clk), .x(in_q), .y(gate_q));
 
     // follower high-pass currents
     pawphase_model_section #(.STEP_S(STEP_S), .GAIN(A), .ZERO_HZ(FLOOR * POLE_HZ), .POLE_HZ(POLE_HZ),
-        .DIRECT(1.0), .WARP_HZ(POLE_HZ)) follower_i (.clk(clk), .x(path_i), .y(hp_i));
-    pawphase_model_section #(.STEP_S(STEP_S), .GAIN(A), .ZERO_HZ(FLOOR * POLE_HZ), .POLE_HZ(POLE_HZ),
-        .DIRECT(1.0), .WARP_HZ(POLE_HZ)) follower_q (.clk(clk), .x(path_q), .y(hp_q));
+        .DIRECT(1.0), .WARP_HZ(POLE_HZ)) follower_i (.clk(clk), .x(gate_i), .y(hp_i));
+    pawphase_model_section #(.STEP_S(STEP_S), .GAIN(Q_A), .ZERO_HZ(Q_FLOOR * Q_POLE_HZ), .POLE_HZ(Q_POLE_HZ),
+        .DIRECT(1.0), .WARP_HZ(Q_POLE_HZ)) follower_q (.clk(clk), .x(gate_q), .y(hp_q));
 
-    // common-source pairs, low-pass as pair less follower, inverting
+    // common-source pairs, low-pass as pair less follower
     always_comb begin
-        pair_i = A * (path_i - K3 * path_i * path_i * path_i);
-        pair_q = A * (path_q - K3 * path_q * path_q * path_q);
-        node_i = -(pair_i - hp_i) + hp_q;
-        node_q = -(pair_q - hp_q) - hp_i;
+        low_i = A * (gate_i - K3 * gate_i * gate_i * gate_i) - hp_i;
+        low_q = Q_A * (gate_q - K3 * gate_q * gate_q * gate_q) - hp_q;
     end
 
-    // load doublet, unity below it
-    // Each follower's drain looks into its source's C_H, so the followers' output conductance
-    // rises across the stage's pole and the output node loses several percent of its gain there.
-    pawphase_model_section #(.STEP_S(STEP_S), .GAIN(LOAD_POLE_HZ / LOAD_ZERO_HZ), .ZERO_HZ(LOAD_ZERO_HZ),
-        .POLE_HZ(LOAD_POLE_HZ), .DIRECT(1.0), .WARP_HZ(LOAD_POLE_HZ))
-        load_i (.clk(clk), .x(node_i), .y(loaded_i));
-    pawphase_model_section #(.STEP_S(STEP_S), .GAIN(LOAD_POLE_HZ / LOAD_ZERO_HZ), .ZERO_HZ(LOAD_ZERO_HZ),
-        .POLE_HZ(LOAD_POLE_HZ), .DIRECT(1.0), .WARP_HZ(LOAD_POLE_HZ))
-        load_q (.clk(clk), .x(node_q), .y(loaded_q));
+    // output nodes, each input's currents through the load it was fitted with
+    // The drawn I and Q halves differ in their wiring, so each input's devices and the node
+    // terms seen from them carry their own values.
+    pawphase_model_node #(.STEP_S(STEP_S), .LOAD_ZERO_HZ(LOAD_ZERO_HZ), .LOAD_POLE_HZ(LOAD_POLE_HZ),
+        .PARASITIC_HZ(PARASITIC_HZ)) node_low_i (.clk(clk), .x(low_i), .y(low_i_out));
+    pawphase_model_node #(.STEP_S(STEP_S), .LOAD_ZERO_HZ(LOAD_ZERO_HZ), .LOAD_POLE_HZ(LOAD_POLE_HZ),
+        .PARASITIC_HZ(PARASITIC_HZ)) node_hp_i (.clk(clk), .x(hp_i), .y(hp_i_out));
+    pawphase_model_node #(.STEP_S(STEP_S), .LOAD_ZERO_HZ(Q_LOAD_ZERO_HZ), .LOAD_POLE_HZ(Q_LOAD_POLE_HZ),
+        .PARASITIC_HZ(Q_PARASITIC_HZ)) node_low_q (.clk(clk), .x(low_q), .y(low_q_out));
+    pawphase_model_node #(.STEP_S(STEP_S), .LOAD_ZERO_HZ(Q_LOAD_ZERO_HZ), .LOAD_POLE_HZ(Q_LOAD_POLE_HZ),
+        .PARASITIC_HZ(Q_PARASITIC_HZ)) node_hp_q (.clk(clk), .x(hp_q), .y(hp_q_out));
 
-    // output parasitic pole
-    pawphase_model_section #(.STEP_S(STEP_S), .GAIN(1.0), .ZERO_HZ(PARASITIC_HZ), .POLE_HZ(PARASITIC_HZ),
-        .DIRECT(0.0), .WARP_HZ(PARASITIC_HZ)) parasitic_i (.clk(clk), .x(loaded_i), .y(out_i));
-    pawphase_model_section #(.STEP_S(STEP_S), .GAIN(1.0), .ZERO_HZ(PARASITIC_HZ), .POLE_HZ(PARASITIC_HZ),
-        .DIRECT(0.0), .WARP_HZ(PARASITIC_HZ)) parasitic_q (.clk(clk), .x(loaded_q), .y(out_q));
+    // inverting outputs
+    always_comb begin
+        out_i = -low_i_out + hp_q_out;
+        out_q = -low_q_out - hp_i_out;
+    end
 
 endmodule
 
@@ -140,53 +136,73 @@ endmodule
 module pawphase_model #(
     parameter real STEP_S = 0.5e-9,
 
-    // typical values, fitted at tt by the model bench
-    parameter real S1_A = 0.867,
-    parameter real S1_POLE_HZ = 5.14e6,
+    // typical values, fitted at tt by the model bench, with the extracted stages
+    parameter real S1_A = 0.852,
+    parameter real S1_POLE_HZ = 5.16e6,
     parameter real S1_FLOOR = 0.034,
-    parameter real S1_COUPLING_HZ = 0.22e6,
-    parameter real S1_LOAD_ZERO_HZ = 4.93e6,
-    parameter real S1_LOAD_POLE_HZ = 4.50e6,
-    parameter real S1_PARASITIC_HZ = 334.0e6,
-    parameter real S1_GAIN_ERR = 0.0,
-    parameter real S1_PHASE_ERR_DEG = 0.0,
-    parameter real S1_K3 = 6.3,
+    parameter real S1_COUPLING_HZ = 0.212e6,
+    parameter real S1_LOAD_ZERO_HZ = 5.20e6,
+    parameter real S1_LOAD_POLE_HZ = 4.69e6,
+    parameter real S1_PARASITIC_HZ = 231.0e6,
+    parameter real S1_Q_A = 0.85,
+    parameter real S1_Q_POLE_HZ = 5.02e6,
+    parameter real S1_Q_FLOOR = 0.034,
+    parameter real S1_Q_COUPLING_HZ = 0.224e6,
+    parameter real S1_Q_LOAD_ZERO_HZ = 4.98e6,
+    parameter real S1_Q_LOAD_POLE_HZ = 4.52e6,
+    parameter real S1_Q_PARASITIC_HZ = 234.0e6,
+    parameter real S1_K3 = 5.5,
 
-    parameter real S2_A = 0.866,
-    parameter real S2_POLE_HZ = 8.80e6,
+    parameter real S2_A = 0.853,
+    parameter real S2_POLE_HZ = 8.75e6,
     parameter real S2_FLOOR = 0.034,
-    parameter real S2_COUPLING_HZ = 0.22e6,
-    parameter real S2_LOAD_ZERO_HZ = 8.98e6,
-    parameter real S2_LOAD_POLE_HZ = 8.16e6,
-    parameter real S2_PARASITIC_HZ = 258.0e6,
-    parameter real S2_GAIN_ERR = 0.0,
-    parameter real S2_PHASE_ERR_DEG = 0.0,
-    parameter real S2_K3 = 6.0,
+    parameter real S2_COUPLING_HZ = 0.216e6,
+    parameter real S2_LOAD_ZERO_HZ = 8.61e6,
+    parameter real S2_LOAD_POLE_HZ = 7.78e6,
+    parameter real S2_PARASITIC_HZ = 238.0e6,
+    parameter real S2_Q_A = 0.852,
+    parameter real S2_Q_POLE_HZ = 8.58e6,
+    parameter real S2_Q_FLOOR = 0.035,
+    parameter real S2_Q_COUPLING_HZ = 0.221e6,
+    parameter real S2_Q_LOAD_ZERO_HZ = 8.49e6,
+    parameter real S2_Q_LOAD_POLE_HZ = 7.71e6,
+    parameter real S2_Q_PARASITIC_HZ = 241.0e6,
+    parameter real S2_K3 = 5.3,
 
     parameter real S3_A = 0.854,
-    parameter real S3_POLE_HZ = 16.39e6,
+    parameter real S3_POLE_HZ = 16.45e6,
     parameter real S3_FLOOR = 0.034,
-    parameter real S3_COUPLING_HZ = 0.22e6,
-    parameter real S3_LOAD_ZERO_HZ = 14.60e6,
-    parameter real S3_LOAD_POLE_HZ = 13.35e6,
-    parameter real S3_PARASITIC_HZ = 324.0e6,
-    parameter real S3_GAIN_ERR = 0.0,
-    parameter real S3_PHASE_ERR_DEG = 0.0,
-    parameter real S3_K3 = 5.8,
+    parameter real S3_COUPLING_HZ = 0.217e6,
+    parameter real S3_LOAD_ZERO_HZ = 15.84e6,
+    parameter real S3_LOAD_POLE_HZ = 14.35e6,
+    parameter real S3_PARASITIC_HZ = 242.0e6,
+    parameter real S3_Q_A = 0.853,
+    parameter real S3_Q_POLE_HZ = 16.21e6,
+    parameter real S3_Q_FLOOR = 0.035,
+    parameter real S3_Q_COUPLING_HZ = 0.219e6,
+    parameter real S3_Q_LOAD_ZERO_HZ = 15.92e6,
+    parameter real S3_Q_LOAD_POLE_HZ = 14.45e6,
+    parameter real S3_Q_PARASITIC_HZ = 246.0e6,
+    parameter real S3_K3 = 5.3,
 
-    parameter real S4_A = 0.867,
-    parameter real S4_POLE_HZ = 30.9e6,
-    parameter real S4_FLOOR = 0.035,
-    parameter real S4_COUPLING_HZ = 0.22e6,
-    parameter real S4_LOAD_ZERO_HZ = 31.5e6,
-    parameter real S4_LOAD_POLE_HZ = 28.7e6,
-    parameter real S4_PARASITIC_HZ = 337.0e6,
-    parameter real S4_GAIN_ERR = 0.0,
-    parameter real S4_PHASE_ERR_DEG = 0.0,
-    parameter real S4_K3 = 6.0,
+    parameter real S4_A = 0.854,
+    parameter real S4_POLE_HZ = 30.78e6,
+    parameter real S4_FLOOR = 0.034,
+    parameter real S4_COUPLING_HZ = 0.218e6,
+    parameter real S4_LOAD_ZERO_HZ = 32.2e6,
+    parameter real S4_LOAD_POLE_HZ = 28.9e6,
+    parameter real S4_PARASITIC_HZ = 247.0e6,
+    parameter real S4_Q_A = 0.854,
+    parameter real S4_Q_POLE_HZ = 30.42e6,
+    parameter real S4_Q_FLOOR = 0.036,
+    parameter real S4_Q_COUPLING_HZ = 0.218e6,
+    parameter real S4_Q_LOAD_ZERO_HZ = 33.1e6,
+    parameter real S4_Q_LOAD_POLE_HZ = 29.6e6,
+    parameter real S4_Q_PARASITIC_HZ = 252.0e6,
+    parameter real S4_K3 = 5.4,
 
-    parameter real SUM_GAIN = 1.107,
-    parameter real SUM_K3 = 6.1,
+    parameter real SUM_GAIN = 1.197,
+    parameter real SUM_K3 = 6.0,
 
     // test-pin levels: replica current at 0.3 V, output common mode, first-stage diode gate
     parameter real TEST_IB_A = 29.8e-6,
@@ -212,27 +228,31 @@ module pawphase_model #(
     end
 
     pawphase_model_stage #(.STEP_S(STEP_S), .A(S1_A), .POLE_HZ(S1_POLE_HZ), .FLOOR(S1_FLOOR),
-        .COUPLING_HZ(S1_COUPLING_HZ), .LOAD_ZERO_HZ(S1_LOAD_ZERO_HZ),
-        .LOAD_POLE_HZ(S1_LOAD_POLE_HZ), .PARASITIC_HZ(S1_PARASITIC_HZ), .GAIN_ERR(S1_GAIN_ERR),
-        .PHASE_ERR_DEG(S1_PHASE_ERR_DEG), .K3(S1_K3))
+        .COUPLING_HZ(S1_COUPLING_HZ), .LOAD_ZERO_HZ(S1_LOAD_ZERO_HZ), .LOAD_POLE_HZ(S1_LOAD_POLE_HZ),
+        .PARASITIC_HZ(S1_PARASITIC_HZ), .Q_A(S1_Q_A), .Q_POLE_HZ(S1_Q_POLE_HZ), .Q_FLOOR(S1_Q_FLOOR),
+        .Q_COUPLING_HZ(S1_Q_COUPLING_HZ), .Q_LOAD_ZERO_HZ(S1_Q_LOAD_ZERO_HZ),
+        .Q_LOAD_POLE_HZ(S1_Q_LOAD_POLE_HZ), .Q_PARASITIC_HZ(S1_Q_PARASITIC_HZ), .K3(S1_K3))
         stage1 (.clk(clk), .in_i(in_i), .in_q(in_q), .out_i(s1_i), .out_q(s1_q));
 
     pawphase_model_stage #(.STEP_S(STEP_S), .A(S2_A), .POLE_HZ(S2_POLE_HZ), .FLOOR(S2_FLOOR),
-        .COUPLING_HZ(S2_COUPLING_HZ), .LOAD_ZERO_HZ(S2_LOAD_ZERO_HZ),
-        .LOAD_POLE_HZ(S2_LOAD_POLE_HZ), .PARASITIC_HZ(S2_PARASITIC_HZ), .GAIN_ERR(S2_GAIN_ERR),
-        .PHASE_ERR_DEG(S2_PHASE_ERR_DEG), .K3(S2_K3))
+        .COUPLING_HZ(S2_COUPLING_HZ), .LOAD_ZERO_HZ(S2_LOAD_ZERO_HZ), .LOAD_POLE_HZ(S2_LOAD_POLE_HZ),
+        .PARASITIC_HZ(S2_PARASITIC_HZ), .Q_A(S2_Q_A), .Q_POLE_HZ(S2_Q_POLE_HZ), .Q_FLOOR(S2_Q_FLOOR),
+        .Q_COUPLING_HZ(S2_Q_COUPLING_HZ), .Q_LOAD_ZERO_HZ(S2_Q_LOAD_ZERO_HZ),
+        .Q_LOAD_POLE_HZ(S2_Q_LOAD_POLE_HZ), .Q_PARASITIC_HZ(S2_Q_PARASITIC_HZ), .K3(S2_K3))
         stage2 (.clk(clk), .in_i(s1_i), .in_q(s1_q), .out_i(s2_i), .out_q(s2_q));
 
     pawphase_model_stage #(.STEP_S(STEP_S), .A(S3_A), .POLE_HZ(S3_POLE_HZ), .FLOOR(S3_FLOOR),
-        .COUPLING_HZ(S3_COUPLING_HZ), .LOAD_ZERO_HZ(S3_LOAD_ZERO_HZ),
-        .LOAD_POLE_HZ(S3_LOAD_POLE_HZ), .PARASITIC_HZ(S3_PARASITIC_HZ), .GAIN_ERR(S3_GAIN_ERR),
-        .PHASE_ERR_DEG(S3_PHASE_ERR_DEG), .K3(S3_K3))
+        .COUPLING_HZ(S3_COUPLING_HZ), .LOAD_ZERO_HZ(S3_LOAD_ZERO_HZ), .LOAD_POLE_HZ(S3_LOAD_POLE_HZ),
+        .PARASITIC_HZ(S3_PARASITIC_HZ), .Q_A(S3_Q_A), .Q_POLE_HZ(S3_Q_POLE_HZ), .Q_FLOOR(S3_Q_FLOOR),
+        .Q_COUPLING_HZ(S3_Q_COUPLING_HZ), .Q_LOAD_ZERO_HZ(S3_Q_LOAD_ZERO_HZ),
+        .Q_LOAD_POLE_HZ(S3_Q_LOAD_POLE_HZ), .Q_PARASITIC_HZ(S3_Q_PARASITIC_HZ), .K3(S3_K3))
         stage3 (.clk(clk), .in_i(s2_i), .in_q(s2_q), .out_i(s3_i), .out_q(s3_q));
 
     pawphase_model_stage #(.STEP_S(STEP_S), .A(S4_A), .POLE_HZ(S4_POLE_HZ), .FLOOR(S4_FLOOR),
-        .COUPLING_HZ(S4_COUPLING_HZ), .LOAD_ZERO_HZ(S4_LOAD_ZERO_HZ),
-        .LOAD_POLE_HZ(S4_LOAD_POLE_HZ), .PARASITIC_HZ(S4_PARASITIC_HZ), .GAIN_ERR(S4_GAIN_ERR),
-        .PHASE_ERR_DEG(S4_PHASE_ERR_DEG), .K3(S4_K3))
+        .COUPLING_HZ(S4_COUPLING_HZ), .LOAD_ZERO_HZ(S4_LOAD_ZERO_HZ), .LOAD_POLE_HZ(S4_LOAD_POLE_HZ),
+        .PARASITIC_HZ(S4_PARASITIC_HZ), .Q_A(S4_Q_A), .Q_POLE_HZ(S4_Q_POLE_HZ), .Q_FLOOR(S4_Q_FLOOR),
+        .Q_COUPLING_HZ(S4_Q_COUPLING_HZ), .Q_LOAD_ZERO_HZ(S4_Q_LOAD_ZERO_HZ),
+        .Q_LOAD_POLE_HZ(S4_Q_LOAD_POLE_HZ), .Q_PARASITIC_HZ(S4_Q_PARASITIC_HZ), .K3(S4_K3))
         stage4 (.clk(clk), .in_i(s3_i), .in_q(s3_q), .out_i(s4_i), .out_q(s4_q));
 
     // I/Q sum, one pair a path

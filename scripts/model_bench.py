@@ -137,22 +137,26 @@ def fit_stages(work, log):
     for name, design_hz, tones in STAGES:
         i_to_i = complex_columns(sweep_i, f"{name}_ii")
         i_to_q = complex_columns(sweep_i, f"{name}_iq")
-        stage = fit.fit_stage(frequency, -i_to_i, -i_to_q, design_hz)
-        stage.update(fit.fit_quadrature(i_to_i, i_to_q, complex_columns(sweep_q, f"{name}_qq"),
-                                        complex_columns(sweep_q, f"{name}_qi")))
+        q_to_q = complex_columns(sweep_q, f"{name}_qq")
+        q_to_i = complex_columns(sweep_q, f"{name}_qi")
+        stage = fit.fit_stage_inputs(frequency, i_to_i, i_to_q, q_to_q, q_to_i, design_hz)
+        stage.update(fit.fit_quadrature(i_to_i, i_to_q, q_to_q, q_to_i))
 
-        require(f"{name}_pole_mhz", stage["pole_hz"] / 1e6, design_hz / 2e6, design_hz * 2 / 1e6,
-                f" MHz (design {design_hz / 1e6:g} MHz)")
-        require(f"{name}_a", stage["a"], 0.5, 1.2)
-        require(f"{name}_floor", stage["floor"], 0.0, 0.3, " of the pole")
-        require(f"{name}_coupling_khz", stage["coupling_hz"] / 1e3, 20, 1000, " kHz")
-        require(f"{name}_load_doublet", stage["load_zero_hz"] / stage["load_pole_hz"], 0.5, 2.0,
-                " (zero over pole)")
-        for corner in ("load_zero_hz", "load_pole_hz"):
-            require(f"{name}_{corner}", stage[corner] / stage["pole_hz"], 0.25, 4.0, " of the stage's pole")
-        require(f"{name}_parasitic_mhz", stage["parasitic_hz"] / 1e6, 100, 10000, " MHz")
-        require(f"{name}_shape_residual", stage["shape_residual"], 0.0, SHAPE_RESIDUAL_MAX)
-        require(f"{name}_residual", stage["residual"], 0.0, RESIDUAL_MAX)
+        for drive in ("i", "q"):
+            side = fit.input_fit(stage, drive)
+            label = f"{name}_{drive}"
+            require(f"{label}_pole_mhz", side["pole_hz"] / 1e6, design_hz / 2e6, design_hz * 2 / 1e6,
+                    f" MHz (design {design_hz / 1e6:g} MHz)")
+            require(f"{label}_a", side["a"], 0.5, 1.2)
+            require(f"{label}_floor", side["floor"], 0.0, 0.3, " of the pole")
+            require(f"{label}_coupling_khz", side["coupling_hz"] / 1e3, 20, 1000, " kHz")
+            require(f"{label}_load_doublet", side["load_zero_hz"] / side["load_pole_hz"], 0.5, 2.0,
+                    " (zero over pole)")
+            for corner in ("load_zero_hz", "load_pole_hz"):
+                require(f"{label}_{corner}", side[corner] / side["pole_hz"], 0.25, 4.0, " of the stage's pole")
+            require(f"{label}_parasitic_mhz", side["parasitic_hz"] / 1e6, 100, 10000, " MHz")
+            require(f"{label}_shape_residual", side["shape_residual"], 0.0, SHAPE_RESIDUAL_MAX)
+            require(f"{label}_residual", side["residual"], 0.0, RESIDUAL_MAX)
         require(f"{name}_gain_err_pct", 100 * stage["gain_err"], -10, 10, " %")
         require(f"{name}_phase_err_deg", stage["phase_err_deg"], -10, 10, " degrees")
         require(f"{name}_quadrature_residual", stage["quadrature_residual"], 0.0, RESIDUAL_MAX)
@@ -182,13 +186,15 @@ def fit_stages(work, log):
         stage["k3_high"] = cubic["high"]["k3"]
         stage["name"] = name
         stages.append(stage)
-        log.append(f"{name}: A {stage['a']:.4f}, pole {stage['pole_hz'] / 1e6:.4f} MHz, floor "
-                   f"{100 * stage['floor']:.3f} %, coupling {stage['coupling_hz'] / 1e3:.1f} kHz, load doublet "
-                   f"{stage['load_zero_hz'] / 1e6:.3f}/{stage['load_pole_hz'] / 1e6:.3f} MHz, parasitic pole "
-                   f"{stage['parasitic_hz'] / 1e6:.1f} MHz, residual {100 * stage['residual']:.3f} % (shape "
-                   f"{100 * stage['shape_residual']:.3f} %)")
-        log.append(f"{name}: Q path {100 * stage['gain_err']:+.4f} %, {stage['phase_err_deg']:+.4f} deg, residual "
-                   f"{100 * stage['quadrature_residual']:.3f} %; k3 {stage['k3_high']:.4f} at "
+        for drive in ("i", "q"):
+            side = fit.input_fit(stage, drive)
+            log.append(f"{name} {drive.upper()} input: A {side['a']:.4f}, pole {side['pole_hz'] / 1e6:.4f} MHz, floor "
+                       f"{100 * side['floor']:.3f} %, coupling {side['coupling_hz'] / 1e3:.1f} kHz, load doublet "
+                       f"{side['load_zero_hz'] / 1e6:.3f}/{side['load_pole_hz'] / 1e6:.3f} MHz, parasitic pole "
+                       f"{side['parasitic_hz'] / 1e6:.1f} MHz, residual {100 * side['residual']:.3f} % (shape "
+                       f"{100 * side['shape_residual']:.3f} %)")
+        log.append(f"{name}: Q path against I {100 * stage['gain_err']:+.4f} %, {stage['phase_err_deg']:+.4f} deg, "
+                   f"residual {100 * stage['quadrature_residual']:.3f} %; k3 {stage['k3_high']:.4f} at "
                    f"{1e3 * cubic['high']['amplitude']:.2f} mV and {stage['k3']:.4f} at "
                    f"{1e3 * cubic['low']['amplitude']:.2f} mV a tone, residual {stage['cubic_residual']:.3f}, "
                    f"products {slope_error_db:.2f} dB off the cubic slope")
@@ -262,18 +268,18 @@ def model_parameters(stages, summing, test):
     values = {}
     for stage in stages:
         prefix = stage["name"].upper()
-        values.update({
-            f"{prefix}_A": stage["a"],
-            f"{prefix}_POLE_HZ": stage["pole_hz"],
-            f"{prefix}_FLOOR": stage["floor"],
-            f"{prefix}_COUPLING_HZ": stage["coupling_hz"],
-            f"{prefix}_LOAD_ZERO_HZ": stage["load_zero_hz"],
-            f"{prefix}_LOAD_POLE_HZ": stage["load_pole_hz"],
-            f"{prefix}_PARASITIC_HZ": stage["parasitic_hz"],
-            f"{prefix}_GAIN_ERR": stage["gain_err"],
-            f"{prefix}_PHASE_ERR_DEG": stage["phase_err_deg"],
-            f"{prefix}_K3": stage["k3"],
-        })
+        for drive, label in (("i", prefix), ("q", f"{prefix}_Q")):
+            side = fit.input_fit(stage, drive)
+            values.update({
+                f"{label}_A": side["a"],
+                f"{label}_POLE_HZ": side["pole_hz"],
+                f"{label}_FLOOR": side["floor"],
+                f"{label}_COUPLING_HZ": side["coupling_hz"],
+                f"{label}_LOAD_ZERO_HZ": side["load_zero_hz"],
+                f"{label}_LOAD_POLE_HZ": side["load_pole_hz"],
+                f"{label}_PARASITIC_HZ": side["parasitic_hz"],
+            })
+        values[f"{prefix}_K3"] = stage["k3"]
     values.update({
         "SUM_GAIN": summing["gain"],
         "SUM_K3": summing["k3"],
@@ -387,6 +393,9 @@ def main():
             f"{name}_pole_mhz": stage["pole_hz"] / 1e6,
             f"{name}_a": stage["a"],
             f"{name}_floor_pct": 100 * stage["floor"],
+            f"{name}_q_pole_mhz": stage["q"]["pole_hz"] / 1e6,
+            f"{name}_q_a": stage["q"]["a"],
+            f"{name}_q_floor_pct": 100 * stage["q"]["floor"],
             f"{name}_gain_err_pct": 100 * stage["gain_err"],
             f"{name}_phase_err_deg": stage["phase_err_deg"],
             f"{name}_k3": stage["k3"],

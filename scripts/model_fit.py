@@ -55,23 +55,23 @@ def stage_response(frequency, stage):
     return common * low, common * high
 
 
+def input_fit(stage, drive):
+    """The fit of one input of a stage, "i" or "q". A stage without a fit of its own for Q is symmetric."""
+    return stage.get("q", stage) if drive == "q" else stage
+
+
 def chain_response(frequency, stages, sum_gain, sequence):
     """Small-signal output of the model over the I input's phasor, for one input sequence.
 
-    sequence 1 drives Q leading I by 90 degrees (the desired sequence) and -1 the image. The Q
-    path's error is taken as a constant ratio, which the model meets exactly at the stage's pole.
+    sequence 1 drives Q leading I by 90 degrees (the desired sequence) and -1 the image. Each
+    input of a stage drives its own low-pass and high-pass currents, as fitted from that input.
     """
     path_i = 1.0 + 0j
     path_q = 1j * sequence
     for stage in stages:
-        gate = stage_gate(frequency, stage["coupling_hz"])
-        low, high = stage_shape(frequency, stage["pole_hz"], stage["floor"])
-        ratio = (1.0 + stage["gain_err"]) * np.exp(1j * math.radians(stage["phase_err_deg"]))
-        gate_i = gate * path_i
-        gate_q = gate * path_q * ratio
-        output = stage["a"] * stage_output(frequency, stage["load_zero_hz"], stage["load_pole_hz"],
-                                           stage["parasitic_hz"])
-        path_i, path_q = (output * (-low * gate_i + high * gate_q), output * (-low * gate_q - high * gate_i))
+        low_i, high_i = stage_response(frequency, input_fit(stage, "i"))
+        low_q, high_q = stage_response(frequency, input_fit(stage, "q"))
+        path_i, path_q = (-low_i * path_i + high_q * path_q, -low_q * path_q - high_i * path_i)
     return sum_gain * (path_i + path_q)
 
 
@@ -171,6 +171,18 @@ def fit_stage(frequency, low, high, design_pole_hz):
     }
     fitted_low, fitted_high = stage_response(frequency, stage)
     stage["residual"] = relative_residual(np.concatenate([fitted_low, fitted_high]), np.concatenate([low, high]))
+    return stage
+
+
+def fit_stage_inputs(frequency, i_to_i, i_to_q, q_to_q, q_to_i, design_pole_hz):
+    """Fit each input of a stage from the sweep that drives it, with the bench's signs.
+
+    The stage gives out_i = -H_L*in_i + H_H*in_q and out_q = -H_L*in_q - H_H*in_i, so the I input's
+    fit takes -i_to_i and -i_to_q and the Q input's takes -q_to_q and q_to_i. The I input's fit is
+    the stage itself and the Q input's goes under "q".
+    """
+    stage = fit_stage(frequency, -np.asarray(i_to_i), -np.asarray(i_to_q), design_pole_hz)
+    stage["q"] = fit_stage(frequency, -np.asarray(q_to_q), np.asarray(q_to_i), design_pole_hz)
     return stage
 
 

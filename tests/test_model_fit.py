@@ -82,6 +82,30 @@ def test_stage_fit_refuses_bad_input():
         fit.fit_stage(SWEEP[:40], -i_to_i[:40], -i_to_q[:40], 16e6)
 
 
+STAGE_16_Q = dict(STAGE_16, a=0.848, pole_hz=15.5e6, floor=0.012, coupling_hz=0.21e6, load_zero_hz=17.9e6,
+                  parasitic_hz=310e6)
+
+
+def test_stage_fit_takes_each_input_from_its_own_sweep():
+    i_to_i, i_to_q, _, _ = sweeps(STAGE_16)
+    _, _, q_to_q, q_to_i = sweeps(STAGE_16_Q)
+    result = fit.fit_stage_inputs(SWEEP, i_to_i, i_to_q, q_to_q, q_to_i, 16e6)
+    for side, stage in ((fit.input_fit(result, "i"), STAGE_16), (fit.input_fit(result, "q"), STAGE_16_Q)):
+        assert side["pole_hz"] == pytest.approx(stage["pole_hz"], rel=1e-6)
+        assert side["floor"] == pytest.approx(stage["floor"], abs=1e-6)
+        assert side["a"] == pytest.approx(stage["a"], rel=1e-4)
+        assert side["coupling_hz"] == pytest.approx(stage["coupling_hz"], rel=1e-3)
+        assert side["load_zero_hz"] == pytest.approx(stage["load_zero_hz"], rel=1e-3)
+        assert side["residual"] < 1e-4
+
+
+def test_chain_response_of_a_symmetric_stage_is_unchanged_by_its_own_q_fit():
+    stage = dict(STAGE_16, name="s3")
+    alone = fit.chain_response(26e6, [stage], 1.0, -1)
+    assert fit.chain_response(26e6, [dict(stage, q=dict(STAGE_16))], 1.0, -1) == pytest.approx(alone, rel=1e-12)
+    assert abs(fit.chain_response(26e6, [dict(stage, q=STAGE_16_Q)], 1.0, -1) - alone) > 1e-3 * abs(alone)
+
+
 # Q path against I
 
 def test_quadrature_without_error():
@@ -276,6 +300,34 @@ def test_model_passes_desired_and_rejects_image(tmp_path):
     assert abs(desired) > 10 * abs(image)
     assert result["irr_db"] == pytest.approx(20 * math.log10(abs(desired) / abs(image)), abs=0.1)
     assert 20 * math.log10(result["gain_desired"]) == pytest.approx(20 * math.log10(abs(desired)), abs=0.1)
+
+
+def test_model_follows_a_q_input_of_its_own(tmp_path):
+    # the Q inputs' poles 3% low and their floors 0.2 points high, as the drawn stages read
+    stages = []
+    for name, pole in (("s1", 5.14e6), ("s2", 8.8e6), ("s3", 16.4e6), ("s4", 30.9e6)):
+        stage = dict(name=name, a=0.86, pole_hz=pole, floor=0.034, coupling_hz=0.22e6, load_zero_hz=1.09 * pole,
+                     load_pole_hz=pole, parasitic_hz=300e6, k3=0.0)
+        stage["q"] = dict(stage, a=0.858, pole_hz=0.97 * pole, floor=0.036, coupling_hz=0.23e6,
+                          load_zero_hz=1.1 * pole, parasitic_hz=310e6)
+        stages.append(stage)
+    icarus()
+    model_bench.write_parameters(str(tmp_path / "pawphase_model_params.svh"),
+                                 model_bench.model_parameters(stages, {"gain": 1.1, "k3": 0.0},
+                                                              {"ib": 30e-6, "cm": 1.0, "vg": 0.66}), "test")
+    binary = model_bench.compile_model(str(tmp_path))
+    window = (model_bench.IRR_SETTLE, model_bench.IRR_SETTLE + model_bench.IRR_WINDOW)
+    records = {sequence: model_bench.run_model(str(tmp_path), binary, f"sequence_{sequence}", (26e6,), 0.01,
+                                               sequence, model_bench.IRR_SETTLE, model_bench.IRR_WINDOW)
+               for sequence in (1, -1)}
+    result = fit.model_irr(records[1], records[-1], 26e6, window)
+    desired = fit.chain_response(26e6, stages, 1.1, 1)
+    image = fit.chain_response(26e6, stages, 1.1, -1)
+    symmetric = [{key: value for key, value in stage.items() if key != "q"} for stage in stages]
+    apart = 20 * math.log10(abs(desired) / abs(image)) - 20 * math.log10(
+        abs(fit.chain_response(26e6, symmetric, 1.1, 1)) / abs(fit.chain_response(26e6, symmetric, 1.1, -1)))
+    assert abs(apart) > 0.5
+    assert result["irr_db"] == pytest.approx(20 * math.log10(abs(desired) / abs(image)), abs=0.1)
 
 
 def test_model_test_pin(tmp_path):

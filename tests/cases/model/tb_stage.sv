@@ -12,7 +12,7 @@ module tb_stage;
 
     pawphase_model_stage #(.STEP_S(STEP_NS * 1.0e-9), .A(0.85), .POLE_HZ(16.0e6), .FLOOR(`FLOOR),
         .COUPLING_HZ(0.2e6), .LOAD_ZERO_HZ(17.6e6), .LOAD_POLE_HZ(14.4e6), .PARASITIC_HZ(300.0e6),
-        .GAIN_ERR(0.0), .PHASE_ERR_DEG(0.0), .K3(0.0))
+        .K3(0.0))
         dut (.clk(clk), .in_i(in_i), .in_q(0.0), .out_i(out_i), .out_q(out_q));
 
     real frequency_hz, time_s;
