@@ -211,6 +211,7 @@ def draw(cell_name, ch_unit, ch_rows, ch_rail):
     FL_TRACK = (3.0, 4.2)
     FH_TRACK = (5.0, 6.2)
     GATE_DROP = 9.0
+    GATE_OUT = 100.0
 
     for half in (-1, 1):
         box("m5", -95.68, edge_y(half, CH_RAIL[0]), 95.68, edge_y(half, CH_RAIL[1]))
@@ -245,14 +246,21 @@ def draw(cell_name, ch_unit, ch_rows, ch_rail):
                     square("topvia1", xc + offset, y_mid, 0.21)
             stack(riser, y_mid, "m4", "m5")
 
-        # coupling top plates reach the band on TopMetal2
+        # Coupling top plates reach the band on TopMetal2 outside the C_H array. Over the
+        # array the drop faced the C_H top plates, which put about 3 fF a row between the
+        # gate and its follower sources.
         x_drop = side * 31.0
+        x_via = column_x(side, 3)
+        x_out = side * GATE_OUT
         y_top = coupling_y(half)
-        square("topvia2", x_drop, y_top, 0.45)
-        square("tm1", x_drop, y_top, 1.0)
-        vline("tm2", x_drop, y_top, edge_y(half, GATE_DROP), 2.0)
-        top_stack(x_drop, edge_y(half, GATE_DROP))
-        stack(x_drop, edge_y(half, GATE_DROP), "m4", "m5")
+        y_drop = edge_y(half, GATE_DROP)
+        square("topvia2", x_via, y_top, 0.45)
+        square("tm1", x_via, y_top, 1.0)
+        hline("tm2", x_via - side, x_out + side, y_top, 2.0)
+        vline("tm2", x_out, y_top - half, y_drop + half, 2.0)
+        hline("tm2", x_out + side, x_drop - side, y_drop, 2.0)
+        top_stack(x_drop, y_drop)
+        stack(x_drop, y_drop, "m4", "m5")
 
     # Core rows
     RAIL = (T0 - 2.2, T0 - 0.9)
@@ -262,12 +270,14 @@ def draw(cell_name, ch_unit, ch_rows, ch_rail):
     B_TRACKS = {"bf": T0 + 27.6, "sp_i": T0 + 28.5, "sp_q": T0 + 29.4, "vss": T0 + 30.3}
     NMOS_TOP = S1 + 4.9
     A0 = NMOS_TOP + 0.1
+    # Differential partners never sit side by side: bg and vcm part the I gates and the
+    # Q gates, and an empty track parts gp_q from gn_q.
     A_TRACKS = {
         "op_i": A0, "on_i": A0 + 0.9, "op_q": A0 + 1.8, "on_q": A0 + 2.7,
-        "gp_i": A0 + 3.6, "gn_i": A0 + 4.5, "bg": A0 + 5.4, "gp_q": A0 + 6.3, "gn_q": A0 + 7.2,
-        "vcm": A0 + 8.1,
+        "gp_i": A0 + 3.6, "bg": A0 + 4.5, "gn_i": A0 + 5.4, "vcm": A0 + 6.3, "gp_q": A0 + 7.2,
+        "gn_q": A0 + 9.0,
     }
-    P0 = A0 + 9.5
+    P0 = A0 + 10.4
     a_points = {net: [] for net in A_TRACKS}
 
 
@@ -478,8 +488,9 @@ def draw(cell_name, ch_unit, ch_rows, ch_rail):
         vline("m4", side * 31.0, edge_y(half, GATE_DROP), A_TRACKS[gate], 0.4)
         to_channel_a(side * 31.0, gate, "m3", "m4")
 
-    # Coupling resistors: 24 segments, ABCD DCBA ABCD ..., joined in metal, seg 0 at the
-    # gate and seg 5 at vcm
+    # Coupling resistors: 24 segments, ABCD DCBA ABCD ..., joined in metal, seg 5 at the
+    # gate and seg 0 at vcm. The gate ends sit at the block's right side, next to the signal
+    # array, so that the gate tracks stay short.
     R_PITCH = 2.4
     R_X0 = -92.0
     R_Y0 = T0 + 4.9
@@ -522,18 +533,18 @@ def draw(cell_name, ch_unit, ch_rows, ch_rail):
                     stack(xs, y_bottom, "m1", "m2")
                 hline("m2", min(x, x_next) - 0.2, max(x, x_next) + 0.2, y_bottom, 0.4)
 
-        # seg 0 to the gate track, seg 5 to vcm
-        x_gate = segment_x(segment_position(resistor, 0))
+        # seg 5 to the gate track, seg 0 to vcm
+        x_gate = segment_x(segment_position(resistor, 5))
         vline("m1", x_gate, R_Y0 - 5.0, R_Y0 - 0.2, 0.3)
         stack(x_gate, R_Y0 - 5.0, "m1", "m4")
         vline("m4", x_gate, R_Y0 - 5.0, A_TRACKS[net], 0.4)
         to_channel_a(x_gate, net, "m3", "m4")
-        x_vcm = segment_x(segment_position(resistor, 5))
+        x_vcm = segment_x(segment_position(resistor, 0))
         vline("m1", x_vcm, R_Y0 - 5.0, R_Y0 - 0.2, 0.3)
 
-    hline("m1", segment_x(20) - 0.15, segment_x(23) + 0.15, R_Y0 - 5.0, 0.4)
-    label("m1", "vcm", segment_x(21) + 1.2, R_Y0 - 5.0)
-    x_vcm = segment_x(21) + 1.2
+    hline("m1", segment_x(0) - 0.15, segment_x(3) + 0.15, R_Y0 - 5.0, 0.4)
+    label("m1", "vcm", segment_x(1) + 1.2, R_Y0 - 5.0)
+    x_vcm = segment_x(1) + 1.2
     stack(x_vcm, R_Y0 - 5.0, "m1", "m4")
     vline("m4", x_vcm, R_Y0 - 5.0, A_TRACKS["vcm"], 0.4)
     to_channel_a(x_vcm, "vcm", "m3", "m4")
@@ -664,7 +675,7 @@ def draw(cell_name, ch_unit, ch_rows, ch_rail):
 
     # channel A tracks
     for net, y in A_TRACKS.items():
-        hline("m3", min(a_points[net]) - 0.2, max(a_points[net]) + 0.2, y, 0.4)
+        hline("m3", min(a_points[net]) - 0.2, max(a_points[net]) + 0.2, y, 0.3)
     for net in ("op_i", "on_i", "op_q", "on_q"):
         label("m3", net, max(a_points[net]), A_TRACKS[net])
 
