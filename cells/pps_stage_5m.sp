@@ -268,12 +268,14 @@ XCH_NI_18 fh_ni vss cap_cmim w=21.78u l=21.78u
 XCH_NI_19 fh_ni vss cap_cmim w=21.78u l=21.78u
 XCH_NI_20 fh_ni vss cap_cmim w=21.78u l=21.78u
 
-* diode loads, 1.33 units each, set gmL for A = 0.83 at tt
-* Wide at low current, so that V_SG leaves the pairs their V_DS when hot at 1.14 V.
-XMD_PI op_i op_i vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-XMD_NI on_i on_i vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-XMD_PQ op_q op_q vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-XMD_NQ on_q on_q vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* diode loads, 1.33 units each, set gmL for A = 0.76 at tt
+* Two 10 um fingers: wide at low current, so that V_SG leaves the pairs their V_DS when
+* hot at 1.14 V, and A low enough that the followers' drain conductance, which the
+* output sees only above the pole, keeps each stage within 0.5 dB from 1 to 30 MHz.
+XMD_PI op_i op_i vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21.36u
+XMD_NI on_i on_i vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21.36u
+XMD_PQ op_q op_q vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21.36u
+XMD_NQ on_q on_q vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=10.68u ps=21.36u
 
 * bleeders, 1.67 units each: five 8 um fingers against the reference's three, so
 * that the diode keeps the 1.33 units that set A

@@ -1,11 +1,11 @@
 * pps_sum: I/Q sum into shared rppd loads
 .subckt pps_sum ip_i in_i ip_q in_q outp outn iref vcm vdd vss
 
-* Load length sets the per-path gain gm*R, here about +1.6 dB at 16 MHz (pps_sum_tb, tt),
+* Load length sets the per-path gain gm*R, here about +4.4 dB at 16 MHz (pps_sum_tb, tt),
 * which centres the chain's gain over the grid of crossings between ss, 85 C, 1.14 V and
-* ff, -20 C, 1.26 V with the four stages extracted. Retune with it (about 12% of length
-* a dB). The pairs keep 0.57 V of margin at tt for that.
-.param load_w=3u load_l=41u
+* ff, -20 C, 1.26 V with the four stages extracted. Retune with it (about 14% of length
+* a dB). The pairs keep 0.24 V over V_DSsat at fast_hot and 1.14 V for that.
+.param load_w=3u load_l=61u
 
 * input coupling, 3.04 pF into 160 kOhm, corner 327 kHz
 * Top plate faces the gate so the bottom plate's substrate capacitance sits on the driven pin.

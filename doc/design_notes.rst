@@ -319,28 +319,31 @@ XMTB now feeds the reference through a follower copy (XMBC, two 3 µm halves,
 gate on vcm), so its drain sits where the tails' drains sit, and it carries
 0.998 to 0.999 units at all ten points. The bleeders are five fingers against
 the reference's three, so the diode keeps the 1.33 units that tt had before.
-After the change (the sum's load at 41 µm, see below):
+After the change, with the diode in two 10 µm fingers and the sum's load at 61 µm
+(see below):
 
 .. table:: Gain operating points after the load change (schematic)
 
    ================  =======  ==========  ===========  ======  ===========  =====  =====  ========  ======  ========
    point             unit uA  gm pair uS  gm diode uS  gds uS  diode share  A      A dB   sum gm*R  sum dB  chain dB
    ================  =======  ==========  ===========  ======  ===========  =====  =====  ========  ======  ========
-   tt_typ_27c_1v20   29.8     383         397          65.3    1.330        0.828  -1.64  1.380     1.96    7.43    
-   tt_typ_85c_1v14   37.1     379         408          78.4    1.330        0.777  -2.19  1.377     1.77    5.13    
-   ss_bcs_85c_1v14   39.8     391         421          84.6    1.330        0.773  -2.23  1.285     1.26    4.45    
-   ss_wcs_85c_1v14   31.6     339         368          72.6    1.330        0.769  -2.28  1.354     1.63    4.33    
-   fs_bcs_85c_1v14   41.7     410         435          86.5    1.330        0.786  -2.10  1.346     1.62    5.41    
-   ss_wcs_m20c_1v14  20.6     340         350          56.4    1.330        0.835  -1.56  1.350     1.86    7.35    
-   ff_bcs_85c_1v26   45.1     433         464          77.5    1.330        0.801  -1.93  1.418     2.10    6.39    
-   ff_wcs_m20c_1v14  21.7     358         365          55.3    1.329        0.852  -1.39  1.423     2.30    8.53    
-   sf_wcs_m20c_1v26  21.2     347         359          50.3    1.329        0.848  -1.43  1.381     2.11    8.02    
-   ff_bcs_m20c_1v26  28.6     429         429          60.5    1.329        0.876  -1.15  1.395     2.21    9.58    
+   tt_typ_27c_1v20   29.8     383         439          64.6    1.335        0.760  -2.38  2.049     4.92    7.25    
+   tt_typ_85c_1v14   37.1     379         452          76.5    1.335        0.717  -2.89  2.047     4.59    4.94    
+   ss_bcs_85c_1v14   39.9     392         466          81.3    1.335        0.716  -2.91  1.911     4.14    4.39    
+   ss_wcs_85c_1v14   31.7     339         406          70.5    1.335        0.712  -2.96  2.015     4.48    4.31    
+   fs_bcs_85c_1v14   41.8     410         482          83.4    1.335        0.726  -2.78  1.999     4.46    5.26    
+   ss_wcs_m20c_1v14  20.6     340         386          55.8    1.334        0.768  -2.29  2.001     4.87    7.30    
+   ff_bcs_85c_1v26   45.1     433         514          76.7    1.335        0.734  -2.69  2.107     4.95    5.99    
+   ff_wcs_m20c_1v14  21.7     358         403          54.9    1.334        0.783  -2.13  2.109     5.29    8.42    
+   sf_wcs_m20c_1v26  21.3     347         396          50.0    1.334        0.778  -2.18  2.046     5.14    7.93    
+   ff_bcs_m20c_1v26  28.6     429         476          60.2    1.334        0.801  -1.93  2.067     5.24    9.34    
    ================  =======  ==========  ===========  ======  ===========  =====  =====  ========  ======  ========
 
-The diode's share is now 1.329 to 1.330 at every point and A moves by 1.13 dB
+The diode's share is now 1.334 to 1.335 at every point and A moves by 1.03 dB
 instead of 1.84 dB over these ten points. With the four stages extracted the
-chain's gain at 16 MHz spans 3.40 to 8.55 dB over the whole grid (doc/crossings.rst).
+chain's gain at 16 MHz spans 3.43 to 8.37 dB over the whole grid with the sum's
+load at 60 µm (irr bench at all 81 points), and the record of the grid is
+doc/crossings.rst.
 
 Follower copy starved when hot
 ------------------------------
@@ -361,7 +364,7 @@ from moderate toward strong inversion, and its gm/Id falls faster than the
 PMOS diode's (their ratio runs from 1.24 hot to 1.31 cold). The drain
 conductances on each output, mostly the three NMOS drains at L = 0.5 µm, take
 12% of the load's conductance cold at 1.26 V and 16.5% hot at 1.14 V. Both lower
-A when hot, so over the grid A spans −2.28 to −1.15 dB against the budget's
+A when hot, so over the ten points A spans −2.96 to −1.93 dB against the budget's
 ±0.3 dB. Three tries, each at the ten points above:
 
 - a 32 µm diode at 1.0 units (bleeders two to one), which moves the PMOS toward weak inversion: A spans 1.2 dB at eight of the points;
@@ -378,7 +381,7 @@ The sum's gain follows the bias core's gm·R
 The sum's gm·R is the core's gm1·R_S times a ratio of rppd lengths, and the
 core's gm1·R_S is not a constant in moderate inversion. It sits nearer ln 4 when
 the core is weakly inverted (cold) and nearer 1 when it is strongly inverted
-(hot), so the sum's gm·R runs from 1.29 to 1.42 and its gain by about 1 dB over
+(hot), so the sum's gm·R runs from 1.91 to 2.11 and its gain by about 1.1 dB over
 the ten points, against ±0.4 dB. Three tries: the sum's pairs at 12 µm and at
 24 µm, which moved them toward weak inversion (the spread grew to 1.13 and
 1.2 dB at eight of the points), and pairs degenerated by rppd to gm·R_E ≈ 1 with
@@ -392,8 +395,30 @@ Extraction took 1 dB off the chain
 
 With all four stages extracted the chain's gain at tt fell from 6.75 dB
 (schematic) to 5.77 dB (irr bench, tt), and over the grid it ran from 2.73 to
-7.86 dB. The sum's rppd loads went from 37.5 to 41 µm, which centres the grid
-at 3.40 to 8.55 dB with the stages extracted (irr bench at all 81 points).
+7.86 dB. The sum's rppd loads went from 37.5 to 41 µm, which centred the grid
+at 3.40 to 8.55 dB (irr bench at all 81 points). The diode change below then
+took 3 dB off the chain, and the loads went to 61 µm.
+
+Stage gain fell more than 0.5 dB with the stages extracted
+-----------------------------------------------------------
+
+With every stage extracted the stage bench read a stage's gain 0.564 dB lower
+at 30 MHz than at 1 MHz at slow_cold and 1.14 V, against 0.434 dB with every
+stage from its schematic (stage bench, slow_cold). Removing extracted
+capacitors from the bench's netlist one group at a time showed where the
+difference sat. Coupling between each gate net and its own follower's source
+(22 fF on gp_i in the 5 MHz stage, where the gate's TopMetal2 drop crossed a C_H
+column) cost 0.06 dB, and the gate nets' coupling to their differential
+partners in channel A another 0.02 dB. The gate drops now leave at the outer
+coupling unit and run outside the arrays, channel A no longer puts partners
+side by side, and the gate tracks are shorter. That gave 0.517 dB. The rest is
+the step that every stage takes above its pole, where C_H grounds the
+followers' sources and each output also sees two follower drain conductances.
+That step scales with A, so the diode went to two 10 µm fingers (A from 0.83 to
+0.76 at tt), which reads 0.436 dB (stage bench, slow_cold, 1.14 V, extracted),
+and the sum's loads took back the 3 dB. Longer signal devices (L = 0.7 µm) were
+tried first and read 0.497 dB on the schematic, because the high-pass floor
+fell with the followers' drain conductance.
 
 A bench read a margin as zero
 -----------------------------

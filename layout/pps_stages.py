@@ -17,7 +17,7 @@ STAGES = {
 # finger in the tail array, so it must stay one finger no longer than a tail. Its cascode
 # XMBC is two halves of the signal device in the signal array's column above it.
 LOADS = {
-    "XMD": (16, 0.5, 1),
+    "XMD": (20, 0.5, 2),
     "XMB": (40, 1, 5),
     "XMBR": (24, 1, 3),
     "XMTB": (24, 2, 1),
