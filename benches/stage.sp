@@ -1,7 +1,10 @@
 * pawphase stage bench: LP, HP, pole and headroom of each stage, the test replica's headroom, and a quadrature check
 
-* C_H sides, shared with pawphase_core
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt: with eight extracted stages and three bias copies the operating point sat in
+* gmin stepping for up to 30 minutes at some corners (slow_cold at 1.2 V). One TOhm from
+* every node to ground lets it converge directly and moves no figure (flat_max_db 0.4045
+* either way there).
 
 VDDL vddl 0 {vdd}
 VDDB vddb 0 {vdd}
