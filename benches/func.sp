@@ -2,6 +2,9 @@
 .include benches/tb_drive.inc
 .include cells/pawphase_core.sp
 
+* KLU takes a third off this run, the longest of the checks, with the same figures
+.options klu
+
 * supply ramp, 2 us
 Vdd vdd 0 pwl(0 0 2u {vdd})
 Vrx vdd_rx 0 pwl(0 0 2u {vdd})

@@ -5,6 +5,7 @@
 * supply: DC with the ripple in series, and an AC handle for the check sweep
 * One tone at a time: together the two tones make a 100 mV peak, twice the ripple being judged.
 .param ripple_1=50m ripple_20=0
+.options klu
 Vdd0 vdd_dc 0 dc {vdd} ac 0
 Vr1 vdd_r1 vdd_dc dc 0 sin(0 {ripple_1} 1e6)
 Vr20 vdd vdd_r1 dc 0 sin(0 {ripple_20} 20e6)

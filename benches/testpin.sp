@@ -2,6 +2,10 @@
 .include benches/tb_drive.inc
 .include cells/pawphase_core.sp
 
+* rshunt: the stop bit's edge at 8 us stopped the run with a step too small at slow_cold.
+* One TOhm from every node to ground lets it through and moves no figure. KLU halves the run.
+.options rshunt=1e12 klu
+
 Vdd vdd 0 pwl(0 0 2u {vdd})
 Vrx vdd_rx 0 pwl(0 0 2u {vdd})
 
