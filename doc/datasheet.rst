@@ -13,10 +13,10 @@ source.
 
 Every figure below names its run and says whether it comes from the model, the
 schematic or an extracted layout. Unless a row says otherwise, figures come from
-the run of ``.ci/run`` on a clean clone of commit 4fdb3f9 (``signoff run signoff/pawphase.toml`` and ``signoff/pps_stage_16m.toml``, both ending SIGNOFF PASS). In that run the whole circuit is simulated in ngspice with the 16 MHz
-stage extracted from its drawn layout (capacitance only) and every other block
-from its schematic, with junction areas and estimated wire loads. The tables
-call this netlist *16 MHz stage extracted*.
+the run of ``.ci/run`` on a clean clone of commit 72d2f29 (``signoff run`` on signoff/pawphase.toml and on the four stages' configurations). In that run the whole circuit is simulated in ngspice with all four stages
+extracted from their drawn layouts (capacitance only) and the bias, the sum, the
+test mux and the load from their schematics, with junction areas and estimated
+wire loads. The tables call this netlist *extracted*.
 
 Block diagram
 -------------
@@ -40,9 +40,8 @@ Each stage is a pair of first-order sections. The high-pass transconductor is a
 source follower driving C_H, and the low-pass transconductor is a cross-coupled
 common-source pair, with diode-connected PMOS loads. Each stage's inputs are
 AC-coupled through matched cap_cmim capacitors into rhigh resistors returned to
-vcm. The poles sit at 5, 8.5, 16 and 30 MHz at typical. The 16 MHz stage, which
-forms the chain's null in the middle of the band, is drawn with common-centroid
-signal devices and capacitor arrays.
+vcm. The poles sit at 5, 8.5, 16 and 30 MHz at typical. All four stages are
+drawn with common-centroid signal devices and capacitor arrays.
 
 Pins
 ----
@@ -121,8 +120,8 @@ Electrical characteristics
 
 Typical is the tt corner, and minimum and maximum are taken over tt, slow_cold
 and fast_hot. Mismatch rows give the worst, the median and the best of 30
-samples at tt. The right-hand column gives the netlist. *Extracted* means the 16
-MHz stage extracted and every other block from its schematic. *Model* means the
+samples at tt. The right-hand column gives the netlist. *Extracted* means the four
+stages extracted and every other block from its schematic. *Model* means the
 real-number model with its parameters fitted at that corner. Bench names are
 those of signoff/pawphase.toml.
 
@@ -139,51 +138,51 @@ those of signoff/pawphase.toml.
      - Netlist
    * - Image rejection, 6 to 26 MHz (irr)
      - AC, 1 kΩ sources
-     - 42.3
-     - 42.3
+     - 42.6
+     - 42.6
      - 43.5
      - dB
      - extracted
    * - Image rejection, whole circuit from power-up (func)
      - transient, tones at 6, 11, 17, 26 MHz
-     - 43.0
-     - 43.8
-     - 43.8
+     - 42.8
+     - 44.7
+     - 44.7
      - dB
      - extracted
    * - Image rejection at 16 MHz over mismatch (irr)
      - 30 samples, tt
-     - 37.7
-     - 48.8 (median)
-     - 66.6
+     - 39.4
+     - 48.9 (median)
+     - 72.9
      - dB
      - extracted
    * - Desired-signal gain at 16 MHz (irr)
      - differential out over differential I in
-     - 4.57
-     - 6.38
-     - 6.76
+     - 5.15
+     - 6.46
+     - 6.55
      - dB
      - extracted
    * - Supply ripple rejection at 1 MHz (ripple)
      - 50 mV on vdd, 30 samples, tt
-     - 49.1
-     - 56.8 (median)
-     - 76.8
+     - 44.8
+     - 51.1 (median)
+     - 65
      - dB
      - extracted
    * - Supply ripple rejection at 20 MHz (ripple)
      - 50 mV on vdd, 30 samples, tt
-     - 37.1
-     - 46.4 (median)
-     - 55.2
+     - 35.4
+     - 45.5 (median)
+     - 69.2
      - dB
      - extracted
    * - Start-up, every tail within 1% (startup)
      - after a 2 µs ramp
-     - 1.12
-     - 3.01
-     - 5.47
+     - 1.09
+     - 2.92
+     - 5.32
      - µs
      - extracted
    * - Smallest tail current after start-up (startup)
@@ -196,77 +195,84 @@ those of signoff/pawphase.toml.
    * - Supply current (idd)
      - normal operation, tt only
      - 
-     - 1.99
+     - 1.97
      - 
      - mA
      - extracted
    * - Test-pin current error (testpin)
      - pin at 0.3 V, against a tail
-     - 0.0028
-     - 0.0028
-     - 0.044
+     - 0.013
+     - 0.048
+     - 0.072
      - %
      - extracted
    * - Output common mode on the pin (testpin)
      - into 1 MΩ
-     - 0.057
-     - 0.067
-     - 0.079
+     - 0.082
+     - 0.091
+     - 0.1
      - %
      - extracted
    * - Diode gate on the pin (testpin)
      - into 1 MΩ
-     - 0.030
-     - 0.068
-     - 0.36
+     - 0.029
+     - 0.064
+     - 0.37
      - %
      - extracted
    * - A stage's gain flatness, 1 to 30 MHz (stage)
      - worst of four stages
-     - 0.33
-     - 0.33
-     - 0.48
+     - 0.31
+     - 0.31
+     - 0.44
      - dB
      - extracted
    * - Tail V_DS over V_DSsat (stage)
      - at 1.14, 1.2 and 1.26 V
-     - 64
-     - 87
+     - 64.1
+     - 
      - 99
      - mV
      - extracted
    * - Pair, follower and replica V_DS over V_DSsat (stage)
      - at 1.14, 1.2 and 1.26 V
      - 128
-     - 232
+     - 
      - 317
      - mV
      - extracted
    * - Input IIP3 per tone (model)
      - tones at 15.9 and 16.1 MHz
-     - 0.174
-     - 0.224
-     - 0.334
+     - 0.228
+     - 0.286
+     - 0.407
      - V peak diff.
      - model
    * - Model against transistors, image rejection at 26 MHz (model)
      - same corner
-     - 0.19
-     - 0.37
-     - 0.37
+     - 0.2
+     - 0.28
+     - 0.28
      - dB
      - model and extracted
 
 The tail and device margins take every corner at each of the three supplies,
-and the typical entry is tt at 1.2 V. The gain of 4.57 dB is at fast_hot and
-6.76 dB at slow_cold. The start-up row watches every tail of the schematic
-stages, and the drawn stage's tails through the bias leg that feeds them,
-because extracted devices are renumbered.
+and the typical entry is tt at 1.2 V. The gain of 5.15 dB is at fast_hot and
+6.55 dB at slow_cold. The start-up row watches every stage's tails through
+bench-level copies of a tail unit driven from the stage's gate line and each tail's
+drain net, the sum's and the load's tails by name, and the bias legs, because
+extracted devices are renumbered.
 
-Input IIP3 is a stretch figure of 0.25 V. It is met at fast_hot only, and
-misses at tt (0.224 V) and slow_cold (0.174 V). The fitted cubic terms of the
-stages' pairs are largest at slow_cold (8.4 to 9.2 per V², against 2.9 to 3.0
-at fast_hot).
+Input IIP3 is a stretch figure of 0.25 V. It is met at tt (0.286 V) and
+fast_hot (0.407 V), and misses at slow_cold (0.228 V).
+
+In-band gain
+------------
+
+The desired gain droops across the band at every corner. The table gives its
+highest and lowest value from 6 to 26 MHz in the irr runs above.
+
+.. include:: plots/inband_gain.rst
 
 Image rejection and gain
 ------------------------
@@ -377,15 +383,16 @@ pawphase_model (rtl/pawphase_model.sv) is a SystemVerilog real-number model of
 the chain, clocked at 2 GHz. Each stage is written as its two transconductors.
 The follower's high-pass current is H_H = A(s + ωz)/(s + ωp), with the floor
 ωz = gd0/C_H, and the low-pass output is the common-source pair's A·x less
-H_H, so H_L = A − H_H and the null sits at ωp − ωz. Each stage also carries its
-input coupling corner, its Q path's gain and phase error, a cubic term on the
-pair's current, the load's doublet near the pole, and an output pole near
-300 MHz. The sum has a gain and a cubic term. The three enables drive a test
-output that reads as the tester would.
+H_H, so H_L = A − H_H and the null sits at ωp − ωz. The drawn stages' Q inputs
+read a pole 1 to 4% below their I inputs, so each input carries its own A,
+pole, floor, coupling corner, load doublet and output pole, all fitted from the
+sweep that drives it, and a cubic term on the pair's current. The sum has a gain
+and a cubic term. The three enables drive a test output that reads as the tester
+would.
 
 The model bench fits every parameter at the corner it runs at from AC and
-two-tone runs of each stage and of the sum, runs the model in Icarus, and runs
-the transistor chain's AC at 26 MHz.
+two-tone runs of each extracted stage and of the sum, runs the model in Icarus,
+and runs the transistor chain's AC at 26 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -394,78 +401,86 @@ the transistor chain's AC at 26 MHz.
      - tt
      - slow_cold
      - fast_hot
-   * - Poles, 5 / 8.5 / 16 / 30 MHz stages (MHz)
-     - 5.14 / 8.80 / 16.39 / 30.91
-     - 4.13 / 7.08 / 13.21 / 24.86
-     - 6.49 / 11.09 / 20.63 / 38.96
-   * - High-pass floor ωz/ωp (%)
-     - 3.38 to 3.50
-     - 3.29 to 3.44
-     - 3.52 to 3.62
-   * - Stage gain A
-     - 0.854 to 0.867
-     - 0.880 to 0.891
-     - 0.799 to 0.813
-   * - Sum gain per path
-     - 1.107
-     - 1.100
-     - 1.116
+   * - Poles of the I inputs, 5 / 8.5 / 16 / 30 MHz stages (MHz)
+     - 5.12 / 8.69 / 16.36 / 30.64
+     - 4.13 / 7.01 / 13.19 / 24.72
+     - 6.44 / 10.94 / 20.58 / 38.53
+   * - Stage gain A of the I inputs
+     - 0.777 to 0.780
+     - 0.790 to 0.794
+     - 0.743 to 0.746
    * - Image rejection at 26 MHz, model
-     - 44.11 dB
-     - 44.23 dB
-     - 43.84 dB
+     - 44.94 dB
+     - 42.95 dB
+     - 43.75 dB
    * - Image rejection at 26 MHz, transistors (extracted)
-     - 43.74 dB
-     - 44.04 dB
-     - 43.52 dB
+     - 44.66 dB
+     - 43.16 dB
+     - 43.47 dB
    * - Input IIP3 per tone, model
-     - 0.224 V
-     - 0.174 V
-     - 0.334 V
+     - 0.286 V
+     - 0.228 V
+     - 0.407 V
 
-The planted fault core_stage4_capacitors_of_stage2 gives the 30 MHz stage the
-8.5 MHz stage's C_H in the core, which the stage fits do not see. The model
-then parts from the transistors by 7.0 to 22.9 dB at 26 MHz in the faults
-check of the same run, and the model_irr26 row fails.
+The planted fault core_stage4_capacitors_of_stage2 puts the 8.5 MHz stage cell
+in the core's 30 MHz place, which the stage fits do not see. The model then
+parts from the transistors at 26 MHz by 7.2 to 21.8 dB in the faults check of
+the CI run at 99a3bf5, and the model_irr26 row fails.
 
 Area
 ----
 
-.. image:: pps_stage_16m.png
+.. image:: pps_stages.png
 
-Only the 16 MHz stage is drawn. It measures 197.06 × 285.56 µm (56,272 µm²
-against its budget of 60,000 µm²), with no DRC errors in the PDK's KLayout deck
-and an LVS match (``signoff run signoff/pps_stage_16m.toml`` in that run). Its
-extracted wiring adds 1,468 fF. The other blocks are not drawn, so the IP's
-total area is not measured.
+The four stages are drawn, with no DRC errors in the PDK's KLayout deck and an
+LVS match each (``signoff run signoff/pps_stage_NAME.toml`` in the working tree
+of 72d2f29). The bias, the sum, the test mux and the load are not drawn yet, so
+the IP's total area is not measured.
 
-Crossings and mismatch
-----------------------
+.. list-table::
+   :header-rows: 1
 
-Beyond the three corners, each block's shortest bench and the chain's AC bench
-were run once outside CI at the crossings of the specification's ranges (slow
-and cold at both supplies, fast and hot at 1.14 V, and ss and ff devices against
-bcs and wcs passives at both temperature ends). The record is in the crossings
-document (``make crossings``, run outside CI with the 16 MHz stage extracted
-and the other blocks from their schematics). Image rejection stays at 42.3 dB or more at every
-crossing and the headroom budget is met at each of them. The gain at 16 MHz
-spreads from 2.01 dB (ss, bcs passives, 85 °C, 1.14 V) to 8.58 dB (ff, wcs
-passives, -20 °C, 1.14 V), so the lowest crossing misses the 3 dB floor.
+   * - Stage
+     - Area (µm²)
+     - Budget (µm²)
+     - Extracted wiring (fF)
+   * - 5 MHz
+     - 124,020
+     - 109,000
+     - 1,758
+   * - 8.5 MHz
+     - 85,268
+     - 78,000
+     - 1,907
+   * - 16 MHz
+     - 57,683
+     - 56,000
+     - 1,501
+   * - 30 MHz
+     - 46,040
+     - 46,000
+     - 1,320
+
+Grid of crossings
+-----------------
+
+Beyond the three corners, the chain's AC bench, the stage bench and the sum's
+block bench run at 81 points (tt with typical passives, and ss, ff, sf and fs
+devices with bcs and with wcs passives, each at −20, 27 and 85 °C and at 1.14,
+1.2 and 1.26 V), and the bias and test-mux block benches at the points that
+bound their headroom. The record is in the crossings document (``make
+crossings``, run outside CI with the four stages extracted). With the four
+stages extracted the gain at 16 MHz spans 3.43 dB (ss, bcs passives, 85 °C,
+1.14 V) to 8.37 dB (ff, bcs passives, −20 °C, 1.26 V), and image rejection is at
+least 42.57 dB at every point (irr bench at the 81 points, with the sum's loads
+at 60 µm, one step before their final 61 µm).
 
 Open items
 ----------
 
-Three items stay open in signoff/pending. None is a locked row.
-
-- The gain at the ss, bcs passives, 85 °C, 1.14 V crossing is 2.01 dB against
-  3 dB, after two attempts (irr bench in the crossings record, 16 MHz stage
-  extracted). The gain spreads by 6.6 dB over the crossings,
-  wider than the 6 dB window.
-- The test replica's PMOS return mirror keeps 23 to 45 mV over V_DSsat against
-  the 60 mV budget of a replica device, after three attempts (stage bench's
-  mirror_margin_min_v at the corners and in the crossings record, 16 MHz stage
-  extracted). The pin current stays within 0.8% of a tail at every corner and
-  crossing (testpin bench and the crossings record).
-- Input IIP3, a stretch figure, is 0.174 V at its worst against 0.25 V and is
-  met at fast_hot only (model bench of the run above). No attempt to raise it
-  has been made.
+The items open in signoff/pending are the chain's gain budget over the grid
+(3.75 to 8.25 dB), the spreads of each stage's A (±0.3 dB) and of the sum
+(±0.4 dB) over the grid, the area of the 5 and 8.5 MHz stages, the narrow mode,
+the test replica's return mirror (23 to 45 mV over V_DSsat against 60 mV, with
+the pin current within 0.8% of a tail), the stretch figure of input IIP3 at
+slow_cold, and CI's time. None is a locked row.

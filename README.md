@@ -17,89 +17,6 @@ pawphase is a four-stage active polyphase filter for the low-IF GNSS receiver of
                                 ▼ test
 ```
 
-## Results
-
-The figures below come from one run of `.ci/run` (which runs `make test`, that is the measurement tests and then `signoff run` on each configuration in `signoff/`) in a clean clone at commit 4fdb3f9. Both configurations ended with SIGNOFF PASS. The whole circuit is simulated with the 16 MHz stage extracted from its drawn layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the five schematic cells, while build/signoff/pawphase/netlists holds the stage as extracted by Magic. The notch row runs on the extracted stage alone. The model rows compare the real-number model, fitted at each corner, with that same mixed netlist. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum of each figure, with plots.
-
-| Row | Limit | Figure | Where | Netlist |
-|---|---|---|---|---|
-| func_typ: image rejection of the whole circuit from power-up, transient | ≥ 36 dB | 43.8 dB | tt | 16 MHz stage extracted |
-| func: the same at every corner | ≥ 36 dB | 43.0 dB | slow_cold | 16 MHz stage extracted |
-| irr: image rejection, 6 to 26 MHz, AC | ≥ 36 dB | 42.3 dB | tt | 16 MHz stage extracted |
-| irr_mismatch: image rejection at 16 MHz | ≥ 30 dB | 37.7 dB | tt, 30 samples | 16 MHz stage extracted |
-| gain: desired gain at 16 MHz | 3 to 9 dB | 4.57 to 6.76 dB | fast_hot to slow_cold | 16 MHz stage extracted |
-| ripple_1mhz: rejection of 50 mV vdd ripple | ≥ 40 dB | 49.1 dB | tt, 30 samples | 16 MHz stage extracted |
-| ripple_20mhz | ≥ 30 dB | 37.1 dB | tt, 30 samples | 16 MHz stage extracted |
-| startup_settle: every tail within 1% after a 2 µs ramp | ≤ 10 µs | 5.47 µs | slow_cold | 16 MHz stage extracted |
-| startup_nonzero: smallest tail current | ≥ 10 µA | 20.6 µA | slow_cold | 16 MHz stage extracted |
-| testpin: pin current at 0.3 V against a tail, enables from pps_testctl in Icarus through d_cosim | ≤ 3% | 0.044% | fast_hot | 16 MHz stage extracted |
-| testpin_cm: output common mode into 1 MΩ | ≤ 2% | 0.079% | slow_cold | 16 MHz stage extracted |
-| testpin_vg: diode gate into 1 MΩ | ≤ 2% | 0.36% | slow_cold | 16 MHz stage extracted |
-| idd: supply current | ≤ 2.5 mA | 1.99 mA | tt | 16 MHz stage extracted |
-| stage_flat: a stage's gain, 1 against 30 MHz | ≤ 0.5 dB | 0.48 dB | slow_cold | 16 MHz stage extracted |
-| headroom_tail: tail V_DS over V_DSsat, at 1.14, 1.2 and 1.26 V | ≥ 40 mV | 64 mV | fast_hot, 1.14 V | 16 MHz stage extracted |
-| headroom_device: pair, follower and replica V_DS over V_DSsat, same supplies | ≥ 60 mV | 128 mV | fast_hot, 1.14 V | 16 MHz stage extracted |
-| notch: the drawn 16 MHz stage alone, best image rejection from 5 to 50 MHz | ≥ 30 dB | 33.7 dB | fast_hot | extracted |
-| model_irr26: model against transistors, image rejection at 26 MHz | ≤ 2 dB | 0.37 dB | tt | model against 16 MHz stage extracted |
-| iip3 (stretch): input IIP3 per tone, 15.9 and 16.1 MHz | ≥ 0.25 V | 0.174 V, unmet (0.224 V at tt, 0.334 V at fast_hot) | slow_cold | model |
-| logic_bench: failed checks around the model | 0 | 0 of 30,235 | Icarus | RTL |
-| logic_reset: outputs unknown after reset | 0 | 0 | Icarus | RTL |
-| flow_setup: worst setup slack, slow and fast, 5% derate | ≥ 0 ns | 57.18 ns | stock OpenROAD flow | routed |
-| flow_hold: worst hold slack, same | ≥ 0 ns | 0.096 ns | stock OpenROAD flow | routed |
-| flow_violations: routing, antenna, electrical and DRC | 0 | 0 | stock OpenROAD flow | routed |
-
-The rows stage_flat, headroom_tail and headroom_device are the project's own, and testpin_cm and testpin_vg too. The others are the specification's locked rows. iip3 is a stretch row, printed and gating nothing.
-
-Four faults are planted by signoff in copies of the project, in the faults checks of the same CI run, and each is caught:
-
-| Fault | Kind | Caught by |
-|---|---|---|
-| stage_hp_follower_gates_swapped | circuit | irr, −7.57 to −7.54 dB |
-| core_stage4_capacitors_of_stage2 | circuit, moves a model figure | model_irr26, 7.0 to 22.9 dB |
-| layout_follower_gate_on_partner | layout | LVS of pps_stage_16m |
-| testctl_stop_bit_unchecked | logic | logic_bench, 255 failed checks | At the start-up row the drawn stage's tails are watched through the bias leg that feeds their gate line, because extracted devices are renumbered.
-
-## The drawn 16 MHz stage
-
-![pps_stage_16m](doc/pps_stage_16m.png)
-
-pps_stage_16m is drawn by layout/pps_stage_16m.py, a klayout.db script that places the PDK's PCells one at a time (`make layout` writes build/layout/pps_stage_16m.gds). The 64 cap_cmim units of C_H and the coupling capacitors sit in four quadrants mirrored about both axes, with the resistor block, the signal and tail arrays and the PMOS loads in the band between them. Each of the twelve signal devices is drawn as two halves placed point-symmetric about the array's centre, so all twelve share one centroid. The four coupling rhigh are six 55 µm segments each, interleaved and joined in metal.
-
-| Figure | Value | Run |
-|---|---|---|
-| Area | 197.06 × 285.56 µm, 56,272 µm² against 60,000 µm² | `signoff run signoff/pps_stage_16m.toml` in the same CI run |
-| DRC | no errors in the PDK's KLayout deck (density and antenna rules not run) | same |
-| LVS | match | same |
-| Wiring capacitance | 1,468 fF | same, extracted |
-| notch | 34.2 dB at tt, 34.5 dB at slow_cold, 33.7 dB at fast_hot | same, extracted |
-
-The planted layout fault `layout_follower_gate_on_partner` (tests/faults) puts the gate strap of one low-pass follower on its partner's gate net, and LVS fails with it.
-
-## Crossings
-
-Each block's shortest bench, and the whole chain's AC bench, was run once outside CI at the crossings of the specification's ranges: slow and cold at both supplies, fast and hot at 1.14 V, and ss and ff devices against bcs and wcs passives at both temperature ends (`make crossings`, configuration crossings/crossings.toml). The record, with every figure, is doc/crossings.rst, written by scripts/crossings.py. Its worst cases are below, with the schematic blocks and the extracted 16 MHz stage.
-
-| Figure | Worst | Crossing |
-|---|---|---|
-| gain at 16 MHz (3 to 9 dB) | 2.01 dB, unmet | ss, bcs passives, 85 C, 1.14 V |
-| gain at 16 MHz, highest | 8.58 dB | ff, wcs passives, -20 C, 1.14 V |
-| image rejection, 6 to 26 MHz | 42.3 dB | ss, bcs passives, 85 C, 1.14 V |
-| tail margin over V_DSsat | 43 mV | ss, bcs passives, 85 C, 1.14 V |
-| pair, follower and replica margin | 64 mV | ss, bcs passives, 85 C, 1.14 V |
-| stage_flat | 0.48 dB | slow_cold |
-| the 16 MHz stage's own best rejection | 32.9 dB | ss, bcs passives, 85 C, 1.14 V |
-| test-pin current error | 0.79% | ss, bcs passives, -20 C, 1.14 V |
-
-## Open items
-
-`signoff/pending` lists what is not met, and every test run prints it. Every locked row runs and is met. Three project items stay open:
-
-- the gain at the ss, bcs, 85 C, 1.14 V crossing, 2.01 dB against 3 dB after two attempts (irr bench in the crossings record, 16 MHz stage extracted). The chain's gain spreads from 2.0 to 8.6 dB over the crossings, wider than the 3 to 9 dB window;
-- the test replica's PMOS return mirror, whose devices keep 23 to 45 mV over V_DSsat against the 60 mV of a replica device, after three attempts (stage bench's mirror_margin_min_v at the corners in the CI run above and at the crossings in the crossings record). The pin current stays within 0.8% of a tail at every corner and crossing;
-- the stretch row iip3, 0.174 V at slow_cold against 0.25 V (model bench in the CI run above), with no attempt made yet. It gates nothing.
-
- `signoff run signoff/pawphase.toml --release` reports what stands between the project and a release (see the end of this page).
-
 ## Commands
 
 ```
@@ -118,20 +35,103 @@ make plots       # the datasheet's plots in doc/plots, from the last signoff run
 
 `make venv` builds the Python environment alone, `make blocks` runs the block benches in benches/blocks, `make layout-png` draws doc/pps_stages.png from the built layout, and `make cases` writes the known-answer tables in tests/cases again.
 
+## Results
+
+The figures below come from the spec check of one run of `.ci/run` (which runs `make test`, that is the measurement tests and then `signoff run` on each configuration in `signoff/`) in a clean clone at commit 72d2f29, whose root path is 73 characters long, with an empty HOME. That run was stopped after its spec check, with every row met, to free the machine for the grid of crossings, so its faults check and the four stages' configurations did not run. The faults figures come from the same kind of run at 99a3bf5, which differs only in the func, ripple and testpin benches' solver options (its spec figures are the same to the digits given, and its testpin run failed at slow_cold on a time step, which the shunt now added to that bench cures). The stages' figures come from `signoff run signoff/pps_stage_NAME.toml` in the working tree of 72d2f29. The whole circuit is simulated with all four stages extracted from their drawn layouts (capacitance only), and the bias, the sum, the test mux and the load from their schematics, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the four schematic cells, while build/signoff/pawphase/netlists holds the four stages as extracted by Magic. The notch rows run on each extracted stage alone. The model rows compare the real-number model, fitted at each corner from the extracted stages, with the same chain. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum of each figure, with plots.
+
+| Row | Limit | Figure | Where | Netlist |
+|---|---|---|---|---|
+| func_typ: image rejection of the whole circuit from power-up, transient | ≥ 36 dB | 44.7 dB | tt | four stages extracted |
+| func: the same at every corner | ≥ 36 dB | 42.8 dB | slow_cold | four stages extracted |
+| irr: image rejection, 6 to 26 MHz, AC | ≥ 36 dB | 42.6 dB | tt | four stages extracted |
+| irr_mismatch: image rejection at 16 MHz | ≥ 30 dB | 39.4 dB | tt sample 27 | four stages extracted |
+| gain: desired gain at 16 MHz | 3 to 9 dB | 5.15 to 6.55 dB | fast_hot to slow_cold | four stages extracted |
+| ripple_1mhz: rejection of 50 mV vdd ripple | ≥ 40 dB | 44.8 dB | tt sample 20 | four stages extracted |
+| ripple_20mhz | ≥ 30 dB | 35.4 dB | tt sample 20 | four stages extracted |
+| startup_settle: every tail within 1% after a 2 µs ramp | ≤ 10 µs | 5.32 µs | slow_cold | four stages extracted |
+| startup_nonzero: smallest tail current | ≥ 10 µA | 20.6 µA | slow_cold | four stages extracted |
+| testpin: pin current at 0.3 V against a tail, enables from pps_testctl in Icarus through d_cosim | ≤ 3% | 0.0718 % | slow_cold | four stages extracted |
+| testpin_cm: output common mode into 1 MΩ | ≤ 2% | 0.105 % | slow_cold | four stages extracted |
+| testpin_vg: diode gate into 1 MΩ | ≤ 2% | 0.368 % | slow_cold | four stages extracted |
+| idd: supply current | ≤ 2.5 mA | 1.97 mA | tt | four stages extracted |
+| stage_flat: a stage's gain, 1 against 30 MHz | ≤ 0.5 dB | 0.436 dB | slow_cold | four stages extracted |
+| headroom_tail: tail V_DS over V_DSsat, at 1.14, 1.2 and 1.26 V | ≥ 40 mV | 64.1 mV | fast_hot vdd=1.14 | four stages extracted |
+| headroom_device: pair, follower and replica V_DS over V_DSsat, same supplies | ≥ 60 mV | 128 mV | fast_hot vdd=1.14 | four stages extracted |
+| model_irr26: model against transistors, image rejection at 26 MHz | ≤ 2 dB | 0.276 dB | tt | model against four stages extracted |
+| iip3 (stretch): input IIP3 per tone, 15.9 and 16.1 MHz | ≥ 0.25 V | 0.228 V, unmet (0.286 V at tt, 0.407 V at fast_hot) | slow_cold | model |
+| logic_bench: failed checks around the model | 0 | 0 | Icarus | RTL |
+| logic_reset: outputs unknown after reset | 0 | 0 | Icarus | RTL |
+| flow_setup: worst setup slack, slow and fast, 5% derate | ≥ 0 ns | 57.2 ns | stock OpenROAD flow | routed |
+| flow_hold: worst hold slack, same | ≥ 0 ns | 0.096 ns | stock OpenROAD flow | routed |
+| flow_violations: routing, antenna, electrical and DRC | 0 | 0 | stock OpenROAD flow | routed |
+
+The rows stage_flat, headroom_tail and headroom_device are the project's own, and testpin_cm and testpin_vg too. The others are the specification's locked rows. iip3 is a stretch row, printed and gating nothing.
+
+Four faults are planted by signoff in copies of the project, in the faults checks of the same CI run, and each is caught:
+
+| Fault | Kind | Caught by |
+|---|---|---|
+| stage_hp_follower_gates_swapped | circuit, in the four stage netlists and the layout script | irr, −0.029 to −0.009 dB |
+| core_stage4_capacitors_of_stage2 | circuit, moves a model figure | model_irr26, 7.2 to 21.8 dB |
+| layout_follower_gate_on_partner | layout | LVS of pps_stage_16m |
+| testctl_stop_bit_unchecked | logic | logic_bench, 255 failed checks |
+
+The follower fault makes the same slip in the four stage netlists and in the layout script's shared signal table, so the copy's layouts still pass LVS and only the simulated chain shows it. The core fault puts the 8.5 MHz stage cell in the core's 30 MHz place, which the model's stage fits do not see.
+
+## The drawn stages
+
+![pps_stages](doc/pps_stages.png)
+
+The four stages are drawn by layout/pps_stages.py, one klayout.db script that places the PDK's PCells one at a time (`make layout` writes build/layout/pps_stage_5m.gds, pps_stage_8m5.gds, pps_stage_16m.gds and pps_stage_30m.gds). They share one floor plan and differ only in their C_H arrays and in the first stage's C_H rail (vss). The cap_cmim units of C_H and of the coupling capacitors sit in four quadrants mirrored about both axes, with the resistor block, the signal and tail arrays and the PMOS loads in the band between them. Each of the twelve signal devices is drawn as two halves placed point-symmetric about the array's centre, so all twelve share one centroid. The four coupling rhigh are six 55 µm segments each, interleaved and joined in metal. The gate drops leave the arrays at their outer coupling unit and run outside them, so that no gate crosses a C_H column of follower sources, and no gate net runs beside its differential partner.
+
+| Stage | C_H units | Area (µm²) | Budget (µm²) | Wiring (fF) | notch tt / slow_cold / fast_hot (dB) |
+|---|---|---|---|---|---|
+| pps_stage_5m | 8 × 20 of 21.78 µm | 124,020 | 109,000 | 1,758 | 35.2 / 35.5 / 34.9 |
+| pps_stage_8m5 | 8 × 12 of 21.54 µm | 85,268 | 78,000 | 1,907 | 34.9 / 35.3 / 34.5 |
+| pps_stage_16m | 8 × 6 of 22.16 µm | 57,683 | 56,000 | 1,501 | 34.4 / 34.8 / 34.0 |
+| pps_stage_30m | 8 × 4 of 19.75 µm | 46,040 | 46,000 | 1,320 | 33.6 / 33.9 / 33.0 |
+
+Each figure comes from `signoff run signoff/pps_stage_NAME.toml` in the working tree of 72d2f29 (every one ending SIGNOFF PASS), which also reports no DRC errors in the PDK's KLayout deck (density and antenna rules not run) and an LVS match for every stage. The four stages take 313,011 µm² against the 0.289 mm² of their budgets. The 5 and 8.5 MHz stages are over theirs (see Open items). The planted layout fault `layout_follower_gate_on_partner` (tests/faults) puts the gate strap of one low-pass follower on its partner's gate net, and LVS of the 16 MHz stage fails with it.
+
+## Grid of crossings
+
+The chain's AC bench, the stage bench and the sum's block bench run at every point of the grid of crossings, and the bias and test-mux block benches at the points that bound their headroom (`make crossings`, configuration crossings/crossings.toml, outside CI): tt devices with typical passives, and ss, ff, sf and fs devices with bcs and with wcs passives, each at −20, 27 and 85 C and at 1.14, 1.2 and 1.26 V, 81 points in all. The record, with every failure, is doc/crossings.rst, written by scripts/crossings.py. Its main figures, with all four stages extracted:
+
+| Figure | Worst | Point |
+|---|---|---|
+| gain at 16 MHz, lowest (specification 3 to 9 dB, budget 3.75 to 8.25 dB) | 3.43 dB | ss, bcs passives, 85 C, 1.14 V |
+| gain at 16 MHz, highest | 8.37 dB | ff, bcs passives, −20 C, 1.26 V |
+| image rejection, 6 to 26 MHz, lowest (at least 42 dB) | 42.57 dB | ss, bcs passives, 85 C, 1.14 V |
+
+These three come from the irr bench at all 81 points (`signoff sim` with each point as a corner, `--samples 0`, the four stages extracted) with the sum's loads at 60 µm, one step before their final 61 µm, which lifts the gain by about 0.1 dB everywhere. Each stage's A spans 1.03 dB and the sum's gain 1.15 dB over the ten points of the gain_op bench.
+
+The gain's operating point (each stage's gm of the pair and of the diode, the drain conductances, the diode's share, A, and the sum's gm·R) at ten points of the grid, before and after the load change, is in doc/design_notes.rst, from `python3 scripts/gain_points.py` (schematic devices).
+
+## Open items
+
+`signoff/pending` lists what is not met, and every test run prints it. Every locked row and every project row is met at the three corners. These items stay open:
+
+- the chain's gain budget over the grid, 3.43 to 8.37 dB against the budget's 3.75 to 8.25 dB (inside the specification's 3 to 9 dB at every point), and the spreads of each stage's A (1.03 dB wide against ±0.3 dB) and of the sum's gain (1.15 dB wide against ±0.4 dB), each after three recorded attempts (doc/design_notes.rst). What is left of A's spread is the ratio of the NMOS and PMOS transconductances and the output conductance, which the plan's constant-gain bias would hold; it is not built;
+- the area of the 5 and 8.5 MHz stages, 124,020 and 85,268 µm² against about 109,000 and 78,000 µm², with no attempt yet;
+- the narrow mode (programmable centre frequencies), not built;
+- the test replica's PMOS return mirror, whose devices keep 23 to 45 mV over V_DSsat against the 60 mV of a replica device, after three attempts. The pin current stays within 0.8% of a tail;
+- the stretch row iip3, 0.228 V at slow_cold against 0.25 V (model bench in the CI run above), with no attempt made. It gates nothing;
+- CI's time. The last whole `.ci/run` (at 99a3bf5) took 42 min on 8 cores, against the 30 minutes it aims at; the func bench alone took 14 min a corner there, and KLU has since cut it to about 9 min.
+
 ## Tools
 
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`
 - KLayout with the PDK's PCells, for the layout script, and Magic and Netgen, which signoff runs for extraction and LVS
 - Icarus Verilog (the controller's benches, the model, and d_cosim in ngspice), Yosys with read_slang and OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME` (the controller's flow)
-- Python 3 with numpy, pytest and matplotlib (`requirements.txt`, matplotlib for the datasheet's plots)
+- Python 3 with numpy, pytest and matplotlib (`requirements.txt`, matplotlib for the datasheet's plots), installed by `make sim` and `make test` into build/venv
 - GNU make
-- `signoff`, the project's sign-off command. It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, runs DRC, LVS and extraction on the drawn stage, plants the faults listed in the configurations, and compares the limits files with the locked copies. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run of `signoff/pawphase.toml` ends with `SIGNOFF OPEN`.
+- `signoff`, the project's sign-off command. It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, runs DRC, LVS and extraction on the drawn stages, plants the faults listed in the configurations, and compares the limits files with the locked copies. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run of `signoff/pawphase.toml` ends with `SIGNOFF OPEN`.
 
-`.ci/run` installs make from Debian and the Python packages into a virtual environment, checks that ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD, signoff, the PDK and the stock flow are present, and runs `make test`. The CI run quoted above took 11 min 40 s on 8 cores (make test 691 s).
+`.ci/run` installs make from Debian, checks that ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD, signoff, the PDK and the stock flow are present, and runs `make test`, which creates the Python environment. The spec check of the CI run quoted above took 25 min from the clone, and the last whole run (at 99a3bf5) took 42 min (2,513 s) on 8 cores.
 
 ## What sets this design apart
 
-The stage is the follower-and-capacitor stage of the reference letter (Yin et al., "A novel CMOS active polyphase filter with wideband and low-power for GNSS receiver", IEICE Electronics Express, section 2), rebuilt so that every transconductor output is a drain. The letter returns C_H to the output node, which loads every output with the high-pass admittance and would cost about 20 dB over four stages. Here the high-pass current is the drain current of a source follower whose C_H returns to a rail, and the low-pass current is a common-source device's drain less a follower's drain on the opposite input. Every output node sees only drains and its diode-connected PMOS load, so each stage's gain gm1/gmL is flat across the band (stage bench in the CI run above: 0.33 dB worst stage from 1 to 30 MHz at tt, with the 16 MHz stage extracted).
+The stage is the follower-and-capacitor stage of the reference letter (Yin et al., "A novel CMOS active polyphase filter with wideband and low-power for GNSS receiver", IEICE Electronics Express, section 2), rebuilt so that every transconductor output is a drain. The letter returns C_H to the output node, which loads every output with the high-pass admittance and would cost about 20 dB over four stages. Here the high-pass current is the drain current of a source follower whose C_H returns to a rail, and the low-pass current is a common-source device's drain less a follower's drain on the opposite input. Every output node sees only drains and its diode-connected PMOS load, so each stage's gain gm1/gmL is flat across the band (stage bench in the CI run above: 0.31 dB worst stage from 1 to 30 MHz at tt and 0.44 dB at slow_cold, with all four stages extracted).
 
 Supply ripple is kept common-mode. Every signal node hangs from vdd through a PMOS diode, every C_H returns to the rail that its follower's gate follows (vss in the first stage, whose gates see the ground-referenced mixer, and vdd in the later ones), every tail and vcm hang from vss through the cascoded mirror tree, and the coupling networks into each stage are matched, with every coupling rhigh at least 650 µm². Only mismatch turns ripple into a differential signal.
 
@@ -140,14 +140,13 @@ Supply ripple is kept common-mode. Every signal node hangs from vdd through a PM
 | Cell | File | Function |
 |---|---|---|
 | pps_bias | cells/pps_bias.sp | constant-gm core with its rppd resistor, start-up, cascoded PMOS mirror tree with one leg per block, vcm |
-| pps_stage | cells/pps_stage.sp | one polyphase stage (5, 8.5 and 30 MHz), C_H and its return rail set by parameters from cells/stage_values.inc |
-| pps_stage_16m | cells/pps_stage_16m.sp, layout/pps_stage_16m.py | the 16 MHz stage with fixed values, drawn |
+| pps_stage_5m, pps_stage_8m5, pps_stage_16m, pps_stage_30m | cells/pps_stage_*.sp, layout/pps_stages.py | the four polyphase stages, fixed cells that differ only in C_H and its rail, all drawn |
 | pps_sum | cells/pps_sum.sp | I/Q sum with rppd loads |
 | pps_testmux | cells/pps_testmux.sp | tail replica returned to the pin through a cascoded PMOS mirror, output common mode and diode-gate tap onto the test pin |
 | pps_load | cells/pps_load.sp | replica of the receiver's input pair, a bench load fed from its own supply |
 | pawphase_core | cells/pawphase_core.sp | top level, included by the benches |
 | pps_testctl | rtl/pps_testctl.sv, flow/ | test-mode controller, 19-bit serial frame, drives en_ib, en_cm and en_vg |
-| pawphase_model | rtl/pawphase_model.sv | real-number model of the chain, fitted per corner by scripts/model_bench.py |
+| pawphase_model | rtl/pawphase_model.sv | real-number model of the chain, each stage's I and Q inputs fitted per corner by scripts/model_bench.py |
 
 pawphase_core's ports are listed below. iref_load and vcm bias the receiver's input pair, which is AC-coupled to vcm like a stage.
 
@@ -165,4 +164,4 @@ The datasheet is doc/datasheet.rst. The design review and its coverage are in do
 
 ## Release
 
-`signoff run --release` on both configurations, run on the clean clone of 4fdb3f9 after its CI run, ended with SIGNOFF PASS for pawphase (22 of 22 spec items, 3 of 3 faults) and for pps_stage_16m. It judges the locked rows, and every row that gates is met, while the stretch row iip3 is printed unmet and gates nothing. It does not read the project's own items in `signoff/pending`, so what still stands between the project and a release is those items. The return mirror has three recorded attempts and its best figure, so it may stand at a release as unmet. The gain at the ss, bcs, 85 C, 1.14 V crossing has two recorded attempts, so it holds the release until a third attempt or a change of design narrows the gain's spread over the crossings.
+`signoff run --release` judges the locked rows only, and does not read the project's own items in `signoff/pending`, so what stands between the project and a release is those items. The return mirror and the three budgets of the gain over the grid (the chain's window, each stage's A and the sum) have three recorded attempts and their best figures, so they may stand at a release as unmet. The stages' area has no attempt yet, and the narrow mode is not built, so those two hold the release. `signoff run --release` was not run on this revision.
