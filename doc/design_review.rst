@@ -164,8 +164,8 @@ Review of the first circuit
      - The stage bench repeated the chain's C_H sides, so a retune of the chain
        would have left the bench measuring other stages.
      - minor
-     - The sides are held once in cells/stage_values.inc, which pawphase_core
-       and the stage bench both include.
+     - Each stage is a fixed cell with its own C_H units (cells/pps_stage_5m.sp
+       to pps_stage_30m.sp), which pawphase_core and every bench instantiate.
      - ``stage`` bench against the ``irr`` row
    * - R3-5
      - The vcm drop did not follow vdd, and the ff, 85 C, 1.14 V crossing has
