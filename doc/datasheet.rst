@@ -470,10 +470,10 @@ devices with bcs and with wcs passives, each at −20, 27 and 85 °C and at 1.14
 1.2 and 1.26 V), and the bias and test-mux block benches at the points that
 bound their headroom. The record is in the crossings document (``make
 crossings``, run outside CI with the four stages extracted). With the four
-stages extracted the gain at 16 MHz spans 3.43 dB (ss, bcs passives, 85 °C,
-1.14 V) to 8.37 dB (ff, bcs passives, −20 °C, 1.26 V), and image rejection is at
-least 42.57 dB at every point (irr bench at the 81 points, with the sum's loads
-at 60 µm, one step before their final 61 µm).
+stages extracted the gain at 16 MHz spans 3.53 dB (ss, bcs passives, 85 °C,
+1.14 V) to 8.49 dB (ff, bcs passives, −20 °C, 1.26 V), image rejection is at
+least 42.57 dB, stage_flat at most 0.477 dB and the headroom budget is met at
+every point (``make crossings`` at 72d2f29).
 
 Open items
 ----------

@@ -99,11 +99,17 @@ The chain's AC bench, the stage bench and the sum's block bench run at every poi
 
 | Figure | Worst | Point |
 |---|---|---|
-| gain at 16 MHz, lowest (specification 3 to 9 dB, budget 3.75 to 8.25 dB) | 3.43 dB | ss, bcs passives, 85 C, 1.14 V |
-| gain at 16 MHz, highest | 8.37 dB | ff, bcs passives, −20 C, 1.26 V |
+| gain at 16 MHz, lowest (specification 3 to 9 dB, budget 3.75 to 8.25 dB) | 3.53 dB | ss, bcs passives, 85 C, 1.14 V |
+| gain at 16 MHz, highest | 8.49 dB | ff, bcs passives, −20 C, 1.26 V |
+| points outside the budget's 3.75 to 8.25 dB | 7 of 81 | |
 | image rejection, 6 to 26 MHz, lowest (at least 42 dB) | 42.57 dB | ss, bcs passives, 85 C, 1.14 V |
+| each stage's A (stage bench, 1 MHz), spread | −3.66 to −2.30 dB, 1.36 dB wide against ±0.3 dB | sf, bcs, 85 C, 1.14 V to fs, wcs, −20 C, 1.26 V |
+| the sum's gain per path, spread | 3.55 to 5.01 dB, 1.46 dB wide against ±0.4 dB | ss, bcs, 85 C, 1.14 V to ff, wcs, −20 C, 1.26 V |
+| stage_flat | 0.477 dB | ss, wcs, 85 C, 1.14 V |
+| tail and device margins over V_DSsat | 43 and 64 mV | ss, bcs, 85 C, 1.14 V |
+| test-pin current error | −0.79% | ss, bcs, −20 C, 1.14 V |
 
-These three come from the irr bench at all 81 points (`signoff sim` with each point as a corner, `--samples 0`, the four stages extracted) with the sum's loads at 60 µm, one step before their final 61 µm, which lifts the gain by about 0.1 dB everywhere. Each stage's A spans 1.03 dB and the sum's gain 1.15 dB over the ten points of the gain_op bench.
+These come from `make crossings` at commit 72d2f29 (305 runs, 7 at a time, 8 min 57 s of wall time); its 171 listed failures are all the spreads of A and of the sum and the seven points outside the gain budget.
 
 The gain's operating point (each stage's gm of the pair and of the diode, the drain conductances, the diode's share, A, and the sum's gm·R) at ten points of the grid, before and after the load change, is in doc/design_notes.rst, from `python3 scripts/gain_points.py` (schematic devices).
 
@@ -111,7 +117,7 @@ The gain's operating point (each stage's gm of the pair and of the diode, the dr
 
 `signoff/pending` lists what is not met, and every test run prints it. Every locked row and every project row is met at the three corners. These items stay open:
 
-- the chain's gain budget over the grid, 3.43 to 8.37 dB against the budget's 3.75 to 8.25 dB (inside the specification's 3 to 9 dB at every point), and the spreads of each stage's A (1.03 dB wide against ±0.3 dB) and of the sum's gain (1.15 dB wide against ±0.4 dB), each after three recorded attempts (doc/design_notes.rst). What is left of A's spread is the ratio of the NMOS and PMOS transconductances and the output conductance, which the plan's constant-gain bias would hold; it is not built;
+- the chain's gain budget over the grid, 3.53 to 8.49 dB against the budget's 3.75 to 8.25 dB (inside the specification's 3 to 9 dB at every point), and the spreads of each stage's A (1.36 dB wide over the grid against ±0.3 dB) and of the sum's gain (1.46 dB wide against ±0.4 dB), each after three recorded attempts (doc/design_notes.rst). What is left of A's spread is the ratio of the NMOS and PMOS transconductances and the output conductance, which the plan's constant-gain bias would hold; it is not built;
 - the area of the 5 and 8.5 MHz stages, 124,020 and 85,268 µm² against about 109,000 and 78,000 µm², with no attempt yet;
 - the narrow mode (programmable centre frequencies), not built;
 - the test replica's PMOS return mirror, whose devices keep 23 to 45 mV over V_DSsat against the 60 mV of a replica device, after three attempts. The pin current stays within 0.8% of a tail;
