@@ -1,8 +1,11 @@
 * testpin: the three test-mux selections in turn, read as a tester would
+* The two voltage selections settle within 0.5 us of their enables. The pin current settles
+* with a time constant of about 1.3 us at tt, so it is selected last and read 4 to 6 us
+* after its enable.
 .include benches/tb_drive.inc
 .include cells/pawphase_core.sp
 
-* rshunt: the stop bit's edge at 8 us stopped the run with a step too small at slow_cold.
+* rshunt: a stop bit's edge stopped the run with a step too small at slow_cold.
 * One TOhm from every node to ground lets it through and moves no figure. KLU halves the run.
 .options rshunt=1e12 klu
 
@@ -16,27 +19,27 @@ xload outp outn iref_load vcm vdd_rx 0 pps_load
 * tester's serial port: 10 MHz bursts with 2 ns edges through 1 kOhm, one frame in each
 * The reset is pulsed from a high start, because the logic simulator acts only on
 * its falling edge and a low level from time zero never reaches it.
-Vrst srst 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 4u 0 4.002u {vdd})
-Vclk_ib sclk clk_cm pulse(0 {vdd} 5.9u 2n 2n 48n 100n 25)
-Vclk_cm clk_cm clk_vg pulse(0 {vdd} 17.9u 2n 2n 48n 100n 25)
-Vclk_vg clk_vg 0 pulse(0 {vdd} 29.9u 2n 2n 48n 100n 25)
+Vrst srst 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 2.4u 0 2.402u {vdd})
+Vclk_cm sclk clk_vg pulse(0 {vdd} 2.5u 2n 2n 48n 100n 25)
+Vclk_vg clk_vg clk_ib pulse(0 {vdd} 6.2u 2n 2n 48n 100n 25)
+Vclk_ib clk_ib 0 pulse(0 {vdd} 9.8u 2n 2n 48n 100n 25)
 Rclk sclk test_clk 1k
 Rrst srst test_rst_n 1k
 Rsdi ssdi test_sdi 1k
 
-* frames for en_ib, en_cm and en_vg, each bit set at a falling edge
-Vsdi_ib ssdi sdi_cm pwl(0 0 2n {vdd} 100n {vdd} 102n 0 200n 0 202n {vdd} 300n {vdd} 302n 0
+* frames for en_ib, en_cm and en_vg, each bit set at a falling edge, sent en_cm first
+Vsdi_cm ssdi sdi_vg pwl(0 0 2n {vdd} 100n {vdd} 102n 0 200n 0 202n {vdd} 300n {vdd} 302n 0
 + 500n 0 502n {vdd} 600n {vdd} 602n 0 700n 0 702n {vdd} 1000n {vdd} 1002n 0 1400n 0 1402n {vdd}
-+ 1600n {vdd} 1602n 0 1700n 0 1702n {vdd} 1900n {vdd} 1902n 0) td=6.15u
-Vsdi_cm sdi_cm sdi_vg pwl(0 0 2n {vdd} 100n {vdd} 102n 0 200n 0 202n {vdd} 300n {vdd} 302n 0
++ 1700n {vdd} 1702n 0 1800n 0 1802n {vdd} 1900n {vdd} 1902n 0) td=2.75u
+Vsdi_vg sdi_vg sdi_ib pwl(0 0 2n {vdd} 100n {vdd} 102n 0 200n 0 202n {vdd} 300n {vdd} 302n 0
 + 500n 0 502n {vdd} 600n {vdd} 602n 0 700n 0 702n {vdd} 1000n {vdd} 1002n 0 1400n 0 1402n {vdd}
-+ 1700n {vdd} 1702n 0 1800n 0 1802n {vdd} 1900n {vdd} 1902n 0) td=18.15u
-Vsdi_vg sdi_vg 0 pwl(0 0 2n {vdd} 100n {vdd} 102n 0 200n 0 202n {vdd} 300n {vdd} 302n 0
++ 1900n {vdd} 1902n 0) td=6.45u
+Vsdi_ib sdi_ib 0 pwl(0 0 2n {vdd} 100n {vdd} 102n 0 200n 0 202n {vdd} 300n {vdd} 302n 0
 + 500n 0 502n {vdd} 600n {vdd} 602n 0 700n 0 702n {vdd} 1000n {vdd} 1002n 0 1400n 0 1402n {vdd}
-+ 1900n {vdd} 1902n 0) td=30.15u
++ 1600n {vdd} 1602n 0 1700n 0 1702n {vdd} 1900n {vdd} 1902n 0) td=10.05u
 
 * pps_testctl in Icarus, enables through 3 ns edges and 1 kOhm
-* The stop bits at 8, 20 and 32 us raise en_ib, en_cm and en_vg, and each next
+* The stop bits at 4.6, 8.3 and 11.9 us raise en_cm, en_vg and en_ib, and each next
 * start bit drops the enable before it. The input bridge has one threshold,
 * because a band between two would pass each edge as 0, x, 1 and clock the
 * controller twice.
@@ -51,10 +54,11 @@ Rcm scm en_cm 1k
 Rvg svg en_vg 1k
 
 * tester: 1 MOhm input, and a 0.3 V hold that is switched in for the current reading
+* The hold goes in after en_vg has dropped, so it never pulls on the first stage's gate line.
 Vpin tester test dc 0
 Rin tester 0 1meg
 Vhold hold 0 dc 0.3
-Vsw ctl 0 pwl(0 1 19u 1 19.001u 0)
+Vsw ctl 0 pwl(0 0 11u 0 11.001u 1)
 Shold tester hold ctl 0 tester_switch
 .model tester_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
@@ -70,7 +74,8 @@ XTAIL tail_d tail_g 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u
 .control
 set num_threads=1
 save i(vpin) test outp outn xcore.s1_pi @n.xtail.nsg13_lv_nmos[ids]
-tran 2n 42u 0 5n
+* The edges are breakpoints, so a 25 ns largest step elsewhere reads every figure as 5 ns did.
+tran 2n 18u 0 25n
 linearize
 * the replica's mirror sources its current out of the pin
 let pin_ua = -i(vpin) * 1e6

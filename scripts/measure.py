@@ -129,6 +129,23 @@ def irr_tones(table, tones, start, stop):
 
 # supply ripple
 
+def ripple_ac(frequency, gain_desired, gain_supply, frequencies):
+    """Ripple rejection from the two AC sweeps: desired gain over supply gain.
+
+    Every ripple frequency must be a point of the sweep.
+    """
+    if not frequencies:
+        raise MeasureError("no ripple frequencies")
+    result = {}
+    for at in frequencies:
+        desired = gain_at(frequency, gain_desired, at)
+        supply_gain = max(gain_at(frequency, gain_supply, at, positive=False), 1e-12)
+        name = f"{at / 1e6:g}mhz".replace(".", "p")
+        result[f"rej_{name}_db"] = db(desired / supply_gain)
+        result[f"psrr_{name}_db"] = db(supply_gain)
+    return result
+
+
 def ripple(table, desired, frequencies, amplitude, start, stop):
     """Ripple rejection: desired gain over supply-to-differential-output gain.
 
@@ -226,17 +243,25 @@ def command_func(arguments):
 
 def command_ripple(arguments):
     sweep = load_table(run_dir(arguments.ac), ["frequency", "gain_des", "gain_sup"])
+    return ripple_ac(sweep["frequency"], sweep["gain_des"], sweep["gain_sup"], parse_list(arguments.frequencies))
+
+
+def command_ripple_tran(arguments):
+    """Transient ripple rejection of each tone beside the AC figure, and their difference."""
+    sweep = load_table(run_dir(arguments.ac), ["frequency", "gain_des", "gain_sup"])
     start, stop = parse_window(arguments.window)
     result = {}
     for item in arguments.tran:
         frequency, _, path = item.partition("=")
         frequency = float(frequency)
         table = load_table(run_dir(path), ["time", "vdd", "vout"])
+        small = ripple_ac(sweep["frequency"], sweep["gain_des"], sweep["gain_sup"], [frequency])
         desired = {frequency: gain_at(sweep["frequency"], sweep["gain_des"], frequency)}
-        result.update(ripple(table, desired, [frequency], arguments.amplitude, start, stop))
-        supply_gain = max(gain_at(sweep["frequency"], sweep["gain_sup"], frequency, positive=False), 1e-12)
+        large = ripple(table, desired, [frequency], arguments.amplitude, start, stop)
         name = f"{frequency / 1e6:g}mhz".replace(".", "p")
-        result[f"ac_rej_{name}_db"] = db(desired[frequency] / supply_gain)
+        result[f"tran_rej_{name}_db"] = large[f"rej_{name}_db"]
+        result[f"ac_rej_{name}_db"] = small[f"rej_{name}_db"]
+        result[f"agree_{name}_db"] = abs(large[f"rej_{name}_db"] - small[f"rej_{name}_db"])
     return result
 
 
@@ -299,12 +324,17 @@ def main(argv=None):
     func.add_argument("--window", required=True)
     func.set_defaults(run=command_func)
 
-    rip = commands.add_parser("ripple", help="supply ripple rejection")
+    rip = commands.add_parser("ripple", help="supply ripple rejection from the AC sweeps")
     rip.add_argument("ac")
-    rip.add_argument("--tran", action="append", required=True, help="FREQUENCY=FILE, one ripple tone a run")
-    rip.add_argument("--amplitude", type=float, required=True)
-    rip.add_argument("--window", required=True)
+    rip.add_argument("--frequencies", required=True, help="ripple frequencies, each a point of the sweep")
     rip.set_defaults(run=command_ripple)
+
+    rip_tran = commands.add_parser("ripple_tran", help="ripple rejection of transients against AC")
+    rip_tran.add_argument("ac")
+    rip_tran.add_argument("--tran", action="append", required=True, help="FREQUENCY=FILE, one ripple tone a run")
+    rip_tran.add_argument("--amplitude", type=float, required=True)
+    rip_tran.add_argument("--window", required=True)
+    rip_tran.set_defaults(run=command_ripple_tran)
 
     start = commands.add_parser("startup", help="settling of the tail currents after a ramp")
     start.add_argument("file")

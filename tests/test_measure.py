@@ -116,28 +116,66 @@ def test_func_missing_column_fails(capsys):
 
 # supply ripple
 
-def test_ripple_rejection(capsys):
-    code, figures = run(capsys, "ripple", case("ripple.ac"), "--tran", "1e6=" + case("ripple.tran"),
-                        "--tran", "20e6=" + case("ripple.tran"),
-                        "--amplitude", "0.05", "--window", "3e-6:5e-6")
+def test_ripple_ac(capsys):
+    code, figures = run(capsys, "ripple", case("ripple.ac"), "--frequencies", "1e6,20e6")
     assert code == 0
     assert figures["rej_1mhz_db"] == pytest.approx(66.0, abs=0.01)
     assert figures["rej_20mhz_db"] == pytest.approx(56.0, abs=0.01)
     assert figures["psrr_1mhz_db"] == pytest.approx(-70.0, abs=0.01)
+    assert figures["psrr_20mhz_db"] == pytest.approx(-50.0, abs=0.01)
+
+
+def test_ripple_ac_missing_point_fails(capsys):
+    code, figures = run(capsys, "ripple", case("ripple_no_20mhz.ac"), "--frequencies", "1e6,20e6")
+    assert code == 1
+    assert figures == {}
+
+
+def test_ripple_ac_missing_column_fails(capsys):
+    code, figures = run(capsys, "ripple", case("irr_flat.ac"), "--frequencies", "6e6")
+    assert code == 1
+    assert figures == {}
+
+
+def ripple_tran(capsys, sweep, transient, frequencies=("1e6", "20e6")):
+    tran = [argument for frequency in frequencies for argument in ("--tran", f"{frequency}={case(transient)}")]
+    return run(capsys, "ripple_tran", case(sweep), *tran, "--amplitude", "0.05", "--window", "3e-6:5e-6")
+
+
+def test_ripple_tran_agrees(capsys):
+    code, figures = ripple_tran(capsys, "ripple.ac", "ripple.tran")
+    assert code == 0
+    assert figures["tran_rej_1mhz_db"] == pytest.approx(66.0, abs=0.01)
+    assert figures["tran_rej_20mhz_db"] == pytest.approx(56.0, abs=0.01)
     assert figures["ac_rej_1mhz_db"] == pytest.approx(66.0, abs=0.01)
     assert figures["ac_rej_20mhz_db"] == pytest.approx(56.0, abs=0.01)
+    assert figures["agree_1mhz_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["agree_20mhz_db"] == pytest.approx(0.0, abs=0.01)
 
 
-def test_ripple_wrong_amplitude_fails(capsys):
-    code, _ = run(capsys, "ripple", case("ripple.ac"), "--tran", "1e6=" + case("ripple_25mv.tran"),
-                  "--amplitude", "0.05", "--window", "3e-6:5e-6")
+def test_ripple_tran_apart(capsys):
+    code, figures = ripple_tran(capsys, "ripple.ac", "ripple_apart.tran")
+    assert code == 0
+    assert figures["tran_rej_1mhz_db"] == pytest.approx(65.5, abs=0.01)
+    assert figures["tran_rej_20mhz_db"] == pytest.approx(57.0, abs=0.01)
+    assert figures["agree_1mhz_db"] == pytest.approx(0.5, abs=0.01)
+    assert figures["agree_20mhz_db"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_ripple_tran_wrong_amplitude_fails(capsys):
+    code, _ = ripple_tran(capsys, "ripple.ac", "ripple_25mv.tran", ["1e6"])
     assert code == 1
 
 
-def test_ripple_missing_frequency_fails(capsys):
-    code, _ = run(capsys, "ripple", case("ripple.ac"), "--tran", "25e6=" + case("ripple.tran"),
-                  "--amplitude", "0.05", "--window", "3e-6:5e-6")
+def test_ripple_tran_missing_frequency_fails(capsys):
+    code, _ = ripple_tran(capsys, "ripple.ac", "ripple.tran", ["25e6"])
     assert code == 1
+
+
+def test_ripple_tran_missing_ac_point_fails(capsys):
+    code, figures = ripple_tran(capsys, "ripple_no_20mhz.ac", "ripple.tran")
+    assert code == 1
+    assert figures == {}
 
 
 # start-up

@@ -79,12 +79,18 @@ def main():
             + 0.01 * np.sin(2 * math.pi * 7e6 * time))
     write("ripple.tran", {"time": time, "vdd": vdd, "vout": vout})
     write("ripple_25mv.tran", {"time": time, "vdd": 1.2 + (vdd - 1.2) / 2, "vout": vout})
+
+    # the same ripple with supply gains of -69.5 and -51 dB, 0.5 and 1 dB apart from the AC table
+    apart = (0.05 * 10 ** (-69.5 / 20) * np.sin(w1 * time + 0.3) + 0.05 * 10 ** (-51 / 20) * np.sin(w20 * time + 1.0)
+             + 0.01 * np.sin(2 * math.pi * 7e6 * time))
+    write("ripple_apart.tran", {"time": time, "vdd": vdd, "vout": apart})
     frequency = np.arange(1, 21) * 1e6
     gain_des = np.full_like(frequency, 1.0)
     gain_sup = np.full_like(frequency, 1e-3)
     gain_des[0], gain_sup[0] = 10 ** (-4 / 20), 10 ** (-70 / 20)
     gain_des[-1], gain_sup[-1] = 10 ** (6 / 20), 10 ** (-50 / 20)
     write("ripple.ac", {"frequency": frequency, "gain_des": gain_des, "gain_sup": gain_sup})
+    write("ripple_no_20mhz.ac", {"frequency": frequency[:-1], "gain_des": gain_des[:-1], "gain_sup": gain_sup[:-1]})
 
     # start-up: tails settle with 1 us and 2 us time constants after a ramp ending at 2 us
     time = np.concatenate([np.arange(0, 2e-6, 50e-9), np.arange(2e-6, 55e-6 + 1e-12, 20e-9)])
