@@ -18,25 +18,34 @@ import model_fit as fit  # noqa: E402
 TEMPLATES = os.path.join(ROOT, "benches", "model")
 MODEL = os.path.join(ROOT, "rtl", "pawphase_model.sv")
 
-# design poles and the two tones of each stage's cubic fit, as in benches/model/stages.sp
+# design poles, the two tones of each stage's cubic fit, the stage's cell and the cell that loads it
 STAGES = [
-    ("s1", 5.0e6, (4.5e6, 5.5e6)),
-    ("s2", 8.5e6, (8.0e6, 9.0e6)),
-    ("s3", 16.0e6, (15.5e6, 16.5e6)),
-    ("s4", 30.0e6, (29.5e6, 30.5e6)),
+    ("s1", 5.0e6, (4.5e6, 5.5e6), "pps_stage_5m", "pps_stage_8m5"),
+    ("s2", 8.5e6, (8.0e6, 9.0e6), "pps_stage_8m5", "pps_stage_16m"),
+    ("s3", 16.0e6, (15.5e6, 16.5e6), "pps_stage_16m", "pps_stage_30m"),
+    ("s4", 30.0e6, (29.5e6, 30.5e6), "pps_stage_30m", "pps_stage_30m"),
 ]
 SUM_TONES = (15.5e6, 16.5e6)
 BENCH_TONE_V = 0.04
 LOW_LEVEL = 1 / math.sqrt(2)
-TONE_WINDOW = (2e-6, 4e-6)
+
+# two-tone transients
+# Every tone and product sits on a 0.5 MHz grid, so the window is 2 us. The stages start their
+# tones in the phase of their own fitted coupling corner and the sum in that of its typical one.
+TONE_WINDOW_S = 2e-6
+STAGE_SETTLE_S = 0.5e-6
+SUM_SETTLE_S = 1e-6
+STEPS_PER_PERIOD = 32
 
 # model runs
+# The model's slowest pole is a stage's coupling corner, near 220 kHz at tt and 140 kHz at
+# slow_cold, and 3 us settle what the tones' start leaves there to under 0.1 % of a tone.
 IRR_HZ = 26e6
-IRR_SETTLE = 10e-6
+IRR_SETTLE = 3e-6
 IRR_WINDOW = 2e-6
 IIP3_TONES = (15.9e6, 16.1e6)
 IIP3_VPK = 0.01
-IIP3_SETTLE = 10e-6
+IIP3_SETTLE = 3e-6
 IIP3_WINDOW = 10e-6
 
 # limits of a physical fit
@@ -88,27 +97,72 @@ def run_deck(work, deck, outputs):
             raise BenchError(f"{deck}: {name} was not written (see {log})")
 
 
-def simulate(work):
-    common = {
-        "HEADER": os.environ["SIGNOFF_HEADER"],
-        "NETLIST": os.environ["SIGNOFF_NETLIST"],
-        "ROOT": ROOT,
-    }
-    jobs = [
-        (write_deck(work, "stages.sp", "stages_high.sp", dict(common, RUN_AC="1", LEVEL="1", TAG="high")),
-         ["stages_ac_i.dat", "stages_ac_q.dat", "stages_tones_high.dat"]),
-        (write_deck(work, "stages.sp", "stages_low.sp", dict(common, RUN_AC="0", LEVEL=f"{LOW_LEVEL:.8f}",
-                                                               TAG="low")),
-         ["stages_tones_low.dat"]),
-        (write_deck(work, "chain.sp", "chain.sp", common), ["chain_op.dat", "chain_desired.dat", "chain_image.dat"]),
-        (write_deck(work, "sum.sp", "sum.sp", common),
-         ["sum_ac_i.dat", "sum_ac_q.dat", "sum_tones_high.dat", "sum_tones_low.dat"]),
-    ]
-    # two ngspice runs at once, the longest first
+def tone_step(tones):
+    """The transient's step: a whole number of steps in the window, at least 32 a period of the upper tone."""
+    return TONE_WINDOW_S / math.ceil(TONE_WINDOW_S * max(tones) * STEPS_PER_PERIOD)
+
+
+def run_decks(work, jobs):
+    # two ngspice runs at once, in the order given
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(run_deck, work, os.path.basename(deck), outputs) for deck, outputs in jobs]
         for run in runs:
             run.result()
+
+
+def common_replacements():
+    return {
+        "HEADER": os.environ["SIGNOFF_HEADER"],
+        "NETLIST": os.environ["SIGNOFF_NETLIST"],
+        "ROOT": ROOT,
+    }
+
+
+def stage_decks(work, stage, coupling_hz=None):
+    """The AC deck of one stage, or with its fitted coupling corner its two tone decks."""
+    name, _, tones, cell, load = stage
+    step = tone_step(tones)
+    values = dict(common_replacements(), NAME=name, CELL=cell, LOAD=load, FIRST=f"{tones[0]:g}",
+                  SECOND=f"{tones[1]:g}", STEP=f"{step:.6e}", STOP=f"{STAGE_SETTLE_S + TONE_WINDOW_S + 2 * step:.6e}")
+    if coupling_hz is None:
+        return [(write_deck(work, "stage.sp", f"{name}_ac.sp", dict(values, COUPLING="0", LEVEL="0", RUN_AC="1",
+                                                                         RUN_TONES="0", TAG="none")),
+                 [f"{name}_ac_i.dat", f"{name}_ac_q.dat"])]
+    return [(write_deck(work, "stage.sp", f"{name}_{tag}.sp", dict(values, COUPLING=f"{coupling_hz:.6e}",
+                                                                    LEVEL=f"{level:.8f}", RUN_AC="0",
+                                                                    RUN_TONES="1", TAG=tag)),
+             [f"{name}_tones_{tag}.dat"])
+            for tag, level in (("high", 1.0), ("low", LOW_LEVEL))]
+
+
+def simulate_sweeps(work):
+    run_decks(work, [job for stage in STAGES for job in stage_decks(work, stage)])
+
+
+def simulate_rest(work, stages):
+    """The stages' two tones from their fitted coupling corners, the sum and the chain."""
+    step = tone_step(SUM_TONES)
+    # the fastest stage takes the most steps, so it goes first
+    jobs = [job for stage, fitted in reversed(list(zip(STAGES, stages)))
+            for job in stage_decks(work, stage, fitted["coupling_hz"])]
+    jobs += [
+        (write_deck(work, "sum.sp", "sum.sp", dict(common_replacements(), STEP=f"{step:.6e}",
+                                                   STOP=f"{SUM_SETTLE_S + TONE_WINDOW_S + 2 * step:.6e}",
+                                                   LOW_LEVEL=f"{LOW_LEVEL:.8f}")),
+         ["sum_ac_i.dat", "sum_ac_q.dat", "sum_tones_high.dat", "sum_tones_low.dat"]),
+        (write_deck(work, "chain.sp", "chain.sp", common_replacements()),
+         ["chain_op.dat", "chain_desired.dat", "chain_image.dat"]),
+    ]
+    run_decks(work, jobs)
+
+
+def tone_record(path, columns, tones, settle):
+    """A two-tone record on an even grid over its window, from the simulator's own points."""
+    table = fit.load_table(path, ["time"] + columns)
+    window = (settle, settle + TONE_WINDOW_S)
+    count = round(TONE_WINDOW_S / tone_step(tones))
+    time, values = fit.resample(table["time"], [table[name] for name in columns], window, count)
+    return dict(zip(columns, values), time=time), window
 
 
 # fits
@@ -118,27 +172,20 @@ def complex_columns(table, name):
 
 
 def fit_stages(work, log):
-    names = [name for name, _, _ in STAGES]
-    sweep_i = fit.load_table(os.path.join(work, "stages_ac_i.dat"),
-                             ["frequency"] + [f"{n}_{kind}_{part}" for n in names for kind in ("ii", "iq")
-                                              for part in ("re", "im")])
-    sweep_q = fit.load_table(os.path.join(work, "stages_ac_q.dat"),
-                             ["frequency"] + [f"{n}_{kind}_{part}" for n in names for kind in ("qq", "qi")
-                                              for part in ("re", "im")])
-    if not np.allclose(sweep_i["frequency"], sweep_q["frequency"], rtol=1e-9):
-        raise BenchError("the I-driven and Q-driven sweeps have different frequencies")
-    records = {}
-    for level in ("high", "low"):
-        records[level] = fit.load_table(os.path.join(work, f"stages_tones_{level}.dat"),
-                                        ["time"] + [f"{n}_{kind}" for n in names for kind in ("in", "out_i", "out_q")])
-
+    """Each stage's poles, gains, floors, coupling corners, load doublets and Q path, from its AC sweeps."""
     stages = []
-    frequency = sweep_i["frequency"]
-    for name, design_hz, tones in STAGES:
-        i_to_i = complex_columns(sweep_i, f"{name}_ii")
-        i_to_q = complex_columns(sweep_i, f"{name}_iq")
-        q_to_q = complex_columns(sweep_q, f"{name}_qq")
-        q_to_i = complex_columns(sweep_q, f"{name}_qi")
+    for name, design_hz, _, _, _ in STAGES:
+        sweep_i = fit.load_table(os.path.join(work, f"{name}_ac_i.dat"),
+                                 ["frequency"] + [f"{kind}_{part}" for kind in ("ii", "iq") for part in ("re", "im")])
+        sweep_q = fit.load_table(os.path.join(work, f"{name}_ac_q.dat"),
+                                 ["frequency"] + [f"{kind}_{part}" for kind in ("qq", "qi") for part in ("re", "im")])
+        frequency = sweep_i["frequency"]
+        if len(frequency) != len(sweep_q["frequency"]) or not np.allclose(frequency, sweep_q["frequency"], rtol=1e-9):
+            raise BenchError(f"{name}: the I-driven and Q-driven sweeps have different frequencies")
+        i_to_i = complex_columns(sweep_i, "ii")
+        i_to_q = complex_columns(sweep_i, "iq")
+        q_to_q = complex_columns(sweep_q, "qq")
+        q_to_i = complex_columns(sweep_q, "qi")
         stage = fit.fit_stage_inputs(frequency, i_to_i, i_to_q, q_to_q, q_to_i, design_hz)
         stage.update(fit.fit_quadrature(i_to_i, i_to_q, q_to_q, q_to_i))
 
@@ -160,7 +207,21 @@ def fit_stages(work, log):
         require(f"{name}_gain_err_pct", 100 * stage["gain_err"], -10, 10, " %")
         require(f"{name}_phase_err_deg", stage["phase_err_deg"], -10, 10, " degrees")
         require(f"{name}_quadrature_residual", stage["quadrature_residual"], 0.0, RESIDUAL_MAX)
+        stage["name"] = name
+        stages.append(stage)
+        for drive in ("i", "q"):
+            side = fit.input_fit(stage, drive)
+            log.append(f"{name} {drive.upper()} input: A {side['a']:.4f}, pole {side['pole_hz'] / 1e6:.4f} MHz, floor "
+                       f"{100 * side['floor']:.3f} %, coupling {side['coupling_hz'] / 1e3:.1f} kHz, load doublet "
+                       f"{side['load_zero_hz'] / 1e6:.3f}/{side['load_pole_hz'] / 1e6:.3f} MHz, parasitic pole "
+                       f"{side['parasitic_hz'] / 1e6:.1f} MHz, residual {100 * side['residual']:.3f} % (shape "
+                       f"{100 * side['shape_residual']:.3f} %)")
+    return stages
 
+
+def fit_stage_cubics(work, stages, log):
+    """Each stage's cubic term from its two-tone records at two levels."""
+    for (name, _, tones, _, _), stage in zip(STAGES, stages):
         # cubic of the common-source pair, seen on the I outputs through the output node
         def gate(at, stage=stage):
             return complex(fit.stage_gate(at, stage["coupling_hz"]))
@@ -171,11 +232,11 @@ def fit_stages(work, log):
 
         cubic = {}
         for level, expected in (("high", BENCH_TONE_V), ("low", BENCH_TONE_V * LOW_LEVEL)):
-            record = records[level]
-            cubic[level] = fit.cubic_fit(record["time"], record[f"{name}_in"],
-                                         [(record[f"{name}_out_i"], to_low_pass),
-                                          (record[f"{name}_out_q"], lambda at: 0j)],
-                                         tones, TONE_WINDOW, gate=gate, expected_amplitude=expected)
+            record, window = tone_record(os.path.join(work, f"{name}_tones_{level}.dat"), ["vin", "out_i", "out_q"],
+                                         tones, STAGE_SETTLE_S)
+            cubic[level] = fit.cubic_fit(record["time"], record["vin"],
+                                         [(record["out_i"], to_low_pass), (record["out_q"], lambda at: 0j)],
+                                         tones, window, gate=gate, expected_amplitude=expected)
             require(f"{name}_k3_{level}", cubic[level]["k3"], 1e-6, K3_MAX, " per V^2")
             require(f"{name}_cubic_residual_{level}", cubic[level]["cubic_residual"], 0.0, CUBIC_RESIDUAL_MAX)
         step_db, slope_error_db = fit.cubic_slope_db(cubic["high"], cubic["low"])
@@ -184,21 +245,11 @@ def fit_stages(work, log):
         stage["k3"] = cubic["low"]["k3"]
         stage["cubic_residual"] = cubic["low"]["cubic_residual"]
         stage["k3_high"] = cubic["high"]["k3"]
-        stage["name"] = name
-        stages.append(stage)
-        for drive in ("i", "q"):
-            side = fit.input_fit(stage, drive)
-            log.append(f"{name} {drive.upper()} input: A {side['a']:.4f}, pole {side['pole_hz'] / 1e6:.4f} MHz, floor "
-                       f"{100 * side['floor']:.3f} %, coupling {side['coupling_hz'] / 1e3:.1f} kHz, load doublet "
-                       f"{side['load_zero_hz'] / 1e6:.3f}/{side['load_pole_hz'] / 1e6:.3f} MHz, parasitic pole "
-                       f"{side['parasitic_hz'] / 1e6:.1f} MHz, residual {100 * side['residual']:.3f} % (shape "
-                       f"{100 * side['shape_residual']:.3f} %)")
         log.append(f"{name}: Q path against I {100 * stage['gain_err']:+.4f} %, {stage['phase_err_deg']:+.4f} deg, "
                    f"residual {100 * stage['quadrature_residual']:.3f} %; k3 {stage['k3_high']:.4f} at "
                    f"{1e3 * cubic['high']['amplitude']:.2f} mV and {stage['k3']:.4f} at "
                    f"{1e3 * cubic['low']['amplitude']:.2f} mV a tone, residual {stage['cubic_residual']:.3f}, "
                    f"products {slope_error_db:.2f} dB off the cubic slope")
-    return stages
 
 
 def fit_sum(work, log):
@@ -221,9 +272,10 @@ def fit_sum(work, log):
 
     cubic = {}
     for level, expected in (("high", BENCH_TONE_V), ("low", BENCH_TONE_V * LOW_LEVEL)):
-        record = fit.load_table(os.path.join(work, f"sum_tones_{level}.dat"), ["time", "vin", "vout"])
+        record, window = tone_record(os.path.join(work, f"sum_tones_{level}.dat"), ["vin", "vout"], SUM_TONES,
+                                     SUM_SETTLE_S)
         cubic[level] = fit.cubic_fit(record["time"], record["vin"], [(record["vout"], transfer)], SUM_TONES,
-                                     TONE_WINDOW, expected_amplitude=expected)
+                                     window, expected_amplitude=expected)
         require(f"sum_k3_{level}", cubic[level]["k3"], 1e-6, K3_MAX, " per V^2")
         require(f"sum_cubic_residual_{level}", cubic[level]["cubic_residual"], 0.0, SUM_CUBIC_RESIDUAL_MAX)
     step_db, slope_error_db = fit.cubic_slope_db(cubic["high"], cubic["low"])
@@ -359,8 +411,10 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     log = [f"pawphase_model fit at corner {corner}"]
     try:
-        simulate(work)
+        simulate_sweeps(work)
         stages = fit_stages(work, log)
+        simulate_rest(work, stages)
+        fit_stage_cubics(work, stages, log)
         summing = fit_sum(work, log)
         chain = read_chain(work, log)
         write_parameters(os.path.join(work, "pawphase_model_params.svh"),

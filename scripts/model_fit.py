@@ -217,6 +217,32 @@ def interpolate(frequency, response, at):
 
 # cubic terms from two tones
 
+def resample(time, columns, window, count):
+    """Columns at `count` even steps over [start, stop), by cubic interpolation between the simulator's points.
+
+    Halfway between points 1/32 of a period apart, a linear interpolation (ngspice's linearize)
+    reads a tone 0.5 % low and the cubic 0.004 %.
+    """
+    time = np.asarray(time, dtype=float)
+    start, stop = window
+    check_finite("record", time, *columns)
+    if len(time) < 4 or np.any(np.diff(time) <= 0):
+        raise FitError("record times do not rise from point to point")
+    grid = start + (stop - start) / count * np.arange(count)
+    index = np.searchsorted(time, grid, side="right") - 1
+    if index[0] < 1 or index[-1] > len(time) - 3:
+        raise FitError(f"record {time[0]:g} to {time[-1]:g} s does not reach a point either side of "
+                       f"{start:g} to {stop:g} s")
+    points = index[:, None] + np.arange(-1, 3)
+    nodes = time[points]
+    weights = np.ones_like(nodes)
+    for node in range(4):
+        for other in range(4):
+            if other != node:
+                weights[:, node] *= (grid - nodes[:, other]) / (nodes[:, node] - nodes[:, other])
+    return grid, [np.sum(weights * np.asarray(column, dtype=float)[points], axis=1) for column in columns]
+
+
 def cubic_fit(time, drive, outputs, tones, window, gate=None, expected_amplitude=None):
     """Cubic coefficient k3 of y = T*(x - k3*x^3) from a two-tone record.
 

@@ -178,7 +178,81 @@ def test_cubic_fit_refuses_bad_records(tmp_path):
     with pytest.raises(fit.FitError, match="the bench sets"):
         fit.cubic_fit(time, drive, [(output, lambda at: -0.85)], TONES, WINDOW, expected_amplitude=0.08)
     with pytest.raises(fit.MeasureError, match="no such file"):
-        fit.load_table(str(tmp_path / "stages_tones_high.dat"), ["time"])
+        fit.load_table(str(tmp_path / "s1_tones_high.dat"), ["time"])
+
+
+def uneven_two_tone(k3, step, start=0.0, stop=2.6e-6, seed=3):
+    # steps between 0.6 and 1 of the given one, as the simulator takes them after a start
+    rng = np.random.default_rng(seed)
+    time = np.concatenate([[0.0], np.cumsum(step * rng.uniform(0.6, 1.0, int(2 * (stop - start) / step)))])
+    time = start + time[time <= stop - start]
+    drive = 0.04 * (np.sin(2 * math.pi * TONES[0] * time) + np.sin(2 * math.pi * TONES[1] * time))
+    return time, drive, -0.85 * (0.9 * drive - k3 * (0.9 * drive) ** 3)
+
+
+def test_resample_reads_tones_from_uneven_steps():
+    time, drive, output = uneven_two_tone(6.0, 2e-9)
+    window = (0.5e-6, 2.5e-6)
+    grid, (even_drive, even_output) = fit.resample(time, [drive, output], window, 1000)
+    assert grid[0] == pytest.approx(0.5e-6, rel=1e-12)
+    assert np.diff(grid) == pytest.approx(np.full(999, 2e-9), rel=1e-9)
+    for frequency in TONES:
+        assert abs(fit.tone(grid, even_drive, frequency, *window)) == pytest.approx(0.04, rel=1e-4)
+    result = fit.cubic_fit(grid, even_drive, [(even_output, lambda at: -0.85)], TONES, window,
+                           gate=lambda at: 0.9, expected_amplitude=0.04)
+    assert result["k3"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_resample_beats_linear_interpolation():
+    # ngspice's linearize reads a tone low by (2 pi f h)^2/8 halfway between its points
+    time = np.arange(0.0, 2.6e-6, 2e-9) + 1e-9
+    drive = 0.04 * np.sin(2 * math.pi * 16.5e6 * time)
+    window = (0.5e-6, 2.5e-6)
+    grid, (even,) = fit.resample(time, [drive], window, 1000)
+    linear = np.interp(grid, time, drive)
+    assert abs(fit.tone(grid, even, 16.5e6, *window)) == pytest.approx(0.04, rel=1e-4)
+    assert abs(fit.tone(grid, linear, 16.5e6, *window)) < 0.04 * (1 - 0.004)
+
+
+def test_resample_refuses_bad_records():
+    time, drive, _ = uneven_two_tone(6.0, 2e-9)
+    with pytest.raises(fit.FitError, match="does not reach"):
+        fit.resample(time, [drive], (0.5e-6, 2.7e-6), 1100)
+    with pytest.raises(fit.FitError, match="does not reach"):
+        fit.resample(time, [drive], (0.0, 2e-6), 1000)
+    with pytest.raises(fit.FitError, match="do not rise"):
+        fit.resample(time[::-1], [drive], (0.5e-6, 2.5e-6), 1000)
+    garbled = drive.copy()
+    garbled[50] = np.nan
+    with pytest.raises(fit.FitError, match="non-finite"):
+        fit.resample(time, [garbled], (0.5e-6, 2.5e-6), 1000)
+
+
+def test_tone_step_fills_the_window():
+    for name, _, tones, _, _ in model_bench.STAGES:
+        step = model_bench.tone_step(tones)
+        count = model_bench.TONE_WINDOW_S / step
+        assert count == pytest.approx(round(count), abs=1e-9)
+        assert 1 / (max(tones) * step) >= model_bench.STEPS_PER_PERIOD
+
+
+def test_stage_decks_carry_their_cells_and_coupling(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    stage = model_bench.STAGES[0]
+    (ac_deck, ac_outputs), = model_bench.stage_decks(str(tmp_path), stage)
+    text = open(ac_deck).read()
+    assert "xstage ip_i in_i ip_q in_q op_i on_i op_q on_q iref vcm vdd 0 pps_stage_5m" in text
+    assert "pps_stage_8m5" in text and "Vlevel level 0 dc 0\n" in text
+    assert ac_outputs == ["s1_ac_i.dat", "s1_ac_q.dat"]
+    tone_decks = model_bench.stage_decks(str(tmp_path), stage, 215.5e3)
+    assert [outputs for _, outputs in tone_decks] == [["s1_tones_high.dat"], ["s1_tones_low.dat"]]
+    for deck, _ in tone_decks:
+        text = open(deck).read()
+        assert "coupling=2.155000e+05" in text
+        step = model_bench.tone_step(stage[2])
+        stop = model_bench.STAGE_SETTLE_S + model_bench.TONE_WINDOW_S + 2 * step
+        assert f"tran {step:.6e} {stop:.6e} 0 {step:.6e}" in text
 
 
 def test_cubic_slope():

@@ -1,4 +1,5 @@
 * model chain check: the whole circuit's image rejection at 26 MHz, AC, both sequences, as the irr bench
+* The row compares small-signal rejection, so an operating point and two short AC sweeps are all it needs.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/tb_drive.inc

@@ -1,4 +1,7 @@
 * model sum fit: pps_sum through 1 kOhm, loaded by pps_load, AC on each path, two tones on I at two levels
+* The tones start in the steady-state phase of the input coupling's typical corner. That corner
+* moves by up to a factor of 1.5 over the corners, and 1 us then settles what the start leaves
+* to under 1 % of a product. Steps are 32 a period of the upper tone.
 .include @HEADER@
 .include @NETLIST@
 
@@ -18,11 +21,13 @@ Vac_pi ac_pi 0 dc 0 ac 0.5
 Vac_ni ac_ni 0 dc 0 ac 0.5 180
 Vac_pq ac_pq 0 dc 0 ac 0
 Vac_nq ac_nq 0 dc 0 ac 0 180
-Vlevel level 0 dc 1
+Vlevel level 0 dc 0
 
 * two tones on I, 40 mV peak differential each at level 1, products on a 0.5 MHz grid
-Bpi tpi ac_pi V = 0.6 + 0.02*v(level)*(sin(2*pi*15.5e6*time) + sin(2*pi*16.5e6*time))
-Bni tni ac_ni V = 0.6 - 0.02*v(level)*(sin(2*pi*15.5e6*time) + sin(2*pi*16.5e6*time))
+* input coupling of pps_sum, 3.04 pF into 160 kOhm
+.param first=15.5e6 second=16.5e6 coupling=327e3
+Bpi tpi ac_pi V = 0.6 + 0.02*v(level)*(sin(2*pi*first*time - atan(coupling/first)) + sin(2*pi*second*time - atan(coupling/second)))
+Bni tni ac_ni V = 0.6 - 0.02*v(level)*(sin(2*pi*first*time - atan(coupling/first)) + sin(2*pi*second*time - atan(coupling/second)))
 Vq_p tpq ac_pq dc 0.6
 Vq_n tnq ac_nq dc 0.6
 Rpi tpi ip_i 1k
@@ -57,15 +62,14 @@ let q_re = real((v(outp) - v(outn))/(v(ip_q) - v(in_q)))
 let q_im = imag((v(outp) - v(outn))/(v(ip_q) - v(in_q)))
 wrdata sum_ac_q.dat q_re q_im
 
-* two tones at two levels 3 dB apart, 2 us to settle and 2 us to read
-tran 0.5n 4u 2u 0.5n
-linearize
+* two tones at two levels 3 dB apart, the simulator's own points, which the bench resamples
+alter vlevel dc = 1
+tran @STEP@ @STOP@ 0 @STEP@
 let vin = v(ip_i) - v(in_i)
 let vout = v(outp) - v(outn)
 wrdata sum_tones_high.dat vin vout
-alter vlevel dc = 0.70710678
-tran 0.5n 4u 2u 0.5n
-linearize
+alter vlevel dc = @LOW_LEVEL@
+tran @STEP@ @STOP@ 0 @STEP@
 let vin = v(ip_i) - v(in_i)
 let vout = v(outp) - v(outn)
 wrdata sum_tones_low.dat vin vout
