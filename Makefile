@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/pawphase.toml
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := func irr stage ripple startup testpin idd
+BENCHES := func irr stage ripple ripple_tran startup testpin idd
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 SIM_ARGS ?=
@@ -18,16 +18,17 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: test
 
-# every main bench at one corner, then the figures in one table (SIM_ARGS="--samples 0"
+# every main bench at one corner, then their figures in one table (SIM_ARGS="--samples 0"
 # leaves out the mismatch rows)
-# signoff empties its --out folder first, so its own output goes beside it. A bench that
-# fails, or gives no figures, fails the target after the table is printed.
+# signoff empties its --out folder first, so its own output goes beside it. The target fails
+# after the table when signoff fails, a bench gives no figures or a line of its output can't be read.
 sim: layout testctl venv
 	@echo "== $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER), log in build/sim.log"
-	@status=0; \
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) --out build/sim -j $(JOBS) $(SIM_ARGS) > build/sim.log 2>&1 || status=1; \
-	$(PYTHON) scripts/results_table.py build/sim.log --runs build/sim/spec $(BENCHES) || status=1; \
-	exit $$status
+	@mkdir -p build; signoff=0; table=0; \
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) --out build/sim -j $(JOBS) $(SIM_ARGS) > build/sim.log 2>&1 || signoff=$$?; \
+	$(PYTHON) scripts/results_table.py build/sim.log --runs build/sim/spec $(BENCHES) || table=$$?; \
+	if [ $$signoff -ne 0 ]; then echo "$(SIGNOFF) sim exited with $$signoff: see build/sim.log" >&2; fi; \
+	[ $$signoff -eq 0 ] && [ $$table -eq 0 ]
 
 venv: $(VENV)/.ready
 
