@@ -16,6 +16,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 SAMPLES = 30
+# what the whole-circuit benches simulate, for the plot titles
+NETLIST = "four stages extracted, other blocks schematic"
 
 
 class PlotError(Exception):
@@ -102,7 +104,7 @@ def plot_irr(spec, out):
     style(top, "", "image rejection (dB)")
     style(bottom, "frequency (MHz)", "desired gain (dB)")
     top.legend(fontsize=8)
-    top.set_title("Image rejection and gain, 16 MHz stage extracted", fontsize=10)
+    top.set_title(f"Image rejection and gain, {NETLIST}", fontsize=10)
     save(figure, out / "irr_corners.png")
 
 
@@ -113,23 +115,30 @@ def plot_mismatch(spec, out):
     axis.axhline(30, color="k", linestyle="--", linewidth=1, label="limit 30 dB at 16 MHz")
     style(axis, "frequency (MHz)", "image rejection (dB)")
     axis.legend(fontsize=8)
-    axis.set_title("Image rejection over the mismatch samples, tt", fontsize=10)
+    axis.set_title(f"Image rejection over the mismatch samples, tt, {NETLIST}", fontsize=9)
     save(figure, out / "irr_mismatch.png")
 
 
 def plot_ripple(spec, out):
     figure, axis = plt.subplots(figsize=(6, 3.5))
-    transient = sample_curves(axis, spec / "ripple", "ripple_ac.dat", "gain_sup", ["rej_1mhz_db", "rej_20mhz_db"])
+    ratio = sample_curves(axis, spec / "ripple", "ripple_ac.dat", "gain_sup", ["rej_1mhz_db", "rej_20mhz_db"])
     for mhz, name in ((1.0, "rej_1mhz_db"), (20.0, "rej_20mhz_db")):
-        axis.plot(np.full(len(transient[name]), mhz), transient[name], "k.", markersize=4)
-    axis.plot([], [], "k.", label="transient, 50 mV on vdd")
+        axis.plot(np.full(len(ratio[name]), mhz), ratio[name], "k.", markersize=4)
+    axis.plot([], [], "k.", label="AC ratio at 1 and 20 MHz, the rows' figures")
+    checks = sorted((spec / "ripple_tran").glob("tt_sample_*"))
+    if not checks:
+        raise PlotError(f"{spec / 'ripple_tran'}: no sample runs")
+    for folder in checks:
+        for mhz in (1, 20):
+            axis.plot(mhz, read_figure(folder / "post.log", f"tran_rej_{mhz}mhz_db"), "rx", markersize=6)
+    axis.plot([], [], "rx", label=f"transient, 50 mV on vdd, samples 1 to {len(checks)}")
     axis.plot([1, 1], [40, 40], "kv", label="limits 40 and 30 dB")
     axis.plot([20, 20], [30, 30], "kv")
     axis.set_xscale("log")
     axis.set_xticks([1, 2, 5, 10, 20], ["1", "2", "5", "10", "20"])
     style(axis, "ripple frequency (MHz)", "ripple rejection (dB)")
     axis.legend(fontsize=8)
-    axis.set_title("Supply ripple rejection over the mismatch samples, tt (AC lines)", fontsize=10)
+    axis.set_title(f"Supply ripple rejection over the mismatch samples, tt, {NETLIST}", fontsize=9)
     save(figure, out / "ripple.png")
 
 
@@ -148,7 +157,7 @@ def plot_startup(spec, out):
         axis.set_xlim(0, 20)
         axis.set_title(f"{corner}, {len(tails)} tails", fontsize=9)
         style(axis, "time (us)", "tail current (uA)" if axis is axes[0] else "")
-    figure.suptitle("Tail currents after a 2 us supply ramp (ramp end dotted, settling limit dashed)", fontsize=10)
+    figure.suptitle(f"Tail currents after a 2 us supply ramp (ramp end dotted, settling limit dashed), {NETLIST}", fontsize=9)
     save(figure, out / "startup.png")
 
 
