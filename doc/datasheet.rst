@@ -13,7 +13,7 @@ source.
 
 Every figure below names its run and says whether it comes from the model, the
 schematic or an extracted layout. Unless a row says otherwise, figures come from
-the run of ``.ci/run`` on a clean clone of commit 72d2f29 (``signoff run`` on signoff/pawphase.toml and on the four stages' configurations). In that run the whole circuit is simulated in ngspice with all four stages
+one whole run of ``.ci/run`` on a clean clone of commit 0a9bdbb (``signoff run`` on signoff/pawphase.toml with its faults and on the four stages' configurations), recorded in doc/ci_record.md. The commits after it change only the documents and the pending list. In that run the whole circuit is simulated in ngspice with all four stages
 extracted from their drawn layouts (capacitance only) and the bias, the sum, the
 test mux and the load from their schematics, with junction areas and estimated
 wire loads. The tables call this netlist *extracted*.
@@ -165,17 +165,31 @@ those of signoff/pawphase.toml.
      - dB
      - extracted
    * - Supply ripple rejection at 1 MHz (ripple)
-     - 50 mV on vdd, 30 samples, tt
-     - 44.8
+     - AC ratio, 30 samples, tt
+     - 45.1
      - 51.1 (median)
-     - 65
+     - 68.3
      - dB
      - extracted
    * - Supply ripple rejection at 20 MHz (ripple)
-     - 50 mV on vdd, 30 samples, tt
-     - 35.4
-     - 45.5 (median)
-     - 69.2
+     - AC ratio, 30 samples, tt
+     - 35.5
+     - 45.7 (median)
+     - 66.5
+     - dB
+     - extracted
+   * - 50 mV transient against the AC ratio, 1 MHz (ripple_tran)
+     - samples 1 and 2, tt
+     - 0.30
+     - 
+     - 0.85
+     - dB
+     - extracted
+   * - 50 mV transient against the AC ratio, 20 MHz (ripple_tran)
+     - samples 1 and 2, tt
+     - 0.13
+     - 
+     - 0.15
      - dB
      - extracted
    * - Start-up, every tail within 1% (startup)
@@ -202,15 +216,15 @@ those of signoff/pawphase.toml.
    * - Test-pin current error (testpin)
      - pin at 0.3 V, against a tail
      - 0.013
-     - 0.048
-     - 0.072
+     - 0.050
+     - 0.079
      - %
      - extracted
    * - Output common mode on the pin (testpin)
      - into 1 MΩ
      - 0.082
      - 0.091
-     - 0.1
+     - 0.103
      - %
      - extracted
    * - Diode gate on the pin (testpin)
@@ -243,9 +257,9 @@ those of signoff/pawphase.toml.
      - extracted
    * - Input IIP3 per tone (model)
      - tones at 15.9 and 16.1 MHz
-     - 0.228
-     - 0.286
-     - 0.407
+     - 0.230
+     - 0.289
+     - 0.410
      - V peak diff.
      - model
    * - Model against transistors, image rejection at 26 MHz (model)
@@ -263,8 +277,8 @@ bench-level copies of a tail unit driven from the stage's gate line and each tai
 drain net, the sum's and the load's tails by name, and the bias legs, because
 extracted devices are renumbered.
 
-Input IIP3 is a stretch figure of 0.25 V. It is met at tt (0.286 V) and
-fast_hot (0.407 V), and misses at slow_cold (0.228 V).
+Input IIP3 is a stretch figure of 0.25 V. It is met at tt (0.289 V) and
+fast_hot (0.410 V), and misses at slow_cold (0.230 V).
 
 In-band gain
 ------------
@@ -300,9 +314,12 @@ Supply rejection
 .. image:: plots/ripple.png
 
 Ripple rejection is the desired-signal gain over the supply-to-differential
-gain at the ripple frequency. The points are the ripple bench's transients with
-50 mV on vdd at 1 and 20 MHz, correlated over whole periods, and the lines are
-its AC runs of the same samples.
+gain at the ripple frequency. The ripple rows take it from AC runs of each of
+the 30 samples (the lines, with the rows' figures as dots at 1 and 20 MHz).
+The ripple_tran bench puts 50 mV on vdd at 1 and then 20 MHz in a transient of
+samples 1 and 2, correlated over whole periods (the crosses), and holds its
+figures within 1 dB of the AC ratio of the same sample. The gap is largest where
+the rejection is high (0.85 dB at 56 dB), and 0.3 dB or less elsewhere.
 
 Start-up
 --------
@@ -373,8 +390,8 @@ The controller and its checks, all from the same run:
      - flow bench
 
 In the testpin bench the controller runs in Icarus inside the whole-circuit
-transient (ngspice's d_cosim) and raises en_ib, en_cm and en_vg from frames that
-the bench shifts at 10 MHz, each at the stop bit's rising edge.
+transient (ngspice's d_cosim) and raises en_cm, en_vg and en_ib in turn from
+frames that the bench shifts at 10 MHz, each at the stop bit's rising edge.
 
 Real-number model
 -----------------
@@ -418,14 +435,14 @@ and runs the transistor chain's AC at 26 MHz.
      - 43.16 dB
      - 43.47 dB
    * - Input IIP3 per tone, model
-     - 0.286 V
-     - 0.228 V
-     - 0.407 V
+     - 0.289 V
+     - 0.230 V
+     - 0.410 V
 
 The planted fault core_stage4_capacitors_of_stage2 puts the 8.5 MHz stage cell
 in the core's 30 MHz place, which the stage fits do not see. The model then
 parts from the transistors at 26 MHz by 7.2 to 21.8 dB in the faults check of
-the CI run at 99a3bf5, and the model_irr26 row fails.
+the CI run named above, and the model_irr26 row fails.
 
 Area
 ----
@@ -434,7 +451,7 @@ Area
 
 The four stages are drawn, with no DRC errors in the PDK's KLayout deck and an
 LVS match each (``signoff run signoff/pps_stage_NAME.toml`` in the working tree
-of 72d2f29). The bias, the sum, the test mux and the load are not drawn yet, so
+in the CI run named above). The bias, the sum, the test mux and the load are not drawn yet, so
 the IP's total area is not measured.
 
 .. list-table::
@@ -473,7 +490,9 @@ crossings``, run outside CI with the four stages extracted). With the four
 stages extracted the gain at 16 MHz spans 3.53 dB (ss, bcs passives, 85 °C,
 1.14 V) to 8.49 dB (ff, bcs passives, −20 °C, 1.26 V), image rejection is at
 least 42.57 dB, stage_flat at most 0.477 dB and the headroom budget is met at
-every point (``make crossings`` at 72d2f29).
+every point (``make crossings`` at 72d2f29). These are the only figures here
+that do not come from the CI run, because the grid runs outside CI. The circuits
+and the benches that the grid runs are the same at 0a9bdbb.
 
 Open items
 ----------
@@ -483,4 +502,4 @@ The items open in signoff/pending are the chain's gain budget over the grid
 (±0.4 dB) over the grid, the area of the 5 and 8.5 MHz stages, the narrow mode,
 the test replica's return mirror (23 to 45 mV over V_DSsat against 60 mV, with
 the pin current within 0.8% of a tail), the stretch figure of input IIP3 at
-slow_cold, and CI's time. None is a locked row.
+slow_cold. None is a locked row.

@@ -503,8 +503,8 @@ for the whole run, which took 7 minutes (logic bench), because every one of
 about a million model clocks does the chain's real arithmetic in Icarus. The
 bench checks only the model's test output, so it now holds the model's inputs
 at zero and leaves the reference copy of the model unclocked. The run takes
-17 s. The model bench, which needs the chain, settles for 10 µs and runs its
-two Icarus runs side by side (about 1.5 minutes a corner).
+17 s. The model bench, which needs the chain, runs its Icarus runs two at a
+time, and they now settle for 3 µs (see "CI over its time budget").
 
 Icarus keywords in the model's testbench
 ----------------------------------------
@@ -559,3 +559,76 @@ input's fit still leaves 0.2 to 0.7% of residual, and putting one stage's fit in
 place of its measured response in the cascade moves the rejection by up to 0.8
 dB, so part of the agreement comes from errors that cancel between stages. No
 run has shown which wiring makes the Q half slower.
+
+CI over its time budget
+-----------------------
+
+With the four stages drawn, ``.ci/run`` took 29.4 to 36.3 min and about
+135 CPU-minutes on 8 cores, against 30 min and, before the narrow mode, 100
+CPU-minutes. Timed one bench at a time at tt (``signoff sim`` under
+``/usr/bin/time``), the costs were not where that estimate put them. The model
+bench took 22.9 CPU-minutes at tt alone (20.7 at slow_cold, 19.2 at
+fast_hot), and the model fault reran it at every corner. About 1,260 s of its
+1,377 went into two tone decks that held all eight extracted stages in one
+matrix for 4 µs at a 0.5 ns step, the step of the 30 MHz stage's tones. The
+ripple bench ran two 5 µs transients for each of its 30 samples, about 154 s a
+sample, and the testpin bench a 42 µs transient at each corner, about 3 min.
+
+We fixed each at its cause. The model bench now gives each stage decks of its
+own (benches/model/stage.sp), stepped at 32 points a period of that stage's
+upper tone. A stage alone costs about a third as much per point as the combined
+deck. The ripple rows take the AC ratio of desired gain to supply-to-differential
+gain (about 9 s a sample), and the ripple_tran bench keeps the 50 mV transient on
+samples 1 and 2 of the same 30, where it reads within 0.85 dB of the AC at 1 MHz
+and 0.15 dB at 20 MHz. The testpin bench is 18 µs long (below). At tt the model
+bench now takes 2.3 CPU-minutes, the ripple bench's 30 samples 2.9 and testpin
+1.3, and the model fault's reruns 10.4 for three corners.
+
+The gap between transient and AC grows where the rejection is high. At sample 2
+the transient reads 55.3 dB and the AC 56.2 dB at 1 MHz, where the differential
+ripple is 0.1 mV. At the 30 samples' worst, sample 20, the AC reads 45.11 dB at
+1 MHz and 35.47 dB at 20 MHz, where the transient read 44.8 and 35.4 dB in the
+last CI run.
+
+Model: tone fits leaned on the coupling network's start
+-------------------------------------------------------
+
+While shortening the model bench we found that its cubic fits moved with the
+window. The tones started in sine phase, and the input coupling network (about
+220 kHz at tt, 140 kHz at slow_cold) answered with an exponential of about
+0.7 µs that leaked into the product bins. The 5 MHz stage's k3 read 5.36, 5.20
+or 5.16 for windows at 2 to 4, 2.5 to 4.5 or 3 to 5 µs (model bench, tt).
+Each tone now starts in the phase that the stage's coupling corner, fitted from
+its AC sweep at that corner, gives it in steady state, and the sum's tones in
+the phase of its typical corner. After 0.5 µs k3 is within 0.5% of its
+settled value. The bench reads the simulator's own points and resamples them
+with a cubic, because ``linearize`` at 32 points a period read a tone up to
+0.5% low. The 5 MHz stage's k3 fell by 3 to 5.8% and the 8.5 MHz stage's by
+0.8 to 1.8%, the two levels of each stage now agree within 0.5% (3% before),
+and IIP3 rose by 0.5 to 0.9% at the three corners (model bench).
+
+Test-pin current read while the bias still drifted
+--------------------------------------------------
+
+In the 42 µs testpin bench, en_ib rose at 8 µs and the current was read at 14
+to 16 µs. Reading it in 0.5 µs windows showed that at slow_cold the error was
+still drifting with the time since power-up, and that raising en_ib at 4.5 µs
+gave the same error at the same absolute time. The replica's current settles
+with a time constant of 1.1 to 1.3 µs at tt and fast_hot, and the two voltage
+selections within 0.5 µs of their enable. The frames now come in the order
+en_cm, en_vg, en_ib, with stop bits at 4.6, 8.3 and 11.9 µs, and the current
+is read 4 to 6 µs after en_ib, so the run ends at 18 µs. The slow_cold current
+error moved from 0.0718 to 0.0788%, nearer its settled value of about 0.078%
+(testpin bench, slow_cold).
+
+``make sim`` failed on the mismatch lines
+-----------------------------------------
+
+Run as a new user would, ``make sim`` met every row and still exited 2. Its
+table script read only the per-corner summary lines, and ``signoff sim`` prints
+a mismatch bench as a range (``irr tt mismatch: irr_min_db=35.396..45.739(sigma
+2.54), ...``). The script called those lines failed and found no figures for the
+ripple bench, which prints nothing else. It now reads the mismatch, shortened,
+``--at`` and row lines, takes the worst sample of each judged figure from the
+row line, and fails on any line it cannot read (tests/test_results_table.py, on
+captured output).

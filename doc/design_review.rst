@@ -333,6 +333,59 @@ signoff/pending.
      - ``make sim`` in a fresh clone with an empty HOME; ``.ci/run``, which
        calls ``make test``
 
+Review of the four drawn stages and of the plan for what follows
+----------------------------------------------------------------
+
+The landed circuit was read again and ``.ci/run`` was run in a clean clone
+whose root path is 77 characters long, with the irr bench at 17 crossings, the
+ripple bench over 100 mismatch samples and without mismatch, and a new user's
+``make sim`` in a fresh clone. That gave R5-1 to R5-11. The rows below are
+those that concern CI, the documents and the main command. R5-1 and R5-4 to
+R5-10 belong to the narrow mode, the supply-ripple margin, the linearity and
+the area, which are not built yet, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-2
+     - CI took 29.4 min and about 135 CPU-minutes on 8 cores, and 36.3 min in
+       the landing's own run. A later machine may have 2 cores, and the narrow
+       rows would add more.
+     - blocks landings on a smaller machine
+     - The ripple rows' 30 samples take the AC ratio of desired gain to
+       supply-to-differential gain, and one transient bench (ripple_tran) on
+       two of the same samples holds the two methods within 1 dB. The testpin
+       transient is cut from 42 to 18 µs. The model bench gives each stage
+       decks of its own, stepped at that stage's tones, so the model fault's
+       reruns are short too. ``.ci/run`` prints the wall and CPU time of
+       ``make test``.
+     - ``.ci/run``'s printed wall and CPU time: 929 s and 89.5 CPU-minutes in a clean clone of 0a9bdbb (doc/ci_record.md); the ``ripple_tran_agree_1mhz`` and ``ripple_tran_agree_20mhz`` rows
+   * - R5-3
+     - The README's figures were stitched from several runs, and the irr plot's
+       title still named one extracted stage.
+     - minor
+     - Every figure of the README and the datasheet comes from one whole CI
+       run, recorded by scripts/ci_record.py in doc/ci_record.md. Plot titles
+       name the netlists.
+     - doc/ci_record.md against the README and the datasheet
+   * - R5-11
+     - ``make sim`` ran every bench at tt, met every row and still exited 2,
+       because its table script could not read signoff's mismatch summary
+       lines and found no figures for the ripple bench.
+     - blocks the main job on a fresh machine
+     - scripts/results_table.py reads every line that ``signoff sim`` prints
+       (mismatch summaries with the worst sample of each judged figure, the
+       shortened lines, the ``--at`` forms and the row lines) and fails on a
+       line it cannot read.
+     - tests/test_results_table.py on captured signoff output; ``make sim``
+       in a fresh clone of 0a9bdbb with an empty HOME, which exited 0 after 611 s
+
 Not adopted
 -----------
 

@@ -104,7 +104,7 @@ def plot_irr(spec, out):
     style(top, "", "image rejection (dB)")
     style(bottom, "frequency (MHz)", "desired gain (dB)")
     top.legend(fontsize=8)
-    top.set_title(f"Image rejection and gain, {NETLIST}", fontsize=10)
+    top.set_title(f"Image rejection and gain\n{NETLIST}", fontsize=10)
     save(figure, out / "irr_corners.png")
 
 
@@ -115,7 +115,7 @@ def plot_mismatch(spec, out):
     axis.axhline(30, color="k", linestyle="--", linewidth=1, label="limit 30 dB at 16 MHz")
     style(axis, "frequency (MHz)", "image rejection (dB)")
     axis.legend(fontsize=8)
-    axis.set_title(f"Image rejection over the mismatch samples, tt, {NETLIST}", fontsize=9)
+    axis.set_title(f"Image rejection over the mismatch samples, tt\n{NETLIST}", fontsize=9)
     save(figure, out / "irr_mismatch.png")
 
 
@@ -138,7 +138,7 @@ def plot_ripple(spec, out):
     axis.set_xticks([1, 2, 5, 10, 20], ["1", "2", "5", "10", "20"])
     style(axis, "ripple frequency (MHz)", "ripple rejection (dB)")
     axis.legend(fontsize=8)
-    axis.set_title(f"Supply ripple rejection over the mismatch samples, tt, {NETLIST}", fontsize=9)
+    axis.set_title(f"Supply ripple rejection over the mismatch samples, tt\n{NETLIST}", fontsize=9)
     save(figure, out / "ripple.png")
 
 
@@ -157,7 +157,7 @@ def plot_startup(spec, out):
         axis.set_xlim(0, 20)
         axis.set_title(f"{corner}, {len(tails)} tails", fontsize=9)
         style(axis, "time (us)", "tail current (uA)" if axis is axes[0] else "")
-    figure.suptitle(f"Tail currents after a 2 us supply ramp (ramp end dotted, settling limit dashed), {NETLIST}", fontsize=9)
+    figure.suptitle(f"Tail currents after a 2 us supply ramp (ramp end dotted, settling limit dashed)\n{NETLIST}", fontsize=9)
     save(figure, out / "startup.png")
 
 

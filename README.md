@@ -24,7 +24,9 @@ make sim         # the main benches at tt (CORNER=slow_cold or fast_hot for othe
 make test        # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-These two do all the set-up on a fresh machine that has the tools below. Each builds the drawn stages' GDS (`make layout`), compiles the test controller for d_cosim (`make testctl`), and creates the Python environment build/venv from requirements.txt (with the system's packages visible), which comes first on the path of the benches' post scripts. `make sim` writes signoff's output to build/sim.log and its runs to build/sim, and exits non-zero when a bench fails or gives no figures. It runs the benches in parallel on JOBS cores (every core by default).
+These two do all the set-up on a fresh machine that has the tools below. Each builds the drawn stages' GDS (`make layout`), compiles the test controller for d_cosim (`make testctl`), and creates the Python environment build/venv from requirements.txt (with the system's packages visible), which comes first on the path of the benches' post scripts.
+
+`make sim` runs every main bench at tt, with their mismatch samples, and prints one table of their figures. For a mismatch run the table gives each figure's range and, for each figure that a row judges, the worst sample. signoff's output goes to build/sim.log and its runs to build/sim. The target fails when signoff fails, a bench gives no figures, or a line of signoff's output cannot be read. It runs the benches in parallel on JOBS cores (every core by default), and `SIM_ARGS="--samples 0"` leaves out the mismatch samples.
 
 ```
 make layout      # the four drawn stages into build/layout/
@@ -37,7 +39,7 @@ make plots       # the datasheet's plots in doc/plots, from the last signoff run
 
 ## Results
 
-The figures below come from the spec check of one run of `.ci/run` (which runs `make test`, that is the measurement tests and then `signoff run` on each configuration in `signoff/`) in a clean clone at commit 72d2f29, whose root path is 73 characters long, with an empty HOME. That run was stopped after its spec check, with every row met, to free the machine for the grid of crossings, so its faults check and the four stages' configurations did not run. The faults figures come from the same kind of run at 99a3bf5, which differs only in the func, ripple and testpin benches' solver options (its spec figures are the same to the digits given, and its testpin run failed at slow_cold on a time step, which the shunt now added to that bench cures). The stages' figures come from `signoff run signoff/pps_stage_NAME.toml` in the working tree of 72d2f29. The whole circuit is simulated with all four stages extracted from their drawn layouts (capacitance only), and the bias, the sum, the test mux and the load from their schematics, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the four schematic cells, while build/signoff/pawphase/netlists holds the four stages as extracted by Magic. The notch rows run on each extracted stage alone. The model rows compare the real-number model, fitted at each corner from the extracted stages, with the same chain. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum of each figure, with plots.
+Every figure in this README and in the datasheet comes from one whole run of `.ci/run` (the measurement tests, then `signoff run` on signoff/pawphase.toml with its faults and on the four stages' configurations) in a clean clone of commit 0a9bdbb, whose root path is 69 characters long, with an empty HOME. doc/ci_record.md is that run's record, written by scripts/ci_record.py from signoff's reports, and the commits after 0a9bdbb change only the documents and the pending list. The run ended with SIGNOFF PASS on all five configurations, and `make test` took 929 s of wall time (15.5 min) and 89.5 CPU-minutes on 8 cores. The whole circuit is simulated with all four stages extracted from their drawn layouts (capacitance only), and the bias, the sum, the test mux and the load from their schematics, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the four schematic cells, while build/signoff/pawphase/netlists holds the four stages as extracted by Magic. The notch rows run on each extracted stage alone. The model rows compare the real-number model, fitted at each corner from the extracted stages, with the same chain. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum of each figure, with plots.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
@@ -46,26 +48,28 @@ The figures below come from the spec check of one run of `.ci/run` (which runs `
 | irr: image rejection, 6 to 26 MHz, AC | ≥ 36 dB | 42.6 dB | tt | four stages extracted |
 | irr_mismatch: image rejection at 16 MHz | ≥ 30 dB | 39.4 dB | tt sample 27 | four stages extracted |
 | gain: desired gain at 16 MHz | 3 to 9 dB | 5.15 to 6.55 dB | fast_hot to slow_cold | four stages extracted |
-| ripple_1mhz: rejection of 50 mV vdd ripple | ≥ 40 dB | 44.8 dB | tt sample 20 | four stages extracted |
-| ripple_20mhz | ≥ 30 dB | 35.4 dB | tt sample 20 | four stages extracted |
+| ripple_1mhz: rejection of 50 mV vdd ripple, AC ratio | ≥ 40 dB | 45.1 dB | tt sample 20 | four stages extracted |
+| ripple_20mhz | ≥ 30 dB | 35.5 dB | tt sample 20 | four stages extracted |
+| ripple_tran_agree_1mhz: 50 mV transient against the AC ratio, samples 1 and 2 | ≤ 1 dB | 0.851 dB | tt sample 2 | four stages extracted |
+| ripple_tran_agree_20mhz | ≤ 1 dB | 0.152 dB | tt sample 1 | four stages extracted |
 | startup_settle: every tail within 1% after a 2 µs ramp | ≤ 10 µs | 5.32 µs | slow_cold | four stages extracted |
 | startup_nonzero: smallest tail current | ≥ 10 µA | 20.6 µA | slow_cold | four stages extracted |
-| testpin: pin current at 0.3 V against a tail, enables from pps_testctl in Icarus through d_cosim | ≤ 3% | 0.0718 % | slow_cold | four stages extracted |
-| testpin_cm: output common mode into 1 MΩ | ≤ 2% | 0.105 % | slow_cold | four stages extracted |
+| testpin: pin current at 0.3 V against a tail, enables from pps_testctl in Icarus through d_cosim | ≤ 3% | 0.0788 % | slow_cold | four stages extracted |
+| testpin_cm: output common mode into 1 MΩ | ≤ 2% | 0.103 % | slow_cold | four stages extracted |
 | testpin_vg: diode gate into 1 MΩ | ≤ 2% | 0.368 % | slow_cold | four stages extracted |
 | idd: supply current | ≤ 2.5 mA | 1.97 mA | tt | four stages extracted |
 | stage_flat: a stage's gain, 1 against 30 MHz | ≤ 0.5 dB | 0.436 dB | slow_cold | four stages extracted |
 | headroom_tail: tail V_DS over V_DSsat, at 1.14, 1.2 and 1.26 V | ≥ 40 mV | 64.1 mV | fast_hot vdd=1.14 | four stages extracted |
 | headroom_device: pair, follower and replica V_DS over V_DSsat, same supplies | ≥ 60 mV | 128 mV | fast_hot vdd=1.14 | four stages extracted |
 | model_irr26: model against transistors, image rejection at 26 MHz | ≤ 2 dB | 0.276 dB | tt | model against four stages extracted |
-| iip3 (stretch): input IIP3 per tone, 15.9 and 16.1 MHz | ≥ 0.25 V | 0.228 V, unmet (0.286 V at tt, 0.407 V at fast_hot) | slow_cold | model |
+| iip3 (stretch): input IIP3 per tone, 15.9 and 16.1 MHz | ≥ 0.25 V | 0.230 V, unmet (0.289 V at tt, 0.410 V at fast_hot) | slow_cold | model |
 | logic_bench: failed checks around the model | 0 | 0 | Icarus | RTL |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | flow_setup: worst setup slack, slow and fast, 5% derate | ≥ 0 ns | 57.2 ns | stock OpenROAD flow | routed |
 | flow_hold: worst hold slack, same | ≥ 0 ns | 0.096 ns | stock OpenROAD flow | routed |
 | flow_violations: routing, antenna, electrical and DRC | 0 | 0 | stock OpenROAD flow | routed |
 
-The rows stage_flat, headroom_tail and headroom_device are the project's own, and testpin_cm and testpin_vg too. The others are the specification's locked rows. iip3 is a stretch row, printed and gating nothing.
+The rows stage_flat, headroom_tail, headroom_device, testpin_cm, testpin_vg and the two ripple_tran rows are the project's own. The ripple rows take the AC ratio of desired gain to supply-to-differential gain over the 30 samples, and the ripple_tran bench runs the 50 mV transient on samples 1 and 2 of the same 30 to show that the two methods agree. The others are the specification's locked rows. iip3 is a stretch row, printed and gating nothing.
 
 Four faults are planted by signoff in copies of the project, in the faults checks of the same CI run, and each is caught:
 
@@ -91,7 +95,7 @@ The four stages are drawn by layout/pps_stages.py, one klayout.db script that pl
 | pps_stage_16m | 8 × 6 of 22.16 µm | 57,683 | 56,000 | 1,501 | 34.4 / 34.8 / 34.0 |
 | pps_stage_30m | 8 × 4 of 19.75 µm | 46,040 | 46,000 | 1,320 | 33.6 / 33.9 / 33.0 |
 
-Each figure comes from `signoff run signoff/pps_stage_NAME.toml` in the working tree of 72d2f29 (every one ending SIGNOFF PASS), which also reports no DRC errors in the PDK's KLayout deck (density and antenna rules not run) and an LVS match for every stage. The four stages take 313,011 µm² against the 0.289 mm² of their budgets. The 5 and 8.5 MHz stages are over theirs (see Open items). The planted layout fault `layout_follower_gate_on_partner` (tests/faults) puts the gate strap of one low-pass follower on its partner's gate net, and LVS of the 16 MHz stage fails with it.
+Each figure comes from `signoff run signoff/pps_stage_NAME.toml` in the CI run at 0a9bdbb named above (every one ending SIGNOFF PASS), which also reports no DRC errors in the PDK's KLayout deck (density and antenna rules not run) and an LVS match for every stage. The four stages take 313,011 µm² against the 0.289 mm² of their budgets. The 5 and 8.5 MHz stages are over theirs (see Open items). The planted layout fault `layout_follower_gate_on_partner` (tests/faults) puts the gate strap of one low-pass follower on its partner's gate net, and LVS of the 16 MHz stage fails with it.
 
 ## Grid of crossings
 
@@ -109,7 +113,7 @@ The chain's AC bench, the stage bench and the sum's block bench run at every poi
 | tail and device margins over V_DSsat | 43 and 64 mV | ss, bcs, 85 C, 1.14 V |
 | test-pin current error | −0.79% | ss, bcs, −20 C, 1.14 V |
 
-These come from `make crossings` at commit 72d2f29 (305 runs, 7 at a time, 8 min 57 s of wall time); its 171 listed failures are all the spreads of A and of the sum and the seven points outside the gain budget.
+These come from `make crossings` at commit 72d2f29 (305 runs, 7 at a time, 8 min 57 s of wall time); its 171 listed failures are all the spreads of A and of the sum and the seven points outside the gain budget. They are the only figures here that do not come from the CI run above, because the grid runs outside CI. The circuits and the benches that the grid runs are the same at 0a9bdbb.
 
 The gain's operating point (each stage's gm of the pair and of the diode, the drain conductances, the diode's share, A, and the sum's gm·R) at ten points of the grid, before and after the load change, is in doc/design_notes.rst, from `python3 scripts/gain_points.py` (schematic devices).
 
@@ -121,8 +125,7 @@ The gain's operating point (each stage's gm of the pair and of the diode, the dr
 - the area of the 5 and 8.5 MHz stages, 124,020 and 85,268 µm² against about 109,000 and 78,000 µm², with no attempt yet;
 - the narrow mode (programmable centre frequencies), not built;
 - the test replica's PMOS return mirror, whose devices keep 23 to 45 mV over V_DSsat against the 60 mV of a replica device, after three attempts. The pin current stays within 0.8% of a tail;
-- the stretch row iip3, 0.228 V at slow_cold against 0.25 V (model bench in the CI run above), with no attempt made. It gates nothing;
-- CI's time. The last whole `.ci/run` (at 99a3bf5) took 42 min on 8 cores, against the 30 minutes it aims at; the func bench alone took 14 min a corner there, and KLU has since cut it to about 9 min.
+- the stretch row iip3, 0.230 V at slow_cold against 0.25 V (model bench in the CI run above), with no attempt made. It gates nothing.
 
 ## Tools
 
@@ -133,7 +136,7 @@ The gain's operating point (each stage's gm of the pair and of the diode, the dr
 - GNU make
 - `signoff`, the project's sign-off command. It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, runs DRC, LVS and extraction on the drawn stages, plants the faults listed in the configurations, and compares the limits files with the locked copies. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run of `signoff/pawphase.toml` ends with `SIGNOFF OPEN`.
 
-`.ci/run` installs make from Debian, checks that ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD, signoff, the PDK and the stock flow are present, and runs `make test`, which creates the Python environment. The spec check of the CI run quoted above took 25 min from the clone, and the last whole run (at 99a3bf5) took 42 min (2,513 s) on 8 cores.
+`.ci/run` installs make from Debian, checks that ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD, signoff, the PDK and the stock flow are present, and runs `make test`, which creates the Python environment. It prints the wall time and the CPU time (user and system, children included) of `make test`, which were 929 s and 89.5 CPU-minutes on 8 cores in the run quoted above, against the budget of 30 minutes and 150 CPU-minutes. The spec check took 688 s of that, most of it the func bench at slow_cold, one transient that took 10.6 min when run alone with `signoff sim`, and the faults check 153 s.
 
 ## What sets this design apart
 
