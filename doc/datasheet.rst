@@ -13,7 +13,8 @@ source.
 
 Every figure below names its run and says whether it comes from the model, the
 schematic or an extracted layout. Unless a row says otherwise, figures come from
-one whole run of ``.ci/run`` on a clean clone of commit 0a9bdbb (``signoff run`` on signoff/pawphase.toml with its faults and on the four stages' configurations), recorded in doc/ci_record.md. The commits after it change only the documents and the pending list. In that run the whole circuit is simulated in ngspice with all four stages
+one whole run of ``.ci/run`` on a clean clone of commit 0a9bdbb (``signoff run`` on signoff/pawphase.toml with its faults and on the four stages' configurations), recorded in doc/ci_record.md. The commits after it change only the documents, the plot titles and the
+pending list. In that run the whole circuit is simulated in ngspice with all four stages
 extracted from their drawn layouts (capacitance only) and the bias, the sum, the
 test mux and the load from their schematics, with junction areas and estimated
 wire loads. The tables call this netlist *extracted*.

@@ -39,7 +39,7 @@ make plots       # the datasheet's plots in doc/plots, from the last signoff run
 
 ## Results
 
-Every figure in this README and in the datasheet comes from one whole run of `.ci/run` (the measurement tests, then `signoff run` on signoff/pawphase.toml with its faults and on the four stages' configurations) in a clean clone of commit 0a9bdbb, whose root path is 69 characters long, with an empty HOME. doc/ci_record.md is that run's record, written by scripts/ci_record.py from signoff's reports, and the commits after 0a9bdbb change only the documents and the pending list. The run ended with SIGNOFF PASS on all five configurations, and `make test` took 929 s of wall time (15.5 min) and 89.5 CPU-minutes on 8 cores. The whole circuit is simulated with all four stages extracted from their drawn layouts (capacitance only), and the bias, the sum, the test mux and the load from their schematics, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the four schematic cells, while build/signoff/pawphase/netlists holds the four stages as extracted by Magic. The notch rows run on each extracted stage alone. The model rows compare the real-number model, fitted at each corner from the extracted stages, with the same chain. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum of each figure, with plots.
+Every figure in this README and in the datasheet comes from one whole run of `.ci/run` (the measurement tests, then `signoff run` on signoff/pawphase.toml with its faults and on the four stages' configurations) in a clean clone of commit 0a9bdbb, whose root path is 69 characters long, with an empty HOME. doc/ci_record.md is that run's record, written by scripts/ci_record.py from signoff's reports, and the commits after 0a9bdbb change only the documents, the plot titles and the pending list. The run ended with SIGNOFF PASS on all five configurations, and `make test` took 929 s of wall time (15.5 min) and 89.5 CPU-minutes on 8 cores. The whole circuit is simulated with all four stages extracted from their drawn layouts (capacitance only), and the bias, the sum, the test mux and the load from their schematics, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the four schematic cells, while build/signoff/pawphase/netlists holds the four stages as extracted by Magic. The notch rows run on each extracted stage alone. The model rows compare the real-number model, fitted at each corner from the extracted stages, with the same chain. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum of each figure, with plots.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
