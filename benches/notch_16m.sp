@@ -10,7 +10,7 @@ VDDS vdds 0 {vdd}
 
 * bias: leg 1 to the stage, leg 2 to its load, the rest into tail-unit diodes
 * pc is left open here, because only the test mux takes it
-XB vdd 0 iref_stage iref_next u3 u4 u5 u6 u7 vcm pc pps_bias
+XB vdd 0 iref_stage iref_next u3 u4 u5 u6 u7 vcm pc 0 pps_bias
 XMU3 u3 u3 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XMU4 u4 u4 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XMU5 u5 u5 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u

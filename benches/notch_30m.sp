@@ -10,7 +10,7 @@ VDDS vdds 0 {vdd}
 
 * bias: leg 1 to the stage, leg 2 to its load, the rest into tail-unit diodes
 * pc is left open here, because only the test mux takes it
-XB vdd 0 iref_stage iref_next u3 u4 u5 u6 u7 vcm pc pps_bias
+XB vdd 0 iref_stage iref_next u3 u4 u5 u6 u7 vcm pc 0 pps_bias
 XMU3 u3 u3 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XMU4 u4 u4 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XMU5 u5 u5 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
@@ -31,7 +31,7 @@ RSQN sqn in_q 1k
 XDUT ip_i in_i ip_q in_q op_i on_i op_q on_q iref_stage vcm vdds 0 pps_stage_30m
 
 * the sum's input as the load
-XNEXT op_i on_i op_q on_q outp outn iref_next vcm vdd 0 pps_sum
+XNEXT op_i on_i op_q on_q outp outn iref_next vcm vdd 0 0 pps_sum
 
 .control
 set num_threads=1

@@ -13,7 +13,12 @@ Vrx vdd_rx 0 dc {vdd}
 * A desired tone at 7.5 MHz keeps the signal path active. No product of it with either ripple
 * tone below seventh order falls on 1 or 20 MHz.
 xdrv ip_i in_i ip_q in_q tb_drive seq=1 amp=10m f1=7.5e6 aci=1 acd=1 acm=0
-xcore ip_i in_i ip_q in_q outp outn test en_ib en_cm en_vg iref_load vcm vdd 0 pawphase_core
+* mode pin: a register bit of the same supply domain, through the register's 1 kOhm
+.param narrow=0
+Enarrow narrow_reg 0 vdd 0 {narrow}
+Rnarrow narrow_reg narrow 1k
+
+xcore ip_i in_i ip_q in_q outp outn test en_ib en_cm en_vg narrow iref_load vcm vdd 0 pawphase_core
 xload outp outn iref_load vcm vdd_rx 0 pps_load
 Rib en_ib 0 1k
 Rcm en_cm 0 1k

@@ -5,14 +5,18 @@
 .param ripple_1=50m ripple_20=0
 .include benches/ripple_body.inc
 
+* The couplings settle for 3 us in wide mode and 7 us in narrow mode, where vcm's copies run
+* at 0.375 of the current and the shared source is slower. At 3 us the narrow transient read
+* 1.2 dB from the AC at sample 2, at 7 us within 0.26 dB. Two whole periods of 1 MHz follow.
+.csparam tstart={3u + 4u*narrow} tstop={5u + 4u*narrow}
+
 .control
 set num_threads=1
 save vdd outp outn ip_i in_i
 
-* couplings settle for 3 us, then two whole periods of 1 MHz
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 5u 3u 1n
+tran 0.5n $&tstop $&tstart 1n
 linearize
 let vout = v(outp) - v(outn)
 wrdata ripple_1mhz.dat vdd vout
@@ -20,7 +24,7 @@ wrdata ripple_1mhz.dat vdd vout
 alterparam ripple_1=0
 alterparam ripple_20=50m
 reset
-tran 0.5n 5u 3u 1n
+tran 0.5n $&tstop $&tstart 1n
 linearize
 let vout = v(outp) - v(outn)
 wrdata ripple_20mhz.dat vdd vout

@@ -9,10 +9,15 @@
 VDDL vddl 0 {vdd}
 VDDB vddb 0 {vdd}
 
+* mode pin, as the core's
+.param narrow=0
+Enarrow narrow_reg 0 vddb 0 {narrow}
+Rnarrow narrow_reg narrow 1k
+
 * bias: XB1 feeds the stages under test and the test mux, XB2 their loads, XB3 the quadrature pair
-XB1 vddb 0 r1 r2 r3 r4 u15 itest u17 vcm pc pps_bias
-XB2 vddb 0 rl1 rl2 rl3 rl4 u25 u26 u27 vcm2 pc2 pps_bias
-XB3 vddb 0 rd ri rld rli u35 u36 u37 vcm3 pc3 pps_bias
+XB1 vddb 0 r1 r2 r3 r4 u15 itest u17 vcm pc narrow pps_bias
+XB2 vddb 0 rl1 rl2 rl3 rl4 u25 u26 u27 vcm2 pc2 narrow pps_bias
+XB3 vddb 0 rd ri rld rli u35 u36 u37 vcm3 pc3 narrow pps_bias
 * unused legs end in tail units, vcm2 and vcm3 are left to their own stacks
 XMU15 u15 u15 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XMU17 u17 u17 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u

@@ -1,11 +1,11 @@
 * pps_sum: I/Q sum into shared rppd loads
-.subckt pps_sum ip_i in_i ip_q in_q outp outn iref vcm vdd vss
+.subckt pps_sum ip_i in_i ip_q in_q outp outn iref vcm vdd vss narrow
 
 * Load length sets the per-path gain gm*R, here about +4.4 dB at 16 MHz (pps_sum_tb, tt),
 * which centres the chain's gain over the grid of crossings between ss, 85 C, 1.14 V and
 * ff, -20 C, 1.26 V with the four stages extracted. Retune with it (about 14% of length
 * a dB). The pairs keep 0.24 V over V_DSsat at fast_hot and 1.14 V for that.
-.param load_w=3u load_l=61u
+.param load_w=3u load_l=60.4u load_narrow_l=70u
 
 * input coupling, 3.04 pF into 160 kOhm, corner 327 kHz
 * Top plate faces the gate so the bottom plate's substrate capacitance sits on the driven pin.
@@ -37,8 +37,15 @@ XMPQ outn gate_ip_q tail_q vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p p
 XMNQ outp gate_in_q tail_q vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * shared loads, two units each
-XRLP vdd outp vss rppd w={load_w} l={load_l}
-XRLN vdd outn vss rppd w={load_w} l={load_l}
+* In narrow mode gm falls to about 0.54 of wide, so a second segment more than doubles R and
+* puts the narrow gain at 8 MHz near the wide gain at 16 MHz. In wide mode a PMOS switch
+* shorts it, and load_l is 0.6 um short of the old 61 um to make up for the switch's 50 Ohm.
+XRLP mp outp vss rppd w={load_w} l={load_l}
+XRLN mn outn vss rppd w={load_w} l={load_l}
+XRLPN vdd mp vss rppd w={load_w} l={load_narrow_l}
+XRLNN vdd mn vss rppd w={load_w} l={load_narrow_l}
+XSLP mp narrow vdd vdd sg13_lv_pmos w=40u l=0.13u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u
+XSLN mn narrow vdd vdd sg13_lv_pmos w=40u l=0.13u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u
 
 * wire estimates
 XCWGPI gate_ip_i vss cparasitic c=10f

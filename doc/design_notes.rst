@@ -632,3 +632,54 @@ ripple bench, which prints nothing else. It now reads the mismatch, shortened,
 ``--at`` and row lines, takes the worst sample of each judged figure from the
 row line, and fails on any line it cannot read (tests/test_results_table.py, on
 captured output).
+
+Mode switches moved the wide bias
+---------------------------------
+
+The first cut of the narrow mode put a 4 µm NMOS switch across each narrow
+segment and left the wide resistors as they were. In wide mode the unit current
+then fell 2.6% (30.45 to 29.65 µA) and the drop across XRN rose 5% (pps_bias
+alone, tt), because each switch's on-resistance added to its resistor: about
+400 Ω across XRN and 500 Ω across XRB, whose sources sit near 0.45 V, and 150 Ω
+at vss. The switches are now 16 µm (40 µm for the gm-setting resistor) and each
+wide resistor is shortened by its switch's on-resistance. The wide unit current
+is 30.46 µA at tt and core gm1 is within 0.25% of its old value at the three
+corners (pps_bias alone), and irr, gain and the wide ripple without mismatch
+read as before to 0.02 dB (irr and ripple benches, tt).
+
+Narrow tails short of headroom
+------------------------------
+
+With a 9 µm narrow segment under vcm the tails kept only 24 to 30 mV over
+V_DSsat in narrow mode (stage bench, tt, 1.14 to 1.26 V), against 40 mV. The
+vcm drop is I_u times R, and I_u falls to 0.375 of wide while the tails'
+V_DSsat falls only about 20%, so R must rise about 2.2 times, not 1.6. With an
+18 µm segment the smallest tail margin in narrow mode is 68 mV (stage bench,
+slow_cold at 1.14 V) and the smallest device margin 0.30 V.
+
+Narrow ripple transient read before the couplings settled
+---------------------------------------------------------
+
+At narrow=1 the ripple_tran bench read 1.17 dB from the AC ratio at 1 MHz on
+sample 2 (56.9 against 58.1 dB), past its 1 dB row. The transient starts the
+ripple tone from the operating point and reads it after 3 µs, and in narrow mode
+vcm's follower copies run at 0.375 of the current, so the shared source that
+charges the 22 coupling networks is slower and the start transient had not
+died away. With the window 7 to 9 µs the same sample agrees within 0.26 dB
+(ripple_tran bench, tt). The deck now settles 3 µs in wide mode, as before, and
+7 µs in narrow mode, and its post reads the last 2 µs of each run.
+
+Mismatch samples drawn anew with the mode's devices
+---------------------------------------------------
+
+The narrow mode adds 14 devices to pps_bias and pps_sum. The kit draws each
+device's mismatch in netlist order from the sample's fixed seed, so every
+device after the new ones now takes other values, and each of the 30 samples
+is a different circuit from the one of the same number before. The wide
+ripple_1mhz row's worst sample moved from 45.1 dB (sample 20) to 41.9 dB
+(sample 29) and ripple_20mhz from 35.5 to 35.1 dB (sample 15), while the
+median over the 30 stayed at 51.1 dB at 1 MHz, and the chain without mismatch
+reads 57.90 dB before and 57.92 dB after at 1 MHz, 60.53 dB both times at
+20 MHz (ripple bench, tt). The circuit's wide supply rejection is unchanged; the
+worst of 30 is a small sample of a spread with σ near 5.6 dB. The ripple
+budget of Supply rejection is worked in both modes next, on these samples.

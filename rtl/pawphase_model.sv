@@ -5,7 +5,9 @@
 // stage's cubic term. The I and Q inputs each have their own values, fitted from the stage
 // driven on that input, and each input's currents reach the output nodes through their own load
 // doublet and parasitic pole. Every section is a first-order bilinear step on clk, prewarped at
-// its own corner.
+// its own corner. The narrow input halves every gm in the circuit, so the model carries a wide and
+// a narrow chain, each with the values fitted in its own mode, and narrow picks which one drives
+// the output and the test pin.
 `timescale 1ns / 1ps
 
 module pawphase_model_section #(
@@ -207,7 +209,79 @@ module pawphase_model #(
     // test-pin levels: replica current at 0.3 V, output common mode, first-stage diode gate
     parameter real TEST_IB_A = 29.8e-6,
     parameter real TEST_CM_V = 1.00,
-    parameter real TEST_VG_V = 0.663
+    parameter real TEST_VG_V = 0.663,
+
+    // narrow mode, fitted at tt by the model bench in narrow mode, with the extracted stages
+    parameter real NARROW_S1_A = 0.7488,
+    parameter real NARROW_S1_POLE_HZ = 2.683e6,
+    parameter real NARROW_S1_FLOOR = 0.033,
+    parameter real NARROW_S1_COUPLING_HZ = 0.212e6,
+    parameter real NARROW_S1_LOAD_ZERO_HZ = 2.824e6,
+    parameter real NARROW_S1_LOAD_POLE_HZ = 2.609e6,
+    parameter real NARROW_S1_PARASITIC_HZ = 145.9e6,
+    parameter real NARROW_S1_Q_A = 0.7458,
+    parameter real NARROW_S1_Q_POLE_HZ = 2.573e6,
+    parameter real NARROW_S1_Q_FLOOR = 0.033,
+    parameter real NARROW_S1_Q_COUPLING_HZ = 0.222e6,
+    parameter real NARROW_S1_Q_LOAD_ZERO_HZ = 2.584e6,
+    parameter real NARROW_S1_Q_LOAD_POLE_HZ = 2.406e6,
+    parameter real NARROW_S1_Q_PARASITIC_HZ = 147.8e6,
+    parameter real NARROW_S1_K3 = 10.7,
+
+    parameter real NARROW_S2_A = 0.7506,
+    parameter real NARROW_S2_POLE_HZ = 4.537e6,
+    parameter real NARROW_S2_FLOOR = 0.033,
+    parameter real NARROW_S2_COUPLING_HZ = 0.215e6,
+    parameter real NARROW_S2_LOAD_ZERO_HZ = 4.638e6,
+    parameter real NARROW_S2_LOAD_POLE_HZ = 4.286e6,
+    parameter real NARROW_S2_PARASITIC_HZ = 148.8e6,
+    parameter real NARROW_S2_Q_A = 0.7475,
+    parameter real NARROW_S2_Q_POLE_HZ = 4.405e6,
+    parameter real NARROW_S2_Q_FLOOR = 0.034,
+    parameter real NARROW_S2_Q_COUPLING_HZ = 0.219e6,
+    parameter real NARROW_S2_Q_LOAD_ZERO_HZ = 4.507e6,
+    parameter real NARROW_S2_Q_LOAD_POLE_HZ = 4.194e6,
+    parameter real NARROW_S2_Q_PARASITIC_HZ = 151.1e6,
+    parameter real NARROW_S2_K3 = 10.8,
+
+    parameter real NARROW_S3_A = 0.7516,
+    parameter real NARROW_S3_POLE_HZ = 8.513e6,
+    parameter real NARROW_S3_FLOOR = 0.034,
+    parameter real NARROW_S3_COUPLING_HZ = 0.216e6,
+    parameter real NARROW_S3_LOAD_ZERO_HZ = 8.556e6,
+    parameter real NARROW_S3_LOAD_POLE_HZ = 7.907e6,
+    parameter real NARROW_S3_PARASITIC_HZ = 151.1e6,
+    parameter real NARROW_S3_Q_A = 0.7496,
+    parameter real NARROW_S3_Q_POLE_HZ = 8.341e6,
+    parameter real NARROW_S3_Q_FLOOR = 0.034,
+    parameter real NARROW_S3_Q_COUPLING_HZ = 0.218e6,
+    parameter real NARROW_S3_Q_LOAD_ZERO_HZ = 8.534e6,
+    parameter real NARROW_S3_Q_LOAD_POLE_HZ = 7.923e6,
+    parameter real NARROW_S3_Q_PARASITIC_HZ = 153.7e6,
+    parameter real NARROW_S3_K3 = 10.9,
+
+    parameter real NARROW_S4_A = 0.752,
+    parameter real NARROW_S4_POLE_HZ = 15.92e6,
+    parameter real NARROW_S4_FLOOR = 0.034,
+    parameter real NARROW_S4_COUPLING_HZ = 0.217e6,
+    parameter real NARROW_S4_LOAD_ZERO_HZ = 17.29e6,
+    parameter real NARROW_S4_LOAD_POLE_HZ = 15.84e6,
+    parameter real NARROW_S4_PARASITIC_HZ = 153.3e6,
+    parameter real NARROW_S4_Q_A = 0.7508,
+    parameter real NARROW_S4_Q_POLE_HZ = 15.68e6,
+    parameter real NARROW_S4_Q_FLOOR = 0.035,
+    parameter real NARROW_S4_Q_COUPLING_HZ = 0.217e6,
+    parameter real NARROW_S4_Q_LOAD_ZERO_HZ = 17.64e6,
+    parameter real NARROW_S4_Q_LOAD_POLE_HZ = 16.19e6,
+    parameter real NARROW_S4_Q_PARASITIC_HZ = 156.3e6,
+    parameter real NARROW_S4_K3 = 11.1,
+
+    parameter real NARROW_SUM_GAIN = 1.819,
+    parameter real NARROW_SUM_K3 = 11.7,
+
+    parameter real NARROW_TEST_IB_A = 11.3e-6,
+    parameter real NARROW_TEST_CM_V = 0.9427,
+    parameter real NARROW_TEST_VG_V = 0.7619
 ) (
     input  logic clk,
     input  real  vin_i,
@@ -215,57 +289,116 @@ module pawphase_model #(
     input  logic en_ib,
     input  logic en_cm,
     input  logic en_vg,
+    input  logic narrow,
     output real  vout,
     output real  test_pin
 );
 
-    real in_i, in_q;
+    real in_i, in_q, wide_i, wide_q, narrow_i, narrow_q;
     real s1_i, s1_q, s2_i, s2_q, s3_i, s3_q, s4_i, s4_q;
+    real n1_i, n1_q, n2_i, n2_q, n3_i, n3_q, n4_i, n4_q;
+    real wide_out, narrow_out;
+    logic wide_clk, narrow_clk;
 
     always_ff @(posedge clk) begin
         in_i <= vin_i;
         in_q <= vin_q;
     end
 
+    // chain clocks and inputs
+    // Only the chain that the mode selects is clocked and fed, so the other rests and costs no
+    // simulation time. narrow is static, so plain gates do for the clocks.
+    assign wide_clk = clk & ~narrow;
+    assign narrow_clk = clk & narrow;
+
+    always_comb begin
+        wide_i = narrow ? 0.0 : in_i;
+        wide_q = narrow ? 0.0 : in_q;
+        narrow_i = narrow ? in_i : 0.0;
+        narrow_q = narrow ? in_q : 0.0;
+    end
+
+    // wide chain
     pawphase_model_stage #(.STEP_S(STEP_S), .A(S1_A), .POLE_HZ(S1_POLE_HZ), .FLOOR(S1_FLOOR),
         .COUPLING_HZ(S1_COUPLING_HZ), .LOAD_ZERO_HZ(S1_LOAD_ZERO_HZ), .LOAD_POLE_HZ(S1_LOAD_POLE_HZ),
         .PARASITIC_HZ(S1_PARASITIC_HZ), .Q_A(S1_Q_A), .Q_POLE_HZ(S1_Q_POLE_HZ), .Q_FLOOR(S1_Q_FLOOR),
         .Q_COUPLING_HZ(S1_Q_COUPLING_HZ), .Q_LOAD_ZERO_HZ(S1_Q_LOAD_ZERO_HZ),
         .Q_LOAD_POLE_HZ(S1_Q_LOAD_POLE_HZ), .Q_PARASITIC_HZ(S1_Q_PARASITIC_HZ), .K3(S1_K3))
-        stage1 (.clk(clk), .in_i(in_i), .in_q(in_q), .out_i(s1_i), .out_q(s1_q));
+        stage1 (.clk(wide_clk), .in_i(wide_i), .in_q(wide_q), .out_i(s1_i), .out_q(s1_q));
 
     pawphase_model_stage #(.STEP_S(STEP_S), .A(S2_A), .POLE_HZ(S2_POLE_HZ), .FLOOR(S2_FLOOR),
         .COUPLING_HZ(S2_COUPLING_HZ), .LOAD_ZERO_HZ(S2_LOAD_ZERO_HZ), .LOAD_POLE_HZ(S2_LOAD_POLE_HZ),
         .PARASITIC_HZ(S2_PARASITIC_HZ), .Q_A(S2_Q_A), .Q_POLE_HZ(S2_Q_POLE_HZ), .Q_FLOOR(S2_Q_FLOOR),
         .Q_COUPLING_HZ(S2_Q_COUPLING_HZ), .Q_LOAD_ZERO_HZ(S2_Q_LOAD_ZERO_HZ),
         .Q_LOAD_POLE_HZ(S2_Q_LOAD_POLE_HZ), .Q_PARASITIC_HZ(S2_Q_PARASITIC_HZ), .K3(S2_K3))
-        stage2 (.clk(clk), .in_i(s1_i), .in_q(s1_q), .out_i(s2_i), .out_q(s2_q));
+        stage2 (.clk(wide_clk), .in_i(s1_i), .in_q(s1_q), .out_i(s2_i), .out_q(s2_q));
 
     pawphase_model_stage #(.STEP_S(STEP_S), .A(S3_A), .POLE_HZ(S3_POLE_HZ), .FLOOR(S3_FLOOR),
         .COUPLING_HZ(S3_COUPLING_HZ), .LOAD_ZERO_HZ(S3_LOAD_ZERO_HZ), .LOAD_POLE_HZ(S3_LOAD_POLE_HZ),
         .PARASITIC_HZ(S3_PARASITIC_HZ), .Q_A(S3_Q_A), .Q_POLE_HZ(S3_Q_POLE_HZ), .Q_FLOOR(S3_Q_FLOOR),
         .Q_COUPLING_HZ(S3_Q_COUPLING_HZ), .Q_LOAD_ZERO_HZ(S3_Q_LOAD_ZERO_HZ),
         .Q_LOAD_POLE_HZ(S3_Q_LOAD_POLE_HZ), .Q_PARASITIC_HZ(S3_Q_PARASITIC_HZ), .K3(S3_K3))
-        stage3 (.clk(clk), .in_i(s2_i), .in_q(s2_q), .out_i(s3_i), .out_q(s3_q));
+        stage3 (.clk(wide_clk), .in_i(s2_i), .in_q(s2_q), .out_i(s3_i), .out_q(s3_q));
 
     pawphase_model_stage #(.STEP_S(STEP_S), .A(S4_A), .POLE_HZ(S4_POLE_HZ), .FLOOR(S4_FLOOR),
         .COUPLING_HZ(S4_COUPLING_HZ), .LOAD_ZERO_HZ(S4_LOAD_ZERO_HZ), .LOAD_POLE_HZ(S4_LOAD_POLE_HZ),
         .PARASITIC_HZ(S4_PARASITIC_HZ), .Q_A(S4_Q_A), .Q_POLE_HZ(S4_Q_POLE_HZ), .Q_FLOOR(S4_Q_FLOOR),
         .Q_COUPLING_HZ(S4_Q_COUPLING_HZ), .Q_LOAD_ZERO_HZ(S4_Q_LOAD_ZERO_HZ),
         .Q_LOAD_POLE_HZ(S4_Q_LOAD_POLE_HZ), .Q_PARASITIC_HZ(S4_Q_PARASITIC_HZ), .K3(S4_K3))
-        stage4 (.clk(clk), .in_i(s3_i), .in_q(s3_q), .out_i(s4_i), .out_q(s4_q));
+        stage4 (.clk(wide_clk), .in_i(s3_i), .in_q(s3_q), .out_i(s4_i), .out_q(s4_q));
 
     // I/Q sum, one pair a path
     always_comb
-        vout = SUM_GAIN * ((s4_i - SUM_K3 * s4_i * s4_i * s4_i) + (s4_q - SUM_K3 * s4_q * s4_q * s4_q));
+        wide_out = SUM_GAIN * ((s4_i - SUM_K3 * s4_i * s4_i * s4_i) + (s4_q - SUM_K3 * s4_q * s4_q * s4_q));
+
+    // narrow chain
+    pawphase_model_stage #(.STEP_S(STEP_S), .A(NARROW_S1_A), .POLE_HZ(NARROW_S1_POLE_HZ), .FLOOR(NARROW_S1_FLOOR),
+        .COUPLING_HZ(NARROW_S1_COUPLING_HZ), .LOAD_ZERO_HZ(NARROW_S1_LOAD_ZERO_HZ),
+        .LOAD_POLE_HZ(NARROW_S1_LOAD_POLE_HZ), .PARASITIC_HZ(NARROW_S1_PARASITIC_HZ), .Q_A(NARROW_S1_Q_A),
+        .Q_POLE_HZ(NARROW_S1_Q_POLE_HZ), .Q_FLOOR(NARROW_S1_Q_FLOOR), .Q_COUPLING_HZ(NARROW_S1_Q_COUPLING_HZ),
+        .Q_LOAD_ZERO_HZ(NARROW_S1_Q_LOAD_ZERO_HZ), .Q_LOAD_POLE_HZ(NARROW_S1_Q_LOAD_POLE_HZ),
+        .Q_PARASITIC_HZ(NARROW_S1_Q_PARASITIC_HZ), .K3(NARROW_S1_K3))
+        narrow_stage1 (.clk(narrow_clk), .in_i(narrow_i), .in_q(narrow_q), .out_i(n1_i), .out_q(n1_q));
+
+    pawphase_model_stage #(.STEP_S(STEP_S), .A(NARROW_S2_A), .POLE_HZ(NARROW_S2_POLE_HZ), .FLOOR(NARROW_S2_FLOOR),
+        .COUPLING_HZ(NARROW_S2_COUPLING_HZ), .LOAD_ZERO_HZ(NARROW_S2_LOAD_ZERO_HZ),
+        .LOAD_POLE_HZ(NARROW_S2_LOAD_POLE_HZ), .PARASITIC_HZ(NARROW_S2_PARASITIC_HZ), .Q_A(NARROW_S2_Q_A),
+        .Q_POLE_HZ(NARROW_S2_Q_POLE_HZ), .Q_FLOOR(NARROW_S2_Q_FLOOR), .Q_COUPLING_HZ(NARROW_S2_Q_COUPLING_HZ),
+        .Q_LOAD_ZERO_HZ(NARROW_S2_Q_LOAD_ZERO_HZ), .Q_LOAD_POLE_HZ(NARROW_S2_Q_LOAD_POLE_HZ),
+        .Q_PARASITIC_HZ(NARROW_S2_Q_PARASITIC_HZ), .K3(NARROW_S2_K3))
+        narrow_stage2 (.clk(narrow_clk), .in_i(n1_i), .in_q(n1_q), .out_i(n2_i), .out_q(n2_q));
+
+    pawphase_model_stage #(.STEP_S(STEP_S), .A(NARROW_S3_A), .POLE_HZ(NARROW_S3_POLE_HZ), .FLOOR(NARROW_S3_FLOOR),
+        .COUPLING_HZ(NARROW_S3_COUPLING_HZ), .LOAD_ZERO_HZ(NARROW_S3_LOAD_ZERO_HZ),
+        .LOAD_POLE_HZ(NARROW_S3_LOAD_POLE_HZ), .PARASITIC_HZ(NARROW_S3_PARASITIC_HZ), .Q_A(NARROW_S3_Q_A),
+        .Q_POLE_HZ(NARROW_S3_Q_POLE_HZ), .Q_FLOOR(NARROW_S3_Q_FLOOR), .Q_COUPLING_HZ(NARROW_S3_Q_COUPLING_HZ),
+        .Q_LOAD_ZERO_HZ(NARROW_S3_Q_LOAD_ZERO_HZ), .Q_LOAD_POLE_HZ(NARROW_S3_Q_LOAD_POLE_HZ),
+        .Q_PARASITIC_HZ(NARROW_S3_Q_PARASITIC_HZ), .K3(NARROW_S3_K3))
+        narrow_stage3 (.clk(narrow_clk), .in_i(n2_i), .in_q(n2_q), .out_i(n3_i), .out_q(n3_q));
+
+    pawphase_model_stage #(.STEP_S(STEP_S), .A(NARROW_S4_A), .POLE_HZ(NARROW_S4_POLE_HZ), .FLOOR(NARROW_S4_FLOOR),
+        .COUPLING_HZ(NARROW_S4_COUPLING_HZ), .LOAD_ZERO_HZ(NARROW_S4_LOAD_ZERO_HZ),
+        .LOAD_POLE_HZ(NARROW_S4_LOAD_POLE_HZ), .PARASITIC_HZ(NARROW_S4_PARASITIC_HZ), .Q_A(NARROW_S4_Q_A),
+        .Q_POLE_HZ(NARROW_S4_Q_POLE_HZ), .Q_FLOOR(NARROW_S4_Q_FLOOR), .Q_COUPLING_HZ(NARROW_S4_Q_COUPLING_HZ),
+        .Q_LOAD_ZERO_HZ(NARROW_S4_Q_LOAD_ZERO_HZ), .Q_LOAD_POLE_HZ(NARROW_S4_Q_LOAD_POLE_HZ),
+        .Q_PARASITIC_HZ(NARROW_S4_Q_PARASITIC_HZ), .K3(NARROW_S4_K3))
+        narrow_stage4 (.clk(narrow_clk), .in_i(n3_i), .in_q(n3_q), .out_i(n4_i), .out_q(n4_q));
+
+    always_comb
+        narrow_out = NARROW_SUM_GAIN * ((n4_i - NARROW_SUM_K3 * n4_i * n4_i * n4_i) +
+                                        (n4_q - NARROW_SUM_K3 * n4_q * n4_q * n4_q));
+
+    // mode select
+    always_comb
+        vout = narrow ? narrow_out : wide_out;
 
     // test mux
     always_comb
         case ({en_ib, en_cm, en_vg})
             3'b000:  test_pin = 0.0;
-            3'b100:  test_pin = TEST_IB_A;
-            3'b010:  test_pin = TEST_CM_V;
-            3'b001:  test_pin = TEST_VG_V;
+            3'b100:  test_pin = narrow ? NARROW_TEST_IB_A : TEST_IB_A;
+            3'b010:  test_pin = narrow ? NARROW_TEST_CM_V : TEST_CM_V;
+            3'b001:  test_pin = narrow ? NARROW_TEST_VG_V : TEST_VG_V;
             default: test_pin = -1.0;
         endcase
 

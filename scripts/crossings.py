@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the chain's AC bench and each block's shortest bench over the grid of crossings, and writes doc/crossings.rst."""
+"""Runs the chain's AC benches of both modes and each block's shortest bench over the grid of crossings, and writes doc/crossings.rst."""
 
 import argparse
 import hashlib
@@ -53,9 +53,15 @@ def bounds_headroom(point):
 
 HEADROOM_POINTS = [name for name, point in POINTS.items() if bounds_headroom(point)]
 
+# A bench with narrow-mode rows runs once in each mode, so every bench is held to wide mode
+# with --at narrow=0, except these, which set narrow in their own deck where --at would
+# override it.
+MODE_IN_DECK = {"irr_narrow"}
+
 # bench, blocks it stands for, its points
 BENCHES = [
     ("irr", "the whole chain, small signal", list(POINTS)),
+    ("irr_narrow", "the whole chain in narrow mode, small signal", list(POINTS)),
     ("stage", "the four stages and the test replica", list(POINTS)),
     ("pps_sum_tb", "pps_sum, pps_load", list(POINTS)),
     ("pps_bias_tb", "pps_bias", HEADROOM_POINTS),
@@ -66,6 +72,8 @@ BENCHES = [
 GRID_FIGURES = [
     ("irr", "gain16_db", "Gain"),
     ("irr", "irr_min_db", "IRR"),
+    ("irr_narrow", "gain8_db", "Gain N"),
+    ("irr_narrow", "irr_min_db", "IRR N"),
     ("stage", "s1_gain_1mhz_db", "A1"),
     ("stage", "s2_gain_1mhz_db", "A2"),
     ("stage", "s3_gain_1mhz_db", "A3"),
@@ -90,6 +98,10 @@ WINDOWS = [
     ("irr", "gain16_db", "specification", 3, 9),
     ("irr", "irr_min_db", "grid floor", 42, None),
     ("irr", "irr_min_db", "specification", 36, None),
+    ("irr_narrow", "gain8_db", "budget", 3.75, 8.25),
+    ("irr_narrow", "gain8_db", "specification", 3, 9),
+    ("irr_narrow", "irr_min_db", "grid floor", 42, None),
+    ("irr_narrow", "irr_min_db", "specification", 36, None),
 ]
 
 # held figures: bench, figure, min, max, judged on the magnitude
@@ -350,8 +362,9 @@ def out_folder(bench, point):
 
 
 def command(signoff, bench, point):
-    return [signoff, "sim", CONFIG, bench, "--corner", point, "--at", f"vdd={POINTS[point]['vdd']:g}",
-            "--samples", "0", "-j", "1", "--out", out_folder(bench, point)]
+    mode = [] if bench in MODE_IN_DECK else ["--at", "narrow=0"]
+    return ([signoff, "sim", CONFIG, bench, "--corner", point, "--at", f"vdd={POINTS[point]['vdd']:g}"] + mode
+            + ["--samples", "0", "-j", "1", "--out", out_folder(bench, point)])
 
 
 def simulate(signoff, bench, point):
@@ -506,7 +519,8 @@ def held_worst(runs, voided, bench, points, name, low, high, magnitude):
 
 
 def intro(wall, notes):
-    pattern = f"signoff sim {CONFIG} BENCH --corner POINT --at vdd=SUPPLY --samples 0 -j 1 --out {OUT}/BENCH_POINT"
+    pattern = (f"signoff sim {CONFIG} BENCH --corner POINT --at vdd=SUPPLY --at narrow=0 --samples 0 -j 1 "
+               f"--out {OUT}/BENCH_POINT")
     lines = [
         "The grid of crossings holds tt devices with typical passives, and ss, ff, sf and fs devices",
         "each with bcs and with wcs passives (res, cap and hbt all bcs or all wcs), each at -20, 27",
@@ -515,17 +529,20 @@ def intro(wall, notes):
         "and 1.14 V, and n20c stands for -20 C. The points are the corners of crossings/crossings.toml,",
         "which includes signoff/pawphase.toml.",
         "",
-        "The irr bench of the whole chain, the stage bench and the sum's block bench run at every",
-        "point. The bias and test-mux block benches run at the points that bound their headroom,",
-        "which are every point at 1.14 V and the slow-cold (ss, -20 C) and fast-hot (ff, 85 C) points",
-        f"at 1.26 V with both passives, {len(HEADROOM_POINTS)} points. Every run is::",
+        "The irr bench of the whole chain, the same bench in narrow mode (irr_narrow), the stage",
+        "bench and the sum's block bench run at every point. The bias and test-mux block benches",
+        "run at the points that bound their headroom, which are every point at 1.14 V and the",
+        "slow-cold (ss, -20 C) and fast-hot (ff, 85 C) points at 1.26 V with both passives,",
+        f"{len(HEADROOM_POINTS)} points. Every run is::",
         "",
         f"    {pattern}",
         "",
         "where SUPPLY is the point's own supply. It is given again so that the stage bench does not",
         "sweep the three supplies of its headroom rows at each point, and the mismatch rows are left",
-        "out. The runs are made outside CI by ``make crossings``, several at once, each ngspice run",
-        "on one thread.",
+        "out. The mode is given too, so that the stage bench's narrow-mode rows do not add a second",
+        f"run at each point. {', '.join(sorted(MODE_IN_DECK))} sets narrow mode in its own deck and runs",
+        "without --at narrow=0, which would override it. The runs are made outside CI by",
+        "``make crossings``, several at once, each ngspice run on one thread.",
         "",
     ]
     if wall:
@@ -574,7 +591,9 @@ def record(runs, voided, failures, spreads, values, notes, wall=None, held=HELD)
     lines += heading("Gain and image rejection at every point", "-")
     lines += [
         "Gain is the chain's desired gain at 16 MHz (irr bench, gain16_db) and IRR the smallest",
-        "image rejection from 6 to 26 MHz (irr bench, irr_min_db). A1 to A4 are each stage's A,",
+        "image rejection from 6 to 26 MHz (irr bench, irr_min_db). Gain N and IRR N are the same",
+        "in narrow mode, the gain at 8 MHz (irr_narrow bench, gain8_db) and the smallest image",
+        "rejection from 3 to 13 MHz (irr_narrow bench, irr_min_db). A1 to A4 are each stage's A,",
         "its gain at 1 MHz (stage bench, s1_gain_1mhz_db to s4_gain_1mhz_db). Sum I and Sum Q are",
         "the sum's differential gain at 16 MHz of its I and its Q path alone (sum block bench,",
         "path_i_16m and path_q_16m). Every figure is in dB.",
@@ -591,8 +610,8 @@ def record(runs, voided, failures, spreads, values, notes, wall=None, held=HELD)
         "Each stage's A must stay within ±0.3 dB of its own mean over the grid, and each path of",
         "the sum within ±0.4 dB of its own. The chain's gain is held to the budget's window of 3.75",
         "to 8.25 dB and to the specification's 3 to 9 dB, and image rejection to the grid's own",
-        "floor of 42 dB and to the specification's 36 dB. A mean is taken over the points that",
-        "read the figure, and the Points column says how many did.",
+        "floor of 42 dB and to the specification's 36 dB, in both modes. A mean is taken over the",
+        "points that read the figure, and the Points column says how many did.",
         "",
     ]
     rows = []

@@ -95,10 +95,11 @@ def irr_ac(frequency, gain_desired, gain_image, band=(6e6, 26e6), at=16e6):
         raise MeasureError("a gain magnitude is zero or negative")
     rejection = 20.0 * np.log10(gain_desired / gain_image)
     index = point[0]
+    name = f"{at / 1e6:g}".replace(".", "p")
     return {
         "irr_min_db": float(rejection[inside].min()),
-        "irr16_db": float(rejection[index]),
-        "gain16_db": db(gain_desired[index]),
+        f"irr{name}_db": float(rejection[index]),
+        f"gain{name}_db": db(gain_desired[index]),
     }
 
 
@@ -212,6 +213,129 @@ def window_mean(time, values, start, stop):
     return float(np.mean(values[window]))
 
 
+# mode change: start-up in narrow mode, then the pin toggled to wide and back
+
+def tone_rejection(time, vin, vout, desired, image, start, length):
+    """Rejection at each image tone, in dB, from one window of a run that carries both sequences.
+
+    The desired gain at an image frequency is interpolated, in dB and linear in
+    frequency, between the nearest desired tones on either side.
+    """
+    # a hair longer, so that rounding never leaves the window short of whole periods
+    stop = start + length * (1 + 1e-12)
+    gain = {}
+    for frequency in list(desired) + list(image):
+        drive = abs(tone(time, vin, frequency, start, stop))
+        if drive <= 0:
+            raise MeasureError(f"no input tone at {frequency:g} Hz")
+        gain[frequency] = abs(tone(time, vout, frequency, start, stop)) / drive
+    result = {}
+    for frequency in image:
+        below = [value for value in desired if value < frequency]
+        above = [value for value in desired if value > frequency]
+        if not below or not above:
+            raise MeasureError(f"no desired tone on each side of {frequency:g} Hz")
+        low, high = max(below), min(above)
+        if gain[low] <= 0 or gain[high] <= 0 or gain[frequency] <= 0:
+            raise MeasureError(f"no output tone near {frequency:g} Hz")
+        share = (frequency - low) / (high - low)
+        desired_db = (1 - share) * db(gain[low]) + share * db(gain[high])
+        result[frequency] = desired_db - db(gain[frequency])
+    return result
+
+
+def toggles(time, level, after):
+    """Times at which the mode pin crosses half its highest level, after `after`.
+
+    Returns (time, rising) pairs, the time interpolated between samples.
+    """
+    late = time >= after
+    threshold = 0.5 * float(np.max(level[late]))
+    high = level > threshold
+    edges = []
+    for index in np.flatnonzero(late[1:] & late[:-1] & (high[1:] != high[:-1])):
+        share = (threshold - level[index]) / (level[index + 1] - level[index])
+        edges.append((float(time[index] + share * (time[index + 1] - time[index])), bool(high[index + 1])))
+    return edges
+
+
+def mode_change(table, probes, ramp_end, desired, image, irr_min, hold=20e-6, window=1e-6, slide=0.1e-6,
+                band=0.01, final_window=5e-6, guard=10e-9):
+    """Start-up in narrow mode, then a toggle to wide and one back to narrow.
+
+    The start-up segment is judged as the start-up bench judges its run. After
+    each toggle the settling time is the later of two: the last moment any
+    tail is outside +-band of its settled value (the mean of the segment's
+    last `final_window`), and the start of the first `window` from which every
+    later window, slid by `slide`, holds `irr_min` at every image tone. A
+    rejection that never settles reads the whole segment. Each segment ends
+    `guard` before the next edge of the pin, which disturbs the tails while it
+    moves. The smallest tail counts every time point from that guard on.
+    """
+    time = table["time"]
+    edges = toggles(time, table["narrow"], ramp_end)
+    if [rising for _, rising in edges] != [False, True]:
+        raise MeasureError(f"the mode pin makes {len(edges)} toggles after the ramp, not narrow to wide and back")
+    starts = [ramp_end, edges[0][0], edges[1][0]]
+    ends = [edges[0][0] - guard, edges[1][0] - guard, float(time[-1])]
+    for begin, end in zip(starts, ends):
+        if end - begin < hold - 2 * guard:
+            raise MeasureError(f"segment {begin:g}..{end:g} s is shorter than {hold:g} s")
+
+    # The tails keep the run's own time points, so a spike at a pin edge is seen. The tones
+    # are read on an even grid near the run's usual step.
+    step = window / max(1, round(window / float(np.median(np.diff(time)))))
+    grid = step * np.arange(int(np.floor(time[-1] / step * (1 + 1e-12))) + 1)
+    vin = np.interp(grid, time, table["vin"])
+    vout = np.interp(grid, time, table["vout"])
+
+    def tails(begin, end, after):
+        inside = (time >= begin) & (time <= end)
+        return settle(time[inside], {name: table[name][inside] for name in probes}, after, band, final_window,
+                      min_after=0.0)
+
+    startup = tails(0.0, ends[0], ramp_end)
+    result = {"startup_settle_us": startup["settle_us"], "startup_tail_min_ua": startup["tail_min_ua"]}
+
+    # settled rejection at the end of each segment
+    names = ["startup", "wide", "narrow"]
+    for name, end in zip(names, ends):
+        rejection = tone_rejection(grid, vin, vout, desired, image, end - window, window)
+        for frequency, value in rejection.items():
+            result[f"{name}_irr{frequency / 1e6:g}_db".replace(".", "p")] = value
+
+    # after each toggle
+    lowest = None
+    for name, begin, end in zip(names[1:], starts[1:], ends[1:]):
+        settled = tails(begin, end, begin)
+        windows = begin + slide * np.arange(int(np.floor((end - window - begin) / slide * (1 + 1e-9))) + 1)
+        worst = np.array([min(tone_rejection(grid, vin, vout, desired, image, start, window).values())
+                          for start in windows])
+        lowest = float(worst.min()) if lowest is None else min(lowest, float(worst.min()))
+        failing = np.flatnonzero(worst < irr_min)
+        if len(failing) == 0:
+            rejection_settle = 0.0
+        elif failing[-1] == len(windows) - 1:
+            rejection_settle = end - begin
+        else:
+            rejection_settle = float(windows[failing[-1] + 1]) - begin
+        result[f"settle_{name}_us"] = max(settled["settle_us"], rejection_settle * 1e6)
+    result["settle_us"] = max(result["settle_wide_us"], result["settle_narrow_us"])
+    result["toggle_irr_min_db"] = lowest
+
+    after = time >= ends[0]
+    result["tail_min_ua"] = min(float(np.min(np.abs(table[name][after]))) for name in probes) * 1e6
+
+    # The two narrow segments must end on the same tails, which also shows that the
+    # start-up segment had stopped drifting.
+    first = (time >= ends[0] - final_window) & (time <= ends[0])
+    last = time >= ends[2] - final_window
+    result["narrow_return_pct"] = max(
+        abs(np.mean(np.abs(table[name][last])) / max(np.mean(np.abs(table[name][first])), 1e-12) - 1.0)
+        for name in probes) * 100.0
+    return result
+
+
 # command line: one sub-command for each bench
 
 def parse_window(text):
@@ -232,7 +356,8 @@ def run_dir(path):
 
 def command_irr(arguments):
     table = load_table(run_dir(arguments.file), ["frequency", "gain_des", "gain_img"])
-    return irr_ac(table["frequency"], table["gain_des"], table["gain_img"])
+    return irr_ac(table["frequency"], table["gain_des"], table["gain_img"],
+                  band=parse_window(arguments.band), at=arguments.at)
 
 
 def command_func(arguments):
@@ -249,12 +374,16 @@ def command_ripple(arguments):
 def command_ripple_tran(arguments):
     """Transient ripple rejection of each tone beside the AC figure, and their difference."""
     sweep = load_table(run_dir(arguments.ac), ["frequency", "gain_des", "gain_sup"])
-    start, stop = parse_window(arguments.window)
     result = {}
     for item in arguments.tran:
         frequency, _, path = item.partition("=")
         frequency = float(frequency)
         table = load_table(run_dir(path), ["time", "vdd", "vout"])
+        if arguments.last:
+            stop = float(table["time"][-1])
+            start = stop - arguments.last
+        else:
+            start, stop = parse_window(arguments.window)
         small = ripple_ac(sweep["frequency"], sweep["gain_des"], sweep["gain_sup"], [frequency])
         desired = {frequency: gain_at(sweep["frequency"], sweep["gain_des"], frequency)}
         large = ripple(table, desired, [frequency], arguments.amplitude, start, stop)
@@ -310,12 +439,29 @@ def command_error(arguments):
     return result
 
 
+def command_mode(arguments):
+    """Narrow start-up and both mode changes from one run; probes are the columns named @..."""
+    path = run_dir(arguments.file)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = next((line.split() for line in handle if line.strip() and not line.startswith("#")), [])
+    probes = [name for name in header if name.startswith("@")]
+    if len(probes) != arguments.probes:
+        raise MeasureError(f"{path}: {len(probes)} tail probes, the deck saves {arguments.probes}")
+    table = load_table(path, ["time", "narrow", "vin", "vout"] + probes)
+    return mode_change(table, probes, arguments.ramp_end, parse_list(arguments.desired), parse_list(arguments.image),
+                       arguments.irr_min, hold=arguments.hold)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 
     irr = commands.add_parser("irr", help="image rejection and gain from an AC table")
     irr.add_argument("file")
+    irr.add_argument("--band", default="6e6:26e6", help="START:STOP of the band, in Hz")
+    irr.add_argument("--at", type=float, default=16e6, help="frequency of the point figures, in Hz")
     irr.set_defaults(run=command_irr)
 
     func = commands.add_parser("func", help="image rejection of tone pairs from a transient")
@@ -333,7 +479,9 @@ def main(argv=None):
     rip_tran.add_argument("ac")
     rip_tran.add_argument("--tran", action="append", required=True, help="FREQUENCY=FILE, one ripple tone a run")
     rip_tran.add_argument("--amplitude", type=float, required=True)
-    rip_tran.add_argument("--window", required=True)
+    span = rip_tran.add_mutually_exclusive_group(required=True)
+    span.add_argument("--window", help="START:STOP, in s")
+    span.add_argument("--last", type=float, help="length of the window that ends each run, in s")
     rip_tran.set_defaults(run=command_ripple_tran)
 
     start = commands.add_parser("startup", help="settling of the tail currents after a ramp")
@@ -353,6 +501,16 @@ def main(argv=None):
     error.add_argument("file")
     error.add_argument("--check", action="append", required=True, help="NAME:MEASURED:REFERENCE:START:STOP")
     error.set_defaults(run=command_error)
+
+    mode = commands.add_parser("mode", help="narrow start-up, and tails and rejection after each mode change")
+    mode.add_argument("file")
+    mode.add_argument("--ramp-end", type=float, required=True)
+    mode.add_argument("--probes", type=int, required=True)
+    mode.add_argument("--desired", required=True, help="desired-sequence tones, in Hz")
+    mode.add_argument("--image", required=True, help="image-sequence tones, each between two desired tones, in Hz")
+    mode.add_argument("--irr-min", type=float, required=True, help="rejection every settled window holds, in dB")
+    mode.add_argument("--hold", type=float, default=20e-6, help="shortest segment, in s")
+    mode.set_defaults(run=command_mode)
 
     arguments = parser.parse_args(argv)
     try:

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""pawphase model bench: fit pawphase_model at one corner, run it in Icarus, compare it with the chain."""
+"""pawphase model bench: fit pawphase_model at one corner in one mode, run it in Icarus, compare it with the chain."""
 
+import argparse
 import concurrent.futures
 import math
 import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -24,6 +26,14 @@ STAGES = [
     ("s2", 8.5e6, (8.0e6, 9.0e6), "pps_stage_8m5", "pps_stage_16m"),
     ("s3", 16.0e6, (15.5e6, 16.5e6), "pps_stage_16m", "pps_stage_30m"),
     ("s4", 30.0e6, (29.5e6, 30.5e6), "pps_stage_30m", "pps_stage_30m"),
+]
+# In narrow mode the 4.25 MHz stage's tones sit 0.25 MHz either side of its pole, so that they
+# and their products stay on the 0.5 MHz grid.
+NARROW_STAGES = [
+    ("s1", 2.5e6, (2.0e6, 3.0e6), "pps_stage_5m", "pps_stage_8m5"),
+    ("s2", 4.25e6, (4.0e6, 4.5e6), "pps_stage_8m5", "pps_stage_16m"),
+    ("s3", 8.0e6, (7.5e6, 8.5e6), "pps_stage_16m", "pps_stage_30m"),
+    ("s4", 15.0e6, (14.5e6, 15.5e6), "pps_stage_30m", "pps_stage_30m"),
 ]
 SUM_TONES = (15.5e6, 16.5e6)
 BENCH_TONE_V = 0.04
@@ -55,6 +65,39 @@ CUBIC_RESIDUAL_MAX = 0.35
 SUM_CUBIC_RESIDUAL_MAX = 0.2
 K3_MAX = 100.0
 SLOPE_TOLERANCE_DB = 1.0
+
+
+@dataclass(frozen=True)
+class Mode:
+    narrow: int
+    stages: list
+    sweep_start: str
+    stage_settle_s: float
+    sum_tones: tuple
+    sum_settle_s: float
+    irr_hz: float
+    chain_sweep: tuple
+    test_ib_ua: tuple
+    iip3: bool
+    prefix: str
+
+
+WIDE = Mode(narrow=0, stages=STAGES, sweep_start="1e6", stage_settle_s=STAGE_SETTLE_S, sum_tones=SUM_TONES,
+            sum_settle_s=SUM_SETTLE_S, irr_hz=IRR_HZ, chain_sweep=("25e6", "27e6"), test_ib_ua=(10, 60), iip3=True,
+            prefix="")
+
+# narrow mode
+# What the tones' start leaves decays with the coupling corners, which the mode does not move,
+# but the products fall at half the frequency and read more of it. The 2.5 MHz stage's lower
+# product at 1 MHz reads the most, so stages and sum settle for 2 us. In runs of that stage and
+# the sum with 3 us to settle (extracted stages), k3 after 2 us is within 0.5 % of k3 after 3 us
+# at slow_cold and fast_hot, and after 1 us up to 1.2 % off. The model's slowest pole is still
+# a coupling corner, so it keeps its 3 us, and 2 us hold 26 periods at 13 MHz. The sweeps start
+# at 0.5 MHz to reach a quarter of the 2.5 MHz pole, and the unit current falls to about 11 uA
+# at tt.
+NARROW = Mode(narrow=1, stages=NARROW_STAGES, sweep_start="0.5e6", stage_settle_s=2e-6, sum_tones=(7.5e6, 8.5e6),
+              sum_settle_s=2e-6, irr_hz=13e6, chain_sweep=("12e6", "14e6"), test_ib_ua=(4, 25), iip3=False,
+              prefix="NARROW_")
 
 
 class BenchError(Exception):
@@ -110,20 +153,25 @@ def run_decks(work, jobs):
             run.result()
 
 
-def common_replacements():
+def common_replacements(mode=WIDE):
     return {
         "HEADER": os.environ["SIGNOFF_HEADER"],
         "NETLIST": os.environ["SIGNOFF_NETLIST"],
         "ROOT": ROOT,
+        "NARROW": str(mode.narrow),
+        "SWEEP_START": mode.sweep_start,
+        "CHAIN_START": mode.chain_sweep[0],
+        "CHAIN_STOP": mode.chain_sweep[1],
     }
 
 
-def stage_decks(work, stage, coupling_hz=None):
+def stage_decks(work, stage, coupling_hz=None, mode=WIDE):
     """The AC deck of one stage, or with its fitted coupling corner its two tone decks."""
     name, _, tones, cell, load = stage
     step = tone_step(tones)
-    values = dict(common_replacements(), NAME=name, CELL=cell, LOAD=load, FIRST=f"{tones[0]:g}",
-                  SECOND=f"{tones[1]:g}", STEP=f"{step:.6e}", STOP=f"{STAGE_SETTLE_S + TONE_WINDOW_S + 2 * step:.6e}")
+    values = dict(common_replacements(mode), NAME=name, CELL=cell, LOAD=load, FIRST=f"{tones[0]:g}",
+                  SECOND=f"{tones[1]:g}", STEP=f"{step:.6e}",
+                  STOP=f"{mode.stage_settle_s + TONE_WINDOW_S + 2 * step:.6e}")
     if coupling_hz is None:
         return [(write_deck(work, "stage.sp", f"{name}_ac.sp", dict(values, COUPLING="0", LEVEL="0", RUN_AC="1",
                                                                          RUN_TONES="0", TAG="none")),
@@ -135,22 +183,23 @@ def stage_decks(work, stage, coupling_hz=None):
             for tag, level in (("high", 1.0), ("low", LOW_LEVEL))]
 
 
-def simulate_sweeps(work):
-    run_decks(work, [job for stage in STAGES for job in stage_decks(work, stage)])
+def simulate_sweeps(work, mode=WIDE):
+    run_decks(work, [job for stage in mode.stages for job in stage_decks(work, stage, mode=mode)])
 
 
-def simulate_rest(work, stages):
+def simulate_rest(work, stages, mode=WIDE):
     """The stages' two tones from their fitted coupling corners, the sum and the chain."""
-    step = tone_step(SUM_TONES)
+    step = tone_step(mode.sum_tones)
     # the fastest stage takes the most steps, so it goes first
-    jobs = [job for stage, fitted in reversed(list(zip(STAGES, stages)))
-            for job in stage_decks(work, stage, fitted["coupling_hz"])]
+    jobs = [job for stage, fitted in reversed(list(zip(mode.stages, stages)))
+            for job in stage_decks(work, stage, fitted["coupling_hz"], mode)]
     jobs += [
-        (write_deck(work, "sum.sp", "sum.sp", dict(common_replacements(), STEP=f"{step:.6e}",
-                                                   STOP=f"{SUM_SETTLE_S + TONE_WINDOW_S + 2 * step:.6e}",
+        (write_deck(work, "sum.sp", "sum.sp", dict(common_replacements(mode), FIRST=f"{mode.sum_tones[0]:g}",
+                                                   SECOND=f"{mode.sum_tones[1]:g}", STEP=f"{step:.6e}",
+                                                   STOP=f"{mode.sum_settle_s + TONE_WINDOW_S + 2 * step:.6e}",
                                                    LOW_LEVEL=f"{LOW_LEVEL:.8f}")),
          ["sum_ac_i.dat", "sum_ac_q.dat", "sum_tones_high.dat", "sum_tones_low.dat"]),
-        (write_deck(work, "chain.sp", "chain.sp", common_replacements()),
+        (write_deck(work, "chain.sp", "chain.sp", common_replacements(mode)),
          ["chain_op.dat", "chain_desired.dat", "chain_image.dat"]),
     ]
     run_decks(work, jobs)
@@ -171,10 +220,10 @@ def complex_columns(table, name):
     return table[f"{name}_re"] + 1j * table[f"{name}_im"]
 
 
-def fit_stages(work, log):
+def fit_stages(work, log, mode=WIDE):
     """Each stage's poles, gains, floors, coupling corners, load doublets and Q path, from its AC sweeps."""
     stages = []
-    for name, design_hz, _, _, _ in STAGES:
+    for name, design_hz, _, _, _ in mode.stages:
         sweep_i = fit.load_table(os.path.join(work, f"{name}_ac_i.dat"),
                                  ["frequency"] + [f"{kind}_{part}" for kind in ("ii", "iq") for part in ("re", "im")])
         sweep_q = fit.load_table(os.path.join(work, f"{name}_ac_q.dat"),
@@ -219,9 +268,9 @@ def fit_stages(work, log):
     return stages
 
 
-def fit_stage_cubics(work, stages, log):
+def fit_stage_cubics(work, stages, log, mode=WIDE):
     """Each stage's cubic term from its two-tone records at two levels."""
-    for (name, _, tones, _, _), stage in zip(STAGES, stages):
+    for (name, _, tones, _, _), stage in zip(mode.stages, stages):
         # cubic of the common-source pair, seen on the I outputs through the output node
         def gate(at, stage=stage):
             return complex(fit.stage_gate(at, stage["coupling_hz"]))
@@ -233,7 +282,7 @@ def fit_stage_cubics(work, stages, log):
         cubic = {}
         for level, expected in (("high", BENCH_TONE_V), ("low", BENCH_TONE_V * LOW_LEVEL)):
             record, window = tone_record(os.path.join(work, f"{name}_tones_{level}.dat"), ["vin", "out_i", "out_q"],
-                                         tones, STAGE_SETTLE_S)
+                                         tones, mode.stage_settle_s)
             cubic[level] = fit.cubic_fit(record["time"], record["vin"],
                                          [(record["out_i"], to_low_pass), (record["out_q"], lambda at: 0j)],
                                          tones, window, gate=gate, expected_amplitude=expected)
@@ -252,19 +301,20 @@ def fit_stage_cubics(work, stages, log):
                    f"products {slope_error_db:.2f} dB off the cubic slope")
 
 
-def fit_sum(work, log):
+def fit_sum(work, log, mode=WIDE):
     path_i = fit.load_table(os.path.join(work, "sum_ac_i.dat"), ["frequency", "i_re", "i_im"])
     path_q = fit.load_table(os.path.join(work, "sum_ac_q.dat"), ["frequency", "q_re", "q_im"])
     frequency = path_i["frequency"]
     gain_i = complex_columns(path_i, "i")
     gain_q = complex_columns(path_q, "q")
     fit.check_finite("sum response", gain_i, gain_q)
-    at_16 = fit.interpolate(frequency, gain_i, 16e6)
-    for at in (16e6, IRR_HZ):
+    centre = sum(mode.sum_tones) / 2
+    at_centre = fit.interpolate(frequency, gain_i, centre)
+    for at in (centre, mode.irr_hz):
         ratio = fit.interpolate(path_q["frequency"], gain_q, at) / fit.interpolate(frequency, gain_i, at)
         require(f"sum_q_gain_err_pct_{at / 1e6:g}mhz", 100 * (abs(ratio) - 1), -10, 10, " %")
         require(f"sum_q_phase_err_deg_{at / 1e6:g}mhz", math.degrees(np.angle(ratio)), -10, 10, " degrees")
-    gain = (abs(at_16) + abs(fit.interpolate(path_q["frequency"], gain_q, 16e6))) / 2
+    gain = (abs(at_centre) + abs(fit.interpolate(path_q["frequency"], gain_q, centre))) / 2
     require("sum_gain", gain, 0.5, 2.0)
 
     def transfer(at):
@@ -272,21 +322,21 @@ def fit_sum(work, log):
 
     cubic = {}
     for level, expected in (("high", BENCH_TONE_V), ("low", BENCH_TONE_V * LOW_LEVEL)):
-        record, window = tone_record(os.path.join(work, f"sum_tones_{level}.dat"), ["vin", "vout"], SUM_TONES,
-                                     SUM_SETTLE_S)
-        cubic[level] = fit.cubic_fit(record["time"], record["vin"], [(record["vout"], transfer)], SUM_TONES,
+        record, window = tone_record(os.path.join(work, f"sum_tones_{level}.dat"), ["vin", "vout"],
+                                     mode.sum_tones, mode.sum_settle_s)
+        cubic[level] = fit.cubic_fit(record["time"], record["vin"], [(record["vout"], transfer)], mode.sum_tones,
                                      window, expected_amplitude=expected)
         require(f"sum_k3_{level}", cubic[level]["k3"], 1e-6, K3_MAX, " per V^2")
         require(f"sum_cubic_residual_{level}", cubic[level]["cubic_residual"], 0.0, SUM_CUBIC_RESIDUAL_MAX)
     step_db, slope_error_db = fit.cubic_slope_db(cubic["high"], cubic["low"])
     require("sum_tone_step_db", step_db, 2.9, 3.1, " dB")
     require("sum_im3_slope_error_db", slope_error_db, 0.0, SLOPE_TOLERANCE_DB, " dB off the cubic 9 dB")
-    log.append(f"sum: gain {gain:.4f} at 16 MHz, k3 {cubic['high']['k3']:.4f} and {cubic['low']['k3']:.4f}, "
-               f"residual {cubic['low']['cubic_residual']:.3f}, products {slope_error_db:.2f} dB off the cubic slope")
+    log.append(f"sum: gain {gain:.4f} at {centre / 1e6:g} MHz, k3 {cubic['high']['k3']:.4f} and "
+               f"{cubic['low']['k3']:.4f}, residual {cubic['low']['cubic_residual']:.3f}, products {slope_error_db:.2f} dB off the cubic slope")
     return {"gain": gain, "k3": cubic["low"]["k3"]}
 
 
-def read_chain(work, log):
+def read_chain(work, log, mode=WIDE):
     levels = fit.load_row(os.path.join(work, "chain_op.dat"), ["output_cm_v", "diode_gate_v", "tail_unit_a"])
     desired = fit.load_table(os.path.join(work, "chain_desired.dat"), ["frequency", "desired_re", "desired_im"])
     image = fit.load_table(os.path.join(work, "chain_image.dat"), ["frequency", "image_re", "image_im"])
@@ -296,12 +346,12 @@ def read_chain(work, log):
         "cm": levels["output_cm_v"],
         "vg": levels["diode_gate_v"],
     }
-    require("test_ib_ua", 1e6 * test["ib"], 10, 60, " uA")
+    require("test_ib_ua", 1e6 * test["ib"], *mode.test_ib_ua, " uA")
     require("test_cm_v", test["cm"], 0.3, vdd, " V")
     require("test_vg_v", test["vg"], 0.2, vdd, " V")
-    point = np.flatnonzero(np.isclose(desired["frequency"], IRR_HZ, rtol=1e-9))
-    if len(point) != 1 or not np.isclose(image["frequency"][point[0]], IRR_HZ, rtol=1e-9):
-        raise BenchError(f"the chain's sweeps have no point at {IRR_HZ:g} Hz")
+    point = np.flatnonzero(np.isclose(desired["frequency"], mode.irr_hz, rtol=1e-9))
+    if len(point) != 1 or not np.isclose(image["frequency"][point[0]], mode.irr_hz, rtol=1e-9):
+        raise BenchError(f"the chain's sweeps have no point at {mode.irr_hz:g} Hz")
     gain_desired = abs(complex_columns(desired, "desired")[point[0]])
     gain_image = abs(complex_columns(image, "image")[point[0]])
     if not gain_image > 0:
@@ -309,17 +359,19 @@ def read_chain(work, log):
     rejection = 20 * math.log10(gain_desired / gain_image)
     if rejection <= 0:
         raise BenchError(f"the chain passes the image ({rejection:.2f} dB); the drive's sequence is swapped")
-    log.append(f"chain: image rejection {rejection:.3f} dB at 26 MHz, desired gain {20 * math.log10(gain_desired):.3f} "
-               f"dB; test pin levels {1e6 * test['ib']:.3f} uA, {test['cm']:.4f} V, {test['vg']:.4f} V")
+    log.append(f"chain: image rejection {rejection:.3f} dB at {mode.irr_hz / 1e6:g} MHz, desired gain "
+               f"{20 * math.log10(gain_desired):.3f} dB; test pin levels {1e6 * test['ib']:.3f} uA, {test['cm']:.4f} V, "
+               f"{test['vg']:.4f} V")
     return {"irr_db": rejection, "gain_db": 20 * math.log10(gain_desired), "test": test}
 
 
 # model
 
-def model_parameters(stages, summing, test):
+def model_parameters(stages, summing, test, mode=WIDE):
+    """The model's parameters, those of narrow mode under names of their own."""
     values = {}
     for stage in stages:
-        prefix = stage["name"].upper()
+        prefix = mode.prefix + stage["name"].upper()
         for drive, label in (("i", prefix), ("q", f"{prefix}_Q")):
             side = fit.input_fit(stage, drive)
             values.update({
@@ -333,17 +385,18 @@ def model_parameters(stages, summing, test):
             })
         values[f"{prefix}_K3"] = stage["k3"]
     values.update({
-        "SUM_GAIN": summing["gain"],
-        "SUM_K3": summing["k3"],
-        "TEST_IB_A": test["ib"],
-        "TEST_CM_V": test["cm"],
-        "TEST_VG_V": test["vg"],
+        f"{mode.prefix}SUM_GAIN": summing["gain"],
+        f"{mode.prefix}SUM_K3": summing["k3"],
+        f"{mode.prefix}TEST_IB_A": test["ib"],
+        f"{mode.prefix}TEST_CM_V": test["cm"],
+        f"{mode.prefix}TEST_VG_V": test["vg"],
     })
     return values
 
 
-def write_parameters(path, values, corner):
-    lines = [f"// pawphase_model parameters fitted at corner {corner}", "`define PAWPHASE_MODEL_PARAMS \\"]
+def write_parameters(path, values, corner, mode=WIDE):
+    lines = [f"// pawphase_model parameters fitted at corner {corner}{' in narrow mode' if mode.narrow else ''}",
+             "`define PAWPHASE_MODEL_PARAMS \\"]
     items = [f"    .{name}({value:.9e})" for name, value in values.items()]
     lines += [item + ", \\" for item in items[:-1]] + [items[-1]]
     with open(path, "w") as handle:
@@ -359,7 +412,7 @@ def compile_model(work):
     return binary
 
 
-def run_model(work, binary, name, tones, amplitude, sequence, settle, window):
+def run_model(work, binary, name, tones, amplitude, sequence, settle, window, narrow=0):
     # The testbench runs in the work folder and gets its record's name relative to it,
     # so the path it reads does not grow with the depth of the clone or the run.
     record = f"model_{name}.dat"
@@ -367,7 +420,8 @@ def run_model(work, binary, name, tones, amplitude, sequence, settle, window):
     if os.path.exists(path):
         os.remove(path)
     arguments = ["vvp", "-n", os.path.relpath(binary, work), f"+first={tones[0]:.9e}", f"+amplitude={amplitude:.9e}",
-                 f"+sequence={sequence:g}", f"+settle={settle:.9e}", f"+window={window:.9e}", f"+out={record}"]
+                 f"+sequence={sequence:g}", f"+settle={settle:.9e}", f"+window={window:.9e}", f"+out={record}",
+                 f"+narrow={narrow}"]
     if len(tones) > 1:
         arguments.append(f"+second={tones[1]:.9e}")
     result = subprocess.run(arguments, cwd=work, capture_output=True, text=True)
@@ -376,18 +430,27 @@ def run_model(work, binary, name, tones, amplitude, sequence, settle, window):
     return fit.read_record(path)
 
 
-def run_models(work, log):
+def run_models(work, log, mode=WIDE):
     binary = compile_model(work)
     runs = {
-        "desired": ((IRR_HZ,), 0.01, 1, IRR_SETTLE, IRR_WINDOW),
-        "image": ((IRR_HZ,), 0.01, -1, IRR_SETTLE, IRR_WINDOW),
-        "two_tone_high": (IIP3_TONES, IIP3_VPK, 1, IIP3_SETTLE, IIP3_WINDOW),
-        "two_tone_low": (IIP3_TONES, IIP3_VPK * LOW_LEVEL, 1, IIP3_SETTLE, IIP3_WINDOW),
+        "desired": ((mode.irr_hz,), 0.01, 1, IRR_SETTLE, IRR_WINDOW),
+        "image": ((mode.irr_hz,), 0.01, -1, IRR_SETTLE, IRR_WINDOW),
     }
+    if mode.iip3:
+        runs.update({
+            "two_tone_high": (IIP3_TONES, IIP3_VPK, 1, IIP3_SETTLE, IIP3_WINDOW),
+            "two_tone_low": (IIP3_TONES, IIP3_VPK * LOW_LEVEL, 1, IIP3_SETTLE, IIP3_WINDOW),
+        })
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run_model, work, binary, name, *settings) for name, settings in runs.items()}
+        futures = {name: pool.submit(run_model, work, binary, name, *settings, mode.narrow)
+                   for name, settings in runs.items()}
         records = {name: future.result() for name, future in futures.items()}
-    irr = fit.model_irr(records["desired"], records["image"], IRR_HZ, (IRR_SETTLE, IRR_SETTLE + IRR_WINDOW))
+    irr = fit.model_irr(records["desired"], records["image"], mode.irr_hz, (IRR_SETTLE, IRR_SETTLE + IRR_WINDOW))
+    model = {"irr_db": irr["irr_db"], "gain_db": 20 * math.log10(irr["gain_desired"])}
+    if not mode.iip3:
+        log.append(f"model: image rejection {irr['irr_db']:.3f} dB at {mode.irr_hz / 1e6:g} MHz, desired gain "
+                   f"{model['gain_db']:.3f} dB")
+        return model
 
     window = (IIP3_SETTLE, IIP3_SETTLE + IIP3_WINDOW)
     levels = {name: fit.model_intercept(records[f"two_tone_{name}"], IIP3_TONES, window) for name in ("high", "low")}
@@ -395,31 +458,34 @@ def run_models(work, log):
     require("model_tone_step_db", step_db, 2.9, 3.1, " dB")
     require("model_im3_slope_error_db", slope_error_db, 0.0, SLOPE_TOLERANCE_DB, " dB off the cubic 9 dB")
     log.append(f"model: image rejection {irr['irr_db']:.3f} dB at 26 MHz, desired gain "
-               f"{20 * math.log10(irr['gain_desired']):.3f} dB; IIP3 {levels['low']['iip3_vpk']:.4f} V from "
+               f"{model['gain_db']:.3f} dB; IIP3 {levels['low']['iip3_vpk']:.4f} V from "
                f"{1e3 * levels['low']['amplitude']:.2f} mV a tone ({levels['high']['iip3_vpk']:.4f} V from "
                f"{1e3 * levels['high']['amplitude']:.2f} mV), products {slope_error_db:.2f} dB off the cubic slope")
-    return {"irr_db": irr["irr_db"], "gain_db": 20 * math.log10(irr["gain_desired"]),
-            "iip3_vpk": levels["low"]["iip3_vpk"]}
+    return dict(model, iip3_vpk=levels["low"]["iip3_vpk"])
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--narrow", action="store_true", help="fit and compare the narrow mode, at 13 MHz")
+    mode = NARROW if parser.parse_args(arguments).narrow else WIDE
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             print(f"model: {name} is not set; signoff runs this bench", file=sys.stderr)
             return 1
     work = os.environ["SIGNOFF_DIR"]
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    log = [f"pawphase_model fit at corner {corner}"]
+    at = f"{mode.irr_hz / 1e6:g}"
+    log = [f"pawphase_model fit at corner {corner}{' in narrow mode' if mode.narrow else ''}"]
     try:
-        simulate_sweeps(work)
-        stages = fit_stages(work, log)
-        simulate_rest(work, stages)
-        fit_stage_cubics(work, stages, log)
-        summing = fit_sum(work, log)
-        chain = read_chain(work, log)
+        simulate_sweeps(work, mode)
+        stages = fit_stages(work, log, mode)
+        simulate_rest(work, stages, mode)
+        fit_stage_cubics(work, stages, log, mode)
+        summing = fit_sum(work, log, mode)
+        chain = read_chain(work, log, mode)
         write_parameters(os.path.join(work, "pawphase_model_params.svh"),
-                         model_parameters(stages, summing, chain["test"]), corner)
-        model = run_models(work, log)
+                         model_parameters(stages, summing, chain["test"], mode), corner, mode)
+        model = run_models(work, log, mode)
     except (BenchError, fit.MeasureError, OSError, ValueError, np.linalg.LinAlgError) as problem:
         log.append(f"failed: {problem}")
         with open(os.path.join(work, "model_fit.log"), "w") as handle:
@@ -428,19 +494,20 @@ def main():
         return 1
 
     error_db = abs(model["irr_db"] - chain["irr_db"])
-    log.append(f"image rejection at 26 MHz: model {model['irr_db']:.3f} dB, transistors {chain['irr_db']:.3f} dB, "
+    log.append(f"image rejection at {at} MHz: model {model['irr_db']:.3f} dB, transistors {chain['irr_db']:.3f} dB, "
                f"error {error_db:.3f} dB")
     with open(os.path.join(work, "model_fit.log"), "w") as handle:
         handle.write("\n".join(log) + "\n")
 
-    figures = {
-        "irr26_error_db": error_db,
-        "iip3_vpk": model["iip3_vpk"],
-        "model_irr26_db": model["irr_db"],
-        "chain_irr26_db": chain["irr_db"],
-        "model_gain26_db": model["gain_db"],
-        "chain_gain26_db": chain["gain_db"],
-    }
+    figures = {f"irr{at}_error_db": error_db}
+    if mode.iip3:
+        figures["iip3_vpk"] = model["iip3_vpk"]
+    figures.update({
+        f"model_irr{at}_db": model["irr_db"],
+        f"chain_irr{at}_db": chain["irr_db"],
+        f"model_gain{at}_db": model["gain_db"],
+        f"chain_gain{at}_db": chain["gain_db"],
+    })
     for stage in stages:
         name = stage["name"]
         figures.update({

@@ -37,6 +37,7 @@ module pps_testctl_tb;
         .en_ib(en_ib),
         .en_cm(en_cm),
         .en_vg(en_vg),
+        .narrow(1'b0),
         .vout(vout),
         .test_pin(test_pin)
     );
@@ -51,6 +52,7 @@ module pps_testctl_tb;
         .en_ib(expected[2]),
         .en_cm(expected[1]),
         .en_vg(expected[0]),
+        .narrow(1'b0),
         .vout(reference_vout),
         .test_pin(reference_pin)
     );

@@ -36,6 +36,10 @@ WINDOWS = [
     ("irr", "gain16_db", "specification", 3, 9),
     ("irr", "irr_min_db", "grid floor", 42, None),
     ("irr", "irr_min_db", "specification", 36, None),
+    ("irr_narrow", "gain8_db", "budget", 3.75, 8.25),
+    ("irr_narrow", "gain8_db", "specification", 3, 9),
+    ("irr_narrow", "irr_min_db", "grid floor", 42, None),
+    ("irr_narrow", "irr_min_db", "specification", 36, None),
 ]
 
 
@@ -157,6 +161,41 @@ def test_figures_line_with_the_supply_given_is_no_reason():
     assert voided is None
 
 
+def test_narrow_bench_line_is_no_reason():
+    netlists, voided = signoff_output("signoff_ran_narrow.txt", "irr_narrow", "ss_bcs_85c_1v14")
+    assert netlists == "Schematic of pps_load, pps_bias, pps_sum, pps_testmux"
+    assert voided is None
+
+
+def test_line_with_the_mode_given_is_no_reason():
+    netlists, voided = signoff_output("signoff_ran_wide_mode.txt", "stage", "ss_bcs_85c_1v14")
+    assert netlists == "Schematic of pps_bias, pps_testmux"
+    assert voided is None
+
+
+def run_folder(out, bench, point, name, text):
+    folder = os.path.join(out, f"{bench}_{point}", "spec", bench, name)
+    os.makedirs(folder)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(text)
+
+
+def test_run_in_wide_mode_is_read(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", str(tmp_path))
+    run_folder(str(tmp_path), "stage", "ss_bcs_85c_1v14", "ss_bcs_85c_1v14_narrow_0.0_vdd_1.14",
+               "flat_max_db = 0.218628\n")
+    run, problem = crossings.read_run("stage", "ss_bcs_85c_1v14")
+    assert problem is None
+    assert run[0] == {"flat_max_db": [0.218628]}
+
+
+def test_runs_of_both_modes_at_one_point_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", str(tmp_path))
+    for name in ("ss_bcs_85c_1v14_vdd_1.14", "ss_bcs_85c_1v14_narrow_1_vdd_1.14"):
+        run_folder(str(tmp_path), "stage", "ss_bcs_85c_1v14", name, "flat_max_db = 0.2\n")
+    assert crossings.read_run("stage", "ss_bcs_85c_1v14") == (None, "signoff left 2 runs for one point")
+
+
 def test_figure_missing_at_one_point_fails():
     runs = {"ss_bcs_n20c_1v14": read("bias_inside.log"), "ss_bcs_85c_1v14": read("bias_outside.log"),
             "ff_wcs_85c_1v14": None}
@@ -211,6 +250,14 @@ def test_command_gives_the_points_own_supply():
     assert line[line.index("-j") + 1] == "1"
 
 
+def test_command_holds_wide_benches_to_wide_mode():
+    stage = crossings.command("signoff", "stage", "fs_bcs_27c_1v2")
+    assert [stage[index + 1] for index, word in enumerate(stage) if word == "--at"] == ["vdd=1.2", "narrow=0"]
+    narrow = crossings.command("signoff", "irr_narrow", "fs_bcs_27c_1v2")
+    assert [narrow[index + 1] for index, word in enumerate(narrow) if word == "--at"] == ["vdd=1.2"]
+    assert crossings.MODE_IN_DECK <= {bench for bench, _, _ in crossings.BENCHES}
+
+
 def test_value_printed_by_meas_and_echo_reads_once():
     assert crossings.read_value(read("grid_stage.log"), "s1_gain_1mhz_db") == (-1.795493, None)
 
@@ -262,10 +309,11 @@ def test_spread_of_nothing_is_none():
     assert crossings.spread({}, 0.3) is None
 
 
-def grid_values(irr, stage, sums):
+def grid_values(irr, stage, sums, narrow=None):
     """values by (bench, figure) from {point: case} of each bench."""
     values = {}
     for bench, cases, names in [("irr", irr, ["gain16_db", "irr_min_db"]),
+                                ("irr_narrow", narrow or {}, ["gain8_db", "irr_min_db"]),
                                 ("stage", stage, ["s1_gain_1mhz_db"]),
                                 ("pps_sum_tb", sums, ["path_i_16m"])]:
         for name in names:
@@ -292,6 +340,37 @@ def test_gain_and_rejection_windows(order):
     assert spreads[("stage", "s1_gain_1mhz_db")][0] == pytest.approx(-1.795493)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_narrow_gain_and_rejection_windows(order):
+    points = ["p1", "p2"][::order]
+    values = grid_values({"p1": "grid_irr_high.log", "p2": "grid_irr_high.log"},
+                         {"p1": "grid_stage.log", "p2": "grid_stage.log"},
+                         {"p1": "grid_sum.log", "p2": "grid_sum.log"},
+                         {"p1": "grid_irr_narrow_low.log", "p2": "grid_irr_narrow_high.log"})
+    failures, _ = judge_grid(values, points)
+    narrow = [item for item in failures if item[1] == "irr_narrow"]
+    assert sorted(narrow) == sorted([
+        ("p1", "irr_narrow", "gain8_db = 3.72 dB, outside the budget's 3.75 to 8.25 dB"),
+        ("p2", "irr_narrow", "gain8_db = 8.3 dB, outside the budget's 3.75 to 8.25 dB"),
+        ("p1", "irr_narrow", "irr_min_db = 41.98 dB, outside the grid floor's ≥ 42 dB"),
+    ])
+
+
+def test_narrow_mode_is_judged_as_the_wide():
+    points_of = {bench: points for bench, _, points in crossings.BENCHES}
+    assert points_of["irr_narrow"] == list(crossings.POINTS)
+    wide = [(whose, low, high) for bench, name, whose, low, high in crossings.WINDOWS
+            if bench == "irr" and name == "gain16_db"]
+    narrow = [(whose, low, high) for bench, name, whose, low, high in crossings.WINDOWS
+              if bench == "irr_narrow" and name == "gain8_db"]
+    assert narrow == wide == [("budget", 3.75, 8.25), ("specification", 3, 9)]
+    wide = [limits for bench, name, *limits in crossings.WINDOWS if (bench, name) == ("irr", "irr_min_db")]
+    narrow = [limits for bench, name, *limits in crossings.WINDOWS if (bench, name) == ("irr_narrow", "irr_min_db")]
+    assert narrow == wide
+    assert ("irr_narrow", "gain8_db") in [(bench, name) for bench, name, _ in crossings.GRID_FIGURES]
+    assert ("irr_narrow", "irr_min_db") in [(bench, name) for bench, name, _ in crossings.GRID_FIGURES]
+
+
 def test_specification_window_named_with_the_budget():
     text = crossings.window_failures("gain16_db", 2.19, [("budget", 3.75, 8.25), ("specification", 3, 9)])
     assert text == "gain16_db = 2.19 dB, outside the budget's 3.75 to 8.25 dB and the specification's 3 to 9 dB"
@@ -303,7 +382,8 @@ def test_specification_window_named_with_the_budget():
 def test_spread_past_its_budget_fails():
     values = {("stage", "s1_gain_1mhz_db"): {"p1": -1.3, "p2": -1.9, "p3": -1.5},
               ("pps_sum_tb", "path_i_16m"): {"p1": 0.11, "p2": 1.26, "p3": 0.8},
-              ("irr", "gain16_db"): {}, ("irr", "irr_min_db"): {}}
+              ("irr", "gain16_db"): {}, ("irr", "irr_min_db"): {},
+              ("irr_narrow", "gain8_db"): {}, ("irr_narrow", "irr_min_db"): {}}
     failures, _ = judge_grid(values, ["p1", "p2", "p3"])
     assert ("p2", "stage", "s1_gain_1mhz_db = -1.9 dB, 0.333 dB below its grid mean of -1.567 dB "
                            "(budget ±0.3 dB)") in failures
@@ -332,7 +412,9 @@ def test_missing_differing_and_unrun_figures_fail():
 def test_figure_read_nowhere_fails_its_spread():
     values = {("stage", "s1_gain_1mhz_db"): {"p1": "void", "p2": "no run"},
               ("pps_sum_tb", "path_i_16m"): {"p1": 0.5, "p2": 0.6},
-              ("irr", "gain16_db"): {"p1": 6.0, "p2": 6.1}, ("irr", "irr_min_db"): {"p1": 43.0, "p2": 42.5}}
+              ("irr", "gain16_db"): {"p1": 6.0, "p2": 6.1}, ("irr", "irr_min_db"): {"p1": 43.0, "p2": 42.5},
+              ("irr_narrow", "gain8_db"): {"p1": 5.8, "p2": 5.9},
+              ("irr_narrow", "irr_min_db"): {"p1": 44.0, "p2": 43.5}}
     failures, spreads = judge_grid(values, ["p1", "p2"])
     assert failures == [(None, "stage", "s1_gain_1mhz_db read at no point, so its spread is not judged")]
     assert spreads[("stage", "s1_gain_1mhz_db")] is None
@@ -363,6 +445,7 @@ def test_record_lists_every_failure():
     runs = {(bench, point): None for bench, points in points_of.items() for point in points}
     voided = {key: None for key in runs}
     runs[("irr", "ss_bcs_85c_1v14")] = read("grid_irr_low.log")
+    runs[("irr_narrow", "ss_bcs_85c_1v14")] = read("grid_irr_narrow_low.log")
     runs[("pps_bias_tb", "ss_bcs_85c_1v14")] = read("bias_outside.log")
     runs[("stage", "tt_typ_27c_1v2")] = read("stage_voided.log")
     failures = [(point, bench, text) for (bench, point), run in runs.items() for text in judge(bench, run)]
@@ -380,11 +463,15 @@ def test_record_lists_every_failure():
     assert "- ss_bcs_85c_1v14, pps_bias_tb: settle_us = 10.01, limit ≤ 10" in lines
     assert "- ss_bcs_85c_1v14, irr: gain16_db = 3.74 dB, outside the budget's 3.75 to 8.25 dB" in lines
     assert "- ss_bcs_85c_1v14, irr: irr_min_db = 41.95 dB, outside the grid floor's ≥ 42 dB" in lines
+    assert "- ss_bcs_85c_1v14, irr_narrow: gain8_db = 3.72 dB, outside the budget's 3.75 to 8.25 dB" in lines
+    assert "- tt_typ_27c_1v2, irr_narrow: did not run, no run.log was left" in lines
     assert ("- tt_typ_27c_1v2, stage: run voided by an ngspice error: "
             "Error: no such device or model name n.xs3.xmt_i.nsg13_lv_nmos") in lines
     assert "- the grid, stage: s1_gain_1mhz_db read at no point, so its spread is not judged" in lines
-    assert "ss_bcs_85c_1v14 3.74 41.95 no run" in [" ".join(line.split()[:5]) for line in lines]
-    assert "tt_typ_27c_1v2 no run no run void" in [" ".join(line.split()[:6]) for line in lines]
+    header = next(line for line in lines if line.startswith("Point ") and "IRR N" in line)
+    assert header.split()[:7] == ["Point", "Gain", "IRR", "Gain", "N", "IRR", "N"]
+    assert "ss_bcs_85c_1v14 3.74 41.95 3.72 41.98 no run" in [" ".join(line.split()[:7]) for line in lines]
+    assert "tt_typ_27c_1v2 no run no run no run no run void" in [" ".join(line.split()[:10]) for line in lines]
     assert text.count("\n- ") == len(failures)
 
 

@@ -228,12 +228,31 @@ def test_resample_refuses_bad_records():
         fit.resample(time, [garbled], (0.5e-6, 2.5e-6), 1000)
 
 
-def test_tone_step_fills_the_window():
-    for name, _, tones, _, _ in model_bench.STAGES:
+@pytest.mark.parametrize("mode", [model_bench.WIDE, model_bench.NARROW])
+def test_tone_step_fills_the_window(mode):
+    for name, _, tones, _, _ in mode.stages:
         step = model_bench.tone_step(tones)
         count = model_bench.TONE_WINDOW_S / step
         assert count == pytest.approx(round(count), abs=1e-9)
         assert 1 / (max(tones) * step) >= model_bench.STEPS_PER_PERIOD
+
+
+@pytest.mark.parametrize("mode", [model_bench.WIDE, model_bench.NARROW])
+def test_tones_straddle_the_poles_on_the_grid(mode):
+    # whole periods of every tone and product in the 2 us window
+    for name, pole, tones, _, _ in mode.stages:
+        assert tones[0] < pole < tones[1]
+        for frequency in (*tones, 2 * tones[0] - tones[1], 2 * tones[1] - tones[0]):
+            assert frequency * model_bench.TONE_WINDOW_S == pytest.approx(round(frequency * model_bench.TONE_WINDOW_S))
+    assert mode.irr_hz * model_bench.IRR_WINDOW == pytest.approx(round(mode.irr_hz * model_bench.IRR_WINDOW))
+
+
+def test_narrow_stages_sit_at_half_the_wide_poles():
+    for wide, narrow in zip(model_bench.STAGES, model_bench.NARROW_STAGES):
+        assert narrow[0] == wide[0] and narrow[3:] == wide[3:]
+        assert narrow[1] == pytest.approx(wide[1] / 2)
+    assert model_bench.NARROW.irr_hz == pytest.approx(model_bench.WIDE.irr_hz / 2)
+    assert model_bench.NARROW.stage_settle_s >= 2 * model_bench.WIDE.stage_settle_s
 
 
 def test_stage_decks_carry_their_cells_and_coupling(tmp_path, monkeypatch):
@@ -253,6 +272,27 @@ def test_stage_decks_carry_their_cells_and_coupling(tmp_path, monkeypatch):
         step = model_bench.tone_step(stage[2])
         stop = model_bench.STAGE_SETTLE_S + model_bench.TONE_WINDOW_S + 2 * step
         assert f"tran {step:.6e} {stop:.6e} 0 {step:.6e}" in text
+        assert ".param narrow=0\n" in text and "ac dec 50 1e6 100e6" in text
+
+
+def test_narrow_decks_set_the_mode_pin(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    mode = model_bench.NARROW
+    stage = mode.stages[1]
+    (ac_deck, _), = model_bench.stage_decks(str(tmp_path), stage, mode=mode)
+    text = open(ac_deck).read()
+    assert ".param narrow=1\n" in text and text.count("ac dec 50 0.5e6 100e6") == 2
+    assert "vcm pc narrow pps_bias" in text and "vcm_load pc_load narrow pps_bias" in text
+    for deck, _ in model_bench.stage_decks(str(tmp_path), stage, 215.5e3, mode):
+        text = open(deck).read()
+        assert ".param first=4e+06 second=4.5e+06 coupling=2.155000e+05" in text
+        step = model_bench.tone_step(stage[2])
+        stop = mode.stage_settle_s + model_bench.TONE_WINDOW_S + 2 * step
+        assert f"tran {step:.6e} {stop:.6e} 0 {step:.6e}" in text
+    chain = model_bench.write_deck(str(tmp_path), "chain.sp", "chain.sp", model_bench.common_replacements(mode))
+    text = open(chain).read()
+    assert ".param narrow=1\n" in text and text.count("ac lin 3 12e6 14e6") == 2
 
 
 def test_cubic_slope():
@@ -409,6 +449,45 @@ def test_model_test_pin(tmp_path):
     result = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True)
     assert result.returncode == 0
     readings = dict(line.split() for line in result.stdout.splitlines() if len(line.split()) == 2)
-    expected = {"000": 0.0, "100": 31e-6, "010": 0.95, "001": 0.62, "110": -1.0, "101": -1.0, "011": -1.0,
-                "111": -1.0}
+    expected = {"0000": 0.0, "0100": 31e-6, "0010": 0.95, "0001": 0.62, "1000": 0.0, "1100": 12e-6, "1010": 0.97,
+                "1001": 0.58}
+    expected.update({f"{mode}{code}": -1.0 for mode in "01" for code in ("110", "101", "011", "111")})
     assert {code: float(value) for code, value in readings.items()} == pytest.approx(expected, abs=1e-12)
+
+
+def model_stages(poles, pole_scale=1.0, a=0.86):
+    stages = []
+    for name, pole in zip(("s1", "s2", "s3", "s4"), poles):
+        stages.append(dict(name=name, a=a, pole_hz=pole_scale * pole, floor=0.034, coupling_hz=0.22e6,
+                           load_zero_hz=1.09 * pole_scale * pole, load_pole_hz=pole_scale * pole, parasitic_hz=300e6,
+                           k3=0.0))
+    return stages
+
+
+def test_model_takes_each_mode_from_its_own_parameters(tmp_path):
+    # the narrow set's poles at half, its gain and sum apart from the wide set's
+    poles = (5.14e6, 8.8e6, 16.4e6, 30.9e6)
+    wide = model_stages(poles)
+    narrow = model_stages(poles, 0.5, a=0.8)
+    test = {"ib": 30e-6, "cm": 1.0, "vg": 0.66}
+    values = model_bench.model_parameters(wide, {"gain": 1.1, "k3": 0.0}, test)
+    values.update(model_bench.model_parameters(narrow, {"gain": 1.3, "k3": 0.0}, dict(test, ib=11e-6),
+                                               model_bench.NARROW))
+    assert values["NARROW_S1_POLE_HZ"] == pytest.approx(2.57e6) and values["NARROW_TEST_IB_A"] == 11e-6
+    icarus()
+    model_bench.write_parameters(str(tmp_path / "pawphase_model_params.svh"), values, "test")
+    binary = model_bench.compile_model(str(tmp_path))
+    window = (model_bench.IRR_SETTLE, model_bench.IRR_SETTLE + model_bench.IRR_WINDOW)
+    expected = []
+    for mode, stages, gain in ((0, wide, 1.1), (1, narrow, 1.3)):
+        records = {sequence: model_bench.run_model(str(tmp_path), binary, f"mode_{mode}_{sequence}", (13e6,), 0.01,
+                                                   sequence, model_bench.IRR_SETTLE, model_bench.IRR_WINDOW, mode)
+                   for sequence in (1, -1)}
+        result = fit.model_irr(records[1], records[-1], 13e6, window)
+        desired = fit.chain_response(13e6, stages, gain, 1)
+        image = fit.chain_response(13e6, stages, gain, -1)
+        expected.append(20 * math.log10(abs(desired) / abs(image)))
+        assert result["irr_db"] == pytest.approx(expected[-1], abs=0.1)
+        assert 20 * math.log10(result["gain_desired"]) == pytest.approx(20 * math.log10(abs(desired)), abs=0.1)
+    # 48.6 dB wide against 44.5 dB narrow
+    assert abs(expected[0] - expected[1]) > 2

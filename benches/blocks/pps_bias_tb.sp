@@ -4,7 +4,12 @@ pps_bias testbench: start-up from a 2 us supply ramp, leg currents, cascode chec
 
 * supply ramp
 vsup vdd 0 pwl(0 0 2u {vdd})
-xbias vdd 0 iref1 iref2 iref3 iref4 iref5 iref_test iref_load vcm pc pps_bias
+* mode pin, as the core's
+.param narrow=0
+Enarrow narrow_reg 0 vdd 0 {narrow}
+Rnarrow narrow_reg narrow 1k
+
+xbias vdd 0 iref1 iref2 iref3 iref4 iref5 iref_test iref_load vcm pc narrow pps_bias
 
 * one tail-unit diode per leg, each behind its own ammeter
 vm1 iref1 t1 0
@@ -70,7 +75,7 @@ XCL22 g22 0 cap_cmim w=44.7u l=44.7u
 
 * cascode check: a second copy on a steady supply, leg 1 into a swept pin source
 vsup2 vdd2 0 {vdd}
-xcheck vdd2 0 pin c2 c3 c4 c5 c6 c7 vcm2 pc2 pps_bias
+xcheck vdd2 0 pin c2 c3 c4 c5 c6 c7 vcm2 pc2 narrow pps_bias
 vpin pin 0 0.3
 XC2 c2 c2 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XC3 c3 c3 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u

@@ -8,7 +8,12 @@ vload_supply vdd vdd_load 0
 
 * bias, with the legs of the other blocks run into tail-unit diodes
 vbias_supply vdd vdd_bias 0
-xbias vdd_bias 0 iref1 iref2 iref3 iref4 iref_sum iref_test iref_load vcm pc pps_bias
+* mode pin, as the core's
+.param narrow=0
+Enarrow narrow_reg 0 vdd_bias 0 {narrow}
+Rnarrow narrow_reg narrow 1k
+
+xbias vdd_bias 0 iref1 iref2 iref3 iref4 iref_sum iref_test iref_load vcm pc narrow pps_bias
 xdummy1 iref1 iref1 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 xdummy2 iref2 iref2 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 xdummy3 iref3 iref3 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
@@ -25,7 +30,7 @@ rsin_i src_in_i in_i 1k
 rsip_q src_ip_q ip_q 1k
 rsin_q src_in_q in_q 1k
 
-xsum ip_i in_i ip_q in_q outp outn iref_sum vcm vdd_sum 0 pps_sum
+xsum ip_i in_i ip_q in_q outp outn iref_sum vcm vdd_sum 0 narrow pps_sum
 * ammeters at the load's inputs give its input capacitance
 vload_inp outp load_inp 0
 vload_inn outn load_inn 0

@@ -7,7 +7,12 @@ vsup vdd 0 {vdd}
 vsupm vddm 0 {vdd}
 
 * bias, one leg into the mux through an ammeter
-xbias vdd 0 iref1 iref2 iref3 iref4 iref5 iref_bias iref_load vcm pc pps_bias
+* mode pin, as the core's
+.param narrow=0
+Enarrow narrow_reg 0 vdd 0 {narrow}
+Rnarrow narrow_reg narrow 1k
+
+xbias vdd 0 iref1 iref2 iref3 iref4 iref5 iref_bias iref_load vcm pc narrow pps_bias
 vmi iref_bias iref_test 0
 XD2 iref2 iref2 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XD3 iref3 iref3 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u

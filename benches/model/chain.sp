@@ -1,4 +1,4 @@
-* model chain check: the whole circuit's image rejection at 26 MHz, AC, both sequences, as the irr bench
+* model chain check: the circuit's image rejection at 26 MHz (13 MHz narrow), AC, both sequences, as the irr bench
 * The row compares small-signal rejection, so an operating point and two short AC sweeps are all it needs.
 .include @HEADER@
 .include @NETLIST@
@@ -9,7 +9,12 @@ Vdd vdd 0 dc {vdd}
 Vrx vdd_rx 0 dc {vdd}
 
 xdrv ip_i in_i ip_q in_q tb_drive aci=1 acd=1 acm=0
-xcore ip_i in_i ip_q in_q outp outn test en_ib en_cm en_vg iref_load vcm vdd 0 pawphase_core
+* mode pin: a register bit of the same supply domain, through the register's 1 kOhm
+.param narrow=@NARROW@
+Enarrow narrow_reg 0 vdd 0 {narrow}
+Rnarrow narrow_reg narrow 1k
+
+xcore ip_i in_i ip_q in_q outp outn test en_ib en_cm en_vg narrow iref_load vcm vdd 0 pawphase_core
 xload outp outn iref_load vcm vdd_rx 0 pps_load
 
 * enables held low through the controller's output resistance, tester pin open into 1 MOhm
@@ -41,7 +46,7 @@ wrdata chain_op.dat output_cm_v diode_gate_v tail_unit_a
 save ip_i in_i ip_q in_q outp outn
 
 * desired sequence
-ac lin 3 25e6 27e6
+ac lin 3 @CHAIN_START@ @CHAIN_STOP@
 let desired_re = real((v(outp) - v(outn))/(v(ip_i) - v(in_i)))
 let desired_im = imag((v(outp) - v(outn))/(v(ip_i) - v(in_i)))
 let desired_q_re = real((v(ip_q) - v(in_q))/(v(ip_i) - v(in_i)))
@@ -53,7 +58,7 @@ alter @v.xdrv.vpqd[acmag] = 0
 alter @v.xdrv.vnqd[acmag] = 0
 alter @v.xdrv.vpqm[acmag] = 0.5
 alter @v.xdrv.vnqm[acmag] = 0.5
-ac lin 3 25e6 27e6
+ac lin 3 @CHAIN_START@ @CHAIN_STOP@
 let image_re = real((v(outp) - v(outn))/(v(ip_i) - v(in_i)))
 let image_im = imag((v(outp) - v(outn))/(v(ip_i) - v(in_i)))
 let image_q_re = real((v(ip_q) - v(in_q))/(v(ip_i) - v(in_i)))

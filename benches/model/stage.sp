@@ -3,7 +3,9 @@
 * tone and not of the 30 MHz stage's. The tones start in the phase that the stage's fitted
 * coupling corner gives them in steady state, so the start leaves almost no exponential at the
 * gates. After half a microsecond k3 is then within 0.5 % of its settled value (5 MHz stage at
-* fast_hot, the slowest to settle) and within 0.1 % for the 16 and 30 MHz stages.
+* fast_hot, the slowest to settle) and within 0.1 % for the 16 and 30 MHz stages. In narrow
+* mode the 2.5 MHz stage's lower product falls at 1 MHz, where it reads more of what the start
+* leaves, so the narrow decks settle for 2 us.
 .include @HEADER@
 .include @NETLIST@
 
@@ -11,8 +13,13 @@ Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 
 * bias: xbias feeds the stage, xbias_load its load, the other legs run into tail-unit diodes
-xbias vdd 0 iref u2 u3 u4 u5 u6 u7 vcm pc pps_bias
-xbias_load vdd 0 iref_load w2 w3 w4 w5 w6 w7 vcm_load pc_load pps_bias
+* mode pin, as the core's
+.param narrow=@NARROW@
+Enarrow narrow_reg 0 vdd 0 {narrow}
+Rnarrow narrow_reg narrow 1k
+
+xbias vdd 0 iref u2 u3 u4 u5 u6 u7 vcm pc narrow pps_bias
+xbias_load vdd 0 iref_load w2 w3 w4 w5 w6 w7 vcm_load pc_load narrow pps_bias
 XMU2 u2 u2 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XMU3 u3 u3 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XMU4 u4 u4 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
@@ -33,7 +40,7 @@ Vac_pq ac_pq 0 dc 0 ac 0
 Vac_nq ac_nq 0 dc 0 ac 0 180
 Vlevel level 0 dc @LEVEL@
 
-* two tones 0.5 MHz either side of the pole, 40 mV peak differential each at level 1
+* two tones either side of the pole, 40 mV peak differential each at level 1
 * Every tone and product is a multiple of 0.5 MHz, so 2 us hold whole periods. The AC
 * deck sets level 0, so that its operating point has no tone in it.
 .param first=@FIRST@ second=@SECOND@ coupling=@COUPLING@
@@ -57,7 +64,7 @@ save ip_i in_i ip_q in_q op_i on_i op_q on_q
 
 * I driven, then Q driven
 if @RUN_AC@
-ac dec 50 1e6 100e6
+ac dec 50 @SWEEP_START@ 100e6
 let ii_re = real((v(op_i) - v(on_i))/(v(ip_i) - v(in_i)))
 let ii_im = imag((v(op_i) - v(on_i))/(v(ip_i) - v(in_i)))
 let iq_re = real((v(op_q) - v(on_q))/(v(ip_i) - v(in_i)))
@@ -67,7 +74,7 @@ alter @vac_pi[acmag] = 0
 alter @vac_ni[acmag] = 0
 alter @vac_pq[acmag] = 0.5
 alter @vac_nq[acmag] = 0.5
-ac dec 50 1e6 100e6
+ac dec 50 @SWEEP_START@ 100e6
 let qq_re = real((v(op_q) - v(on_q))/(v(ip_q) - v(in_q)))
 let qq_im = imag((v(op_q) - v(on_q))/(v(ip_q) - v(in_q)))
 let qi_re = real((v(op_i) - v(on_i))/(v(ip_q) - v(in_q)))

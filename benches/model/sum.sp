@@ -1,7 +1,8 @@
 * model sum fit: pps_sum through 1 kOhm, loaded by pps_load, AC on each path, two tones on I at two levels
 * The tones start in the steady-state phase of the input coupling's typical corner. That corner
 * moves by up to a factor of 1.5 over the corners, and 1 us then settles what the start leaves
-* to under 1 % of a product. Steps are 32 a period of the upper tone.
+* to under 1 % of a product. The narrow tones sit at half the frequency and read more of it, so
+* that deck settles for 2 us. Steps are 32 a period of the upper tone.
 .include @HEADER@
 .include @NETLIST@
 
@@ -9,7 +10,12 @@ Vdd vdd 0 {vdd}
 Vdd_load vdd_load 0 {vdd}
 
 * bias, with the legs of the other blocks run into tail-unit diodes
-xbias vdd 0 iref1 iref2 iref3 iref4 iref_sum iref_test iref_load vcm pc pps_bias
+* mode pin, as the core's
+.param narrow=@NARROW@
+Enarrow narrow_reg 0 vdd 0 {narrow}
+Rnarrow narrow_reg narrow 1k
+
+xbias vdd 0 iref1 iref2 iref3 iref4 iref_sum iref_test iref_load vcm pc narrow pps_bias
 XMU1 iref1 iref1 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XMU2 iref2 iref2 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
 XMU3 iref3 iref3 0 0 sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
@@ -25,7 +31,7 @@ Vlevel level 0 dc 0
 
 * two tones on I, 40 mV peak differential each at level 1, products on a 0.5 MHz grid
 * input coupling of pps_sum, 3.04 pF into 160 kOhm
-.param first=15.5e6 second=16.5e6 coupling=327e3
+.param first=@FIRST@ second=@SECOND@ coupling=327e3
 Bpi tpi ac_pi V = 0.6 + 0.02*v(level)*(sin(2*pi*first*time - atan(coupling/first)) + sin(2*pi*second*time - atan(coupling/second)))
 Bni tni ac_ni V = 0.6 - 0.02*v(level)*(sin(2*pi*first*time - atan(coupling/first)) + sin(2*pi*second*time - atan(coupling/second)))
 Vq_p tpq ac_pq dc 0.6
@@ -35,7 +41,7 @@ Rni tni in_i 1k
 Rpq tpq ip_q 1k
 Rnq tnq in_q 1k
 
-xsum ip_i in_i ip_q in_q outp outn iref_sum vcm vdd 0 pps_sum
+xsum ip_i in_i ip_q in_q outp outn iref_sum vcm vdd 0 narrow pps_sum
 xload outp outn iref_load vcm vdd_load 0 pps_load
 
 * output common-mode sense switches of the test mux, off-state estimate
@@ -49,7 +55,7 @@ set wr_vecnames
 save ip_i in_i ip_q in_q outp outn
 
 * I path, then Q path
-ac dec 50 1e6 100e6
+ac dec 50 @SWEEP_START@ 100e6
 let i_re = real((v(outp) - v(outn))/(v(ip_i) - v(in_i)))
 let i_im = imag((v(outp) - v(outn))/(v(ip_i) - v(in_i)))
 wrdata sum_ac_i.dat i_re i_im
@@ -57,7 +63,7 @@ alter @vac_pi[acmag] = 0
 alter @vac_ni[acmag] = 0
 alter @vac_pq[acmag] = 0.5
 alter @vac_nq[acmag] = 0.5
-ac dec 50 1e6 100e6
+ac dec 50 @SWEEP_START@ 100e6
 let q_re = real((v(outp) - v(outn))/(v(ip_q) - v(in_q)))
 let q_im = imag((v(outp) - v(outn))/(v(ip_q) - v(in_q)))
 wrdata sum_ac_q.dat q_re q_im

@@ -12,6 +12,7 @@ module tb_model;
     real vin_q = 0.0;
     real vout;
     real test_pin;
+    logic narrow = 1'b0;
 
     pawphase_model #(.STEP_S(STEP_NS * 1.0e-9), `PAWPHASE_MODEL_PARAMS) dut (
         .clk(clk),
@@ -20,12 +21,13 @@ module tb_model;
         .en_ib(1'b0),
         .en_cm(1'b0),
         .en_vg(1'b0),
+        .narrow(narrow),
         .vout(vout),
         .test_pin(test_pin)
     );
 
     real first_hz, second_hz, amplitude, sequence_sign, settle_s, window_s, time_s;
-    integer samples, settle_samples, index, record_file;
+    integer samples, settle_samples, index, record_file, mode;
     // A string has no fixed width, so a long path keeps its front.
     string path;
 
@@ -39,6 +41,9 @@ module tb_model;
         // a second tone only when asked for
         if (!$value$plusargs("second=%f", second_hz))
             second_hz = 0.0;
+        // wide mode unless asked for narrow
+        if ($value$plusargs("narrow=%d", mode))
+            narrow = mode[0];
 
         settle_samples = $rtoi(settle_s / (STEP_NS * 1.0e-9) + 0.5);
         samples = settle_samples + $rtoi(window_s / (STEP_NS * 1.0e-9) + 0.5);
