@@ -148,14 +148,14 @@ Supply ripple is kept common-mode. Every signal node hangs from vdd through a PM
 
 | Cell | File | Function |
 |---|---|---|
-| pps_bias | cells/pps_bias.sp | constant-gm core with its rppd resistor, start-up, cascoded PMOS mirror tree with one leg per block, vcm |
+| pps_bias | cells/pps_bias.sp | constant-gm core with its rppd resistor, start-up, cascoded PMOS mirror tree with one leg per block, vcm; `narrow` switches the gm-setting resistor, the vcm drop and the two cascode drops |
 | pps_stage_5m, pps_stage_8m5, pps_stage_16m, pps_stage_30m | cells/pps_stage_*.sp, layout/pps_stages.py | the four polyphase stages, fixed cells that differ only in C_H and its rail, all drawn |
-| pps_sum | cells/pps_sum.sp | I/Q sum with rppd loads |
+| pps_sum | cells/pps_sum.sp | I/Q sum with rppd loads, switched with `narrow` to keep its gain |
 | pps_testmux | cells/pps_testmux.sp | tail replica returned to the pin through a cascoded PMOS mirror, output common mode and diode-gate tap onto the test pin |
 | pps_load | cells/pps_load.sp | replica of the receiver's input pair, a bench load fed from its own supply |
 | pawphase_core | cells/pawphase_core.sp | top level, included by the benches |
 | pps_testctl | rtl/pps_testctl.sv, flow/ | test-mode controller, 19-bit serial frame, drives en_ib, en_cm and en_vg |
-| pawphase_model | rtl/pawphase_model.sv | real-number model of the chain, each stage's I and Q inputs fitted per corner by scripts/model_bench.py |
+| pawphase_model | rtl/pawphase_model.sv | real-number model of the chain in both modes, each stage's I and Q inputs fitted per corner and mode by scripts/model_bench.py |
 
 pawphase_core's ports are listed below. iref_load and vcm bias the receiver's input pair, which is AC-coupled to vcm like a stage.
 
@@ -165,7 +165,8 @@ pawphase_core's ports are listed below. iref_load and vcm bias the receiver's in
 | outp, outn | I+Q sum to the receiver |
 | test | test pin |
 | en_ib, en_cm, en_vg | test-mux selects from the test controller, active high, at most one at a time |
-| iref_load | one unit current (30 µA at tt) for the receiver's input pair |
+| narrow | mode: 0 is wide (poles 5 to 30 MHz, band 6 to 26 MHz) and the default, 1 is narrow (poles at half, band 3 to 13 MHz); a static register bit of the SoC in the same 1.2 V domain |
+| iref_load | one unit current for the receiver's input pair, which follows the mode (30.5 µA wide and 11.4 µA narrow at tt) |
 | vcm | common-mode level for the receiver's coupling networks |
 | vdd, vss | 1.14 to 1.26 V supply |
 
