@@ -39,8 +39,8 @@ XM2B z2 ny ns vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=1
 XM2C z2 ny ns vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XM2D z2 ny ns vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * gm-setting resistor: I_u = 30 uA at tt
-* XRSN doubles R in narrow mode. gm1 then falls to 0.54 of wide, but G = gm1 + gmb + gds
-* falls with it to 0.507, so every pole halves (stage bench, tt) and the C_H stay as drawn.
+* XRSN doubles R in narrow mode. gm1 then falls to 0.54 of wide and G = gm1 + gmb + gds to
+* 0.52, so every pole about halves (stage bench, tt) and the C_H stay as drawn.
 XRS ns nr vss rppd w=2u l=19.95u
 XRSN nr vss vss rppd w=2u l=20u
 * 40 um for about 15 Ohm, 0.6% of R, at the core's source

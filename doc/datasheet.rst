@@ -5,7 +5,9 @@ pawphase is a four-stage active polyphase filter for a low-IF GNSS receiver on
 IHP SG13G2. It takes the quadrature IF from the mixer (I and Q, each
 differential), passes the desired sequence, rejects the image sequence from 6 to
 26 MHz by at least 36 dB, and sums I and Q into one differential output for the
-receiver's first transconductor. It shares a 1.2 V rail with logic, so its
+receiver's first transconductor. Its narrow mode halves every pole for a receiver
+that tracks one constellation at an IF near 4 MHz, and rejects the image from 3 to
+13 MHz at 0.745 mA instead of 1.98 mA. It shares a 1.2 V rail with logic, so its
 circuits are built to keep supply ripple common-mode. A serial test-mode
 controller puts a bias-current replica, the output common mode or a diode-load
 gate voltage on one test pin, so that a tester can read the bias without an RF
@@ -13,7 +15,7 @@ source.
 
 Every figure below names its run and says whether it comes from the model, the
 schematic or an extracted layout. Unless a row says otherwise, figures come from
-one whole run of ``.ci/run`` on a clean clone of commit 0a9bdbb (``signoff run`` on signoff/pawphase.toml with its faults and on the four stages' configurations), recorded in doc/ci_record.md. The commits after it change only the documents, the plot titles and the
+one whole run of ``.ci/run`` on a clean clone of commit 360bb4c (``signoff run`` on signoff/pawphase.toml with its faults and on the four stages' configurations), recorded in doc/ci_record.md. The commits after it change only the documents, the plots (drawn from that run's folders) and the
 pending list. In that run the whole circuit is simulated in ngspice with all four stages
 extracted from their drawn layouts (capacitance only) and the bias, the sum, the
 test mux and the load from their schematics, with junction areas and estimated
@@ -41,8 +43,10 @@ Each stage is a pair of first-order sections. The high-pass transconductor is a
 source follower driving C_H, and the low-pass transconductor is a cross-coupled
 common-source pair, with diode-connected PMOS loads. Each stage's inputs are
 AC-coupled through matched cap_cmim capacitors into rhigh resistors returned to
-vcm. The poles sit at 5, 8.5, 16 and 30 MHz at typical. All four stages are
-drawn with common-centroid signal devices and capacitor arrays.
+vcm. The poles sit at 5, 8.5, 16 and 30 MHz at typical in wide mode and at about
+half in narrow mode, where the bias doubles its gm-setting resistor so that every
+gm1 halves. All four stages are drawn with common-centroid signal devices and
+capacitor arrays.
 
 Pins
 ----
@@ -60,9 +64,14 @@ Pins
    * - outp, outn
      - out
      - I+Q sum, to the receiver's input pair
+   * - narrow
+     - in
+     - mode, static: 0 (the default) is wide, 1 is narrow; a register bit of
+       the SoC in the same 1.2 V domain
    * - iref_load
      - out
-     - one unit current (30 µA at tt) for the receiver's input pair
+     - one unit current for the receiver's input pair, which follows the mode
+       (30.5 µA wide and 11.4 µA narrow at tt, pps_bias_tb with ``signoff sim`` at e1ab2c9)
    * - vcm
      - out
      - common-mode level for the receiver's coupling networks
@@ -116,6 +125,28 @@ The corners are tt (1.2 V, 27 °C), slow_cold (ss devices, wcs passives, 1.14 V,
 -20 °C) and fast_hot (ff devices, bcs passives, 1.26 V, 85 °C). Mismatch rows
 take 30 fixed-seed samples at tt.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - narrow
+     - Poles at tt
+     - Band, image rejection ≥ 36 dB
+     - Supply current at tt
+   * - wide
+     - 0
+     - 4.92, 8.36, 15.76, 29.54 MHz
+     - 6 to 26 MHz
+     - 1.98 mA
+   * - narrow
+     - 1
+     - 2.55, 4.33, 8.17, 15.31 MHz
+     - 3 to 13 MHz
+     - 0.745 mA
+
+The poles are the stage bench's at tt and 1.2 V, and the supply current the idd
+bench's, in the CI run.
+
 Electrical characteristics
 --------------------------
 
@@ -146,57 +177,57 @@ those of signoff/pawphase.toml.
      - extracted
    * - Image rejection, whole circuit from power-up (func)
      - transient, tones at 6, 11, 17, 26 MHz
-     - 42.8
+     - 42.7
      - 44.7
      - 44.7
      - dB
      - extracted
    * - Image rejection at 16 MHz over mismatch (irr)
      - 30 samples, tt
-     - 39.4
-     - 48.9 (median)
-     - 72.9
+     - 41.7
+     - 50.5 (median)
+     - 59.3
      - dB
      - extracted
    * - Desired-signal gain at 16 MHz (irr)
      - differential out over differential I in
-     - 5.15
-     - 6.46
-     - 6.55
+     - 5.17
+     - 6.50
+     - 6.61
      - dB
      - extracted
    * - Supply ripple rejection at 1 MHz (ripple)
      - AC ratio, 30 samples, tt
-     - 45.1
+     - 41.9
      - 51.1 (median)
-     - 68.3
+     - 65.0
      - dB
      - extracted
    * - Supply ripple rejection at 20 MHz (ripple)
      - AC ratio, 30 samples, tt
-     - 35.5
-     - 45.7 (median)
-     - 66.5
+     - 35.1
+     - 43.0 (median)
+     - 54.1
      - dB
      - extracted
    * - 50 mV transient against the AC ratio, 1 MHz (ripple_tran)
      - samples 1 and 2, tt
-     - 0.30
+     - 0.28
      - 
-     - 0.85
+     - 0.50
      - dB
      - extracted
    * - 50 mV transient against the AC ratio, 20 MHz (ripple_tran)
      - samples 1 and 2, tt
-     - 0.13
+     - 0.087
      - 
-     - 0.15
+     - 0.25
      - dB
      - extracted
    * - Start-up, every tail within 1% (startup)
      - after a 2 µs ramp
-     - 1.09
-     - 2.92
+     - 0.93
+     - 2.91
      - 5.32
      - µs
      - extracted
@@ -210,22 +241,22 @@ those of signoff/pawphase.toml.
    * - Supply current (idd)
      - normal operation, tt only
      - 
-     - 1.97
+     - 1.98
      - 
      - mA
      - extracted
    * - Test-pin current error (testpin)
      - pin at 0.3 V, against a tail
      - 0.013
-     - 0.050
+     - 0.049
      - 0.079
      - %
      - extracted
    * - Output common mode on the pin (testpin)
      - into 1 MΩ
-     - 0.082
+     - 0.083
      - 0.091
-     - 0.103
+     - 0.104
      - %
      - extracted
    * - Diode gate on the pin (testpin)
@@ -244,9 +275,9 @@ those of signoff/pawphase.toml.
      - extracted
    * - Tail V_DS over V_DSsat (stage)
      - at 1.14, 1.2 and 1.26 V
-     - 64.1
+     - 64.5
      - 
-     - 99
+     - 98.9
      - mV
      - extracted
    * - Pair, follower and replica V_DS over V_DSsat (stage)
@@ -265,15 +296,16 @@ those of signoff/pawphase.toml.
      - model
    * - Model against transistors, image rejection at 26 MHz (model)
      - same corner
-     - 0.2
+     - 0.20
      - 0.28
      - 0.28
      - dB
      - model and extracted
 
 The tail and device margins take every corner at each of the three supplies,
-and the typical entry is tt at 1.2 V. The gain of 5.15 dB is at fast_hot and
-6.55 dB at slow_cold. The start-up row watches every stage's tails through
+and the typical entry is tt at 1.2 V. The gain of 5.17 dB is at fast_hot and
+6.61 dB at slow_cold. The mismatch figures are a new draw of the 30 samples since
+the mode's 14 devices were added (the design notes give the before and after). The start-up row watches every stage's tails through
 bench-level copies of a tail unit driven from the stage's gate line and each tail's
 drain net, the sum's and the load's tails by name, and the bias legs, because
 extracted devices are renumbered.
@@ -281,11 +313,174 @@ extracted devices are renumbered.
 Input IIP3 is a stretch figure of 0.25 V. It is met at tt (0.289 V) and
 fast_hot (0.410 V), and misses at slow_cold (0.230 V).
 
+Narrow mode
+-----------
+
+With narrow set, the same table reads as follows. Every row is the project's own,
+with the wide mode's limits where the mode has one (36 dB of image rejection, 3
+to 9 dB of gain, 30 dB over mismatch, 40 and 30 dB of ripple rejection, 10 µs,
+3%, 40 and 60 mV, 2 dB), 1.0 mA of supply current, and a smallest tail of
+3.75 µA, the wide row's 10 µA times the ratio of the unit currents at tt
+(11.42/30.46 µA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 9 9 9 7 16
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Netlist
+   * - Image rejection, 3 to 13 MHz (irr_narrow)
+     - AC, 1 kΩ sources
+     - 42.7
+     - 42.7
+     - 44.4
+     - dB
+     - extracted
+   * - Image rejection, whole circuit from power-up (func_narrow)
+     - transient, tones at 3, 5.5, 8.5, 13 MHz
+     - 43.8
+     - 43.8
+     - 44.4
+     - dB
+     - extracted
+   * - Image rejection at 8 MHz over mismatch (irr_narrow)
+     - 30 samples, tt
+     - 39.2
+     - 48.6 (median)
+     - 75.1
+     - dB
+     - extracted
+   * - Desired-signal gain at 8 MHz (irr_narrow)
+     - differential out over differential I in
+     - 4.77
+     - 6.24
+     - 6.57
+     - dB
+     - extracted
+   * - Supply ripple rejection at 1 MHz (ripple, narrow=1)
+     - AC ratio, 30 samples, tt
+     - 41.0
+     - 47.7 (median)
+     - 60.6
+     - dB
+     - extracted
+   * - Supply ripple rejection at 20 MHz (ripple, narrow=1)
+     - AC ratio, 30 samples, tt; limit 30 dB, unmet
+     - 27.3
+     - 35.1 (median)
+     - 48.3
+     - dB
+     - extracted
+   * - 50 mV transient against the AC ratio, 1 MHz (ripple_tran, narrow=1)
+     - samples 1 and 2, tt
+     - 0.054
+     - 
+     - 0.26
+     - dB
+     - extracted
+   * - 50 mV transient against the AC ratio, 20 MHz (ripple_tran, narrow=1)
+     - samples 1 and 2, tt
+     - 0.15
+     - 
+     - 0.27
+     - dB
+     - extracted
+   * - Start-up with narrow set, every tail within 1% (mode)
+     - after a 2 µs ramp
+     - 0.77
+     - 3.21
+     - 6.29
+     - µs
+     - extracted
+   * - Smallest tail current after that start-up (mode)
+     - 
+     - 7.79
+     - 11.3
+     - 16.1
+     - µA
+     - extracted
+   * - Mode change, both ways, until every tail is within 1% and the rejection at 8 and 12 MHz holds 36 dB (mode)
+     - pin through 1 kΩ, 1 ns edges
+     - 2.60
+     - 3.83
+     - 5.49
+     - µs
+     - extracted
+   * - Smallest tail current from the first toggle on (mode)
+     - 
+     - 7.74
+     - 10.8
+     - 15.4
+     - µA
+     - extracted
+   * - Supply current (idd, narrow=1)
+     - normal operation, tt only
+     - 
+     - 0.745
+     - 
+     - mA
+     - extracted
+   * - Test-pin current error (testpin_narrow)
+     - pin at 0.3 V, en_ib alone
+     - 0.011
+     - 0.033
+     - 0.033
+     - %
+     - extracted
+   * - Tail V_DS over V_DSsat (stage, narrow=1)
+     - at 1.14, 1.2 and 1.26 V
+     - 67.8
+     - 
+     - 83.9
+     - mV
+     - extracted
+   * - Pair, follower and replica V_DS over V_DSsat (stage, narrow=1)
+     - at 1.14, 1.2 and 1.26 V
+     - 304
+     - 
+     - 447
+     - mV
+     - extracted
+   * - Model against transistors, image rejection at 13 MHz (model_narrow)
+     - same corner
+     - 0.85
+     - 0.85
+     - 1.08
+     - dB
+     - model and extracted
+
+The ripple rejection at 20 MHz misses its 30 dB at 5 of the 30 samples (27.3 dB
+at sample 15). In narrow mode the diode loads' gmL halves while the output
+nodes' capacitance and the C_H do not, so the mismatch terms at 20 MHz rise and
+the desired gain there falls. It stands in signoff/pending and is the first
+target of the ripple budget that comes next.
+
+The mode bench ramps the supply with narrow set, holds narrow mode for 20 µs,
+switches to wide for 20 µs and back to narrow for 20 µs, and reads 51 tail
+probes and, in the same copy, desired tones at 7, 9, 11 and 13 MHz beside image
+tones at 8 and 12 MHz. The narrow start-up segment is shorter than the wide
+start-up's 50 µs, so the bench also holds every tail at the end of the run, 60 µs
+after the ramp, to its start-up value (0.058% at most). The startup bench run
+alone for 53 µs with narrow set gives 6.39 µs at slow_cold and 0.76 µs at
+fast_hot (``signoff sim`` at e1ab2c9).
+
+.. image:: plots/mode_switch.png
+
+.. include:: plots/supply_current.rst
+
 In-band gain
 ------------
 
-The desired gain droops across the band at every corner. The table gives its
-highest and lowest value from 6 to 26 MHz in the irr runs above.
+The desired gain droops across the band at every corner and in each mode. The
+table gives its highest and lowest value from 6 to 26 MHz in the irr runs and
+from 3 to 13 MHz in the irr_narrow runs of the CI run. In narrow mode at
+fast_hot the gain is lowest at the band's lower edge (3.28 dB at 3 MHz) and
+highest at 6.75 MHz.
 
 .. include:: plots/inband_gain.rst
 
@@ -309,6 +504,11 @@ pins. The figure shows the three corners of that run.
 Over the 30 mismatch samples the 16 MHz rejection spreads as shown. Each
 sample's full curve is drawn as a thin line.
 
+.. image:: plots/irr_narrow_corners.png
+
+In narrow mode the irr_narrow bench sweeps 3 to 13 MHz, and the gain row is
+read at 8 MHz.
+
 Supply rejection
 ----------------
 
@@ -320,7 +520,13 @@ the 30 samples (the lines, with the rows' figures as dots at 1 and 20 MHz).
 The ripple_tran bench puts 50 mV on vdd at 1 and then 20 MHz in a transient of
 samples 1 and 2, correlated over whole periods (the crosses), and holds its
 figures within 1 dB of the AC ratio of the same sample. The gap is largest where
-the rejection is high (0.85 dB at 56 dB), and 0.3 dB or less elsewhere.
+the rejection is high (0.50 dB at 50 dB in this run).
+
+.. image:: plots/ripple_narrow.png
+
+In narrow mode the same benches run with narrow set. The transient there settles
+for 7 µs before its window instead of 3 µs, because vcm's copies run at a third
+of the current and the coupling networks' shared source is slower.
 
 Start-up
 --------
@@ -440,10 +646,32 @@ and runs the transistor chain's AC at 26 MHz.
      - 0.230 V
      - 0.410 V
 
+The model takes the mode as an input, narrow, and carries a parameter set for
+each mode. The model_narrow bench fits the narrow set from the same stage and sum
+benches run in narrow mode, with each stage's tones at its own narrow pole, and
+compares the model with the transistor chain at 13 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, narrow mode
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Image rejection at 13 MHz, model
+     - 42.87 dB
+     - 47.95 dB
+     - 43.35 dB
+   * - Image rejection at 13 MHz, transistors (extracted)
+     - 43.72 dB
+     - 46.98 dB
+     - 44.43 dB
+
 The planted fault core_stage4_capacitors_of_stage2 puts the 8.5 MHz stage cell
 in the core's 30 MHz place, which the stage fits do not see. The model then
 parts from the transistors at 26 MHz by 7.2 to 21.8 dB in the faults check of
-the CI run named above, and the model_irr26 row fails.
+the CI run named above, and the model_irr26 row fails. The narrow model figure
+has a bench of its own, so that this fault reruns only the wide one.
 
 Area
 ----
@@ -482,25 +710,30 @@ the IP's total area is not measured.
 Grid of crossings
 -----------------
 
-Beyond the three corners, the chain's AC bench, the stage bench and the sum's
-block bench run at 81 points (tt with typical passives, and ss, ff, sf and fs
-devices with bcs and with wcs passives, each at −20, 27 and 85 °C and at 1.14,
-1.2 and 1.26 V), and the bias and test-mux block benches at the points that
+Beyond the three corners, the chain's AC bench in each mode, the stage bench and
+the sum's block bench run at 81 points (tt with typical passives, and ss, ff, sf
+and fs devices with bcs and with wcs passives, each at −20, 27 and 85 °C and at
+1.14, 1.2 and 1.26 V), and the bias and test-mux block benches at the points that
 bound their headroom. The record is in the crossings document (``make
-crossings``, run outside CI with the four stages extracted). With the four
-stages extracted the gain at 16 MHz spans 3.53 dB (ss, bcs passives, 85 °C,
-1.14 V) to 8.49 dB (ff, bcs passives, −20 °C, 1.26 V), image rejection is at
-least 42.57 dB, stage_flat at most 0.477 dB and the headroom budget is met at
-every point (``make crossings`` at 72d2f29). These are the only figures here
-that do not come from the CI run, because the grid runs outside CI. The circuits
-and the benches that the grid runs are the same at 0a9bdbb.
+crossings`` at 9bad7f1, run outside CI with the four stages extracted). The gain
+at 16 MHz in wide mode spans 3.61 dB (ss, bcs passives, 85 °C, 1.14 V) to
+8.52 dB (ff, bcs passives, −20 °C, 1.26 V), and the gain at 8 MHz in narrow mode
+3.47 dB (sf, bcs passives, 85 °C, 1.14 V) to 8.76 dB (ff, wcs passives, −20 °C,
+1.26 V). Image rejection is at least 42.56 dB from 6 to 26 MHz and 42.69 dB from
+3 to 13 MHz, stage_flat at most 0.476 dB, and the headroom budget is met at every
+point. These are the only figures here that do not come from the CI run, because
+the grid runs outside CI. The circuits and the benches that the grid runs are
+the same at 360bb4c.
 
 Open items
 ----------
 
-The items open in signoff/pending are the chain's gain budget over the grid
-(3.75 to 8.25 dB), the spreads of each stage's A (±0.3 dB) and of the sum
-(±0.4 dB) over the grid, the area of the 5 and 8.5 MHz stages, the narrow mode,
-the test replica's return mirror (23 to 45 mV over V_DSsat against 60 mV, with
-the pin current within 0.8% of a tail), the stretch figure of input IIP3 at
-slow_cold. None is a locked row.
+The items open in signoff/pending are the narrow 20 MHz ripple row (27.3 dB
+against 30 dB) with the ripple budget's goal of 46 and 40 dB in each mode, the
+chain's gain budget over the grid (3.75 to 8.25 dB) in each mode, the spreads of
+each stage's A (±0.3 dB) and of the sum (±0.4 dB) over the grid, the area of the
+5 and 8.5 MHz stages, the test replica's return mirror (23 to 45 mV over
+V_DSsat against 60 mV, with the pin current within 0.8% of a tail), the stretch
+figure of input IIP3 at slow_cold, the linearity and noise figures, and the
+undrawn bias, sum, test mux and load. The narrow 20 MHz ripple row is the only
+row that misses, and none of the items is a locked row.

@@ -683,3 +683,28 @@ reads 57.90 dB before and 57.92 dB after at 1 MHz, 60.53 dB both times at
 20 MHz (ripple bench, tt). The circuit's wide supply rejection is unchanged; the
 worst of 30 is a small sample of a spread with σ near 5.6 dB. The ripple
 budget of Supply rejection is worked in both modes next, on these samples.
+
+A bias copy left without its mode pin
+-------------------------------------
+
+When the narrow pin was wired into every bench, the model's stage deck kept one
+bias instance, the load stage's (xbias_load), on the old port list, and the
+wide model bench stopped with "Too few parameters for subcircuit type
+pps_bias". The edit had matched each deck's first bias instance only. The pin
+was added, and every deck that places pps_bias or pps_sum was searched for the
+old port lists. The wide model bench then printed the same figures as before,
+line for line (model bench, tt).
+
+Mode bench: products of the desired tones in the image bins
+-----------------------------------------------------------
+
+The mode bench reads the rejection after a toggle from one copy, with desired
+tones at 7, 9, 11 and 13 MHz and image tones at 8 and 12 MHz. At 10 mV a tone it
+read 49.4 dB at 8 MHz in wide mode against 57.2 dB from the AC (tt), because two
+desired tones and an image tone mix into the desired sequence at 8 and 12 MHz
+(7 + 9 − 8 MHz, for example), and that product passes at the full desired gain.
+No set of tones on a 1 MHz grid avoids such products. With the desired tones at
+1 mV and the image tones at 10 mV the settled figures lie within 0.75 dB of the
+AC at all three corners in both modes. The largest step sets the error at 8 MHz
+too (3.0 dB above the AC at 5 ns, 0.4 dB at 2 ns), so the bench steps at 2.5 ns
+and keeps its narrow start-up segment to 20 µs to hold its CPU time.

@@ -218,8 +218,7 @@ The landed circuit was read again device by device and its irr bench was run at
 That gave R4-1 to R4-5. The plan was then revised (gain over process, supply
 and temperature, all four stages drawn, the programmable modes, the load,
 gain and area budgets) and read once more by arithmetic, which gave R4-6 to
-R4-12. R4-6 belongs to the narrow mode, which is not built yet and stands in
-signoff/pending.
+R4-12.
 
 .. list-table::
    :header-rows: 1
@@ -264,10 +263,12 @@ signoff/pending.
      - Within the band the desired gain droops about 2 dB from 10 to 26 MHz,
        and no figure states it.
      - minor
-     - The datasheet states the in-band gain ripple at each corner, from the
-       irr bench's sweep. The narrow mode will add its own.
+     - The datasheet states the in-band gain ripple at each corner in each
+       mode, from the irr bench's sweep (6 to 26 MHz) and the irr_narrow
+       bench's (3 to 13 MHz).
      - the datasheet's in-band gain table, written by
-       scripts/datasheet_plots.py from the irr runs of the CI run
+       scripts/datasheet_plots.py from the irr and irr_narrow runs of the CI
+       run
    * - R4-5
      - Three of the four stages were schematic, so the main figure rested on
        one drawn stage.
@@ -278,6 +279,20 @@ signoff/pending.
      - ``signoff run`` of signoff/pps_stage_5m.toml, pps_stage_8m5.toml,
        pps_stage_16m.toml and pps_stage_30m.toml; every row of
        signoff/pawphase.toml
+   * - R4-6
+     - In narrow mode the vcm drop and the drops across XRN and XRB are I_u × R
+       and fall to about a third, while the tails' V_DSsat falls about 20%, so
+       the tails would sit below V_DSsat and the core's M1 and M2 would lose
+       the V_DS that makes gm follow 1/R.
+     - blocks the narrow rows
+     - Each of the three resistors has a narrow segment in series that an NMOS
+       switch shorts in wide mode, as the gm-setting resistor has: 2.2 times the
+       vcm drop's R, about 2.4 times XRN's and XRB's. With a 9 µm vcm segment
+       the tails kept 24 to 30 mV, so it is 18 µm (doc/design_notes.rst,
+       "Narrow tails short of headroom").
+     - ``headroom_tail_narrow`` and ``headroom_device_narrow`` at 1.14, 1.2
+       and 1.26 V at the three corners; ``startup_narrow_settle``,
+       ``startup_narrow_nonzero`` and ``mode_settle`` from the mode bench
    * - R4-7
      - Holding the load split at the netlist's nominal 1.5 to 1.5 would give
        A of about 0.78 and take about 2 dB off the chain.
@@ -340,9 +355,9 @@ The landed circuit was read again and ``.ci/run`` was run in a clean clone
 whose root path is 77 characters long, with the irr bench at 17 crossings, the
 ripple bench over 100 mismatch samples and without mismatch, and a new user's
 ``make sim`` in a fresh clone. That gave R5-1 to R5-11. The rows below are
-those that concern CI, the documents and the main command. R5-1 and R5-4 to
-R5-10 belong to the narrow mode, the supply-ripple margin, the linearity and
-the area, which are not built yet, and stand in signoff/pending.
+those that concern CI, the documents, the main command and the narrow mode.
+R5-1, R5-4 to R5-6, R5-9 and R5-10 belong to the supply-ripple margin, the
+linearity and the area, which are not built yet, and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -374,6 +389,32 @@ the area, which are not built yet, and stand in signoff/pending.
        run, recorded by scripts/ci_record.py in doc/ci_record.md. Plot titles
        name the netlists.
      - doc/ci_record.md against the README and the datasheet
+   * - R5-7
+     - In narrow mode gmL halves and gm/Id rises, so the 20 MHz ripple terms
+       (ωC/gmL times the mismatch) rise by 6 to 8 dB while the desired gain at
+       20 MHz falls about 2 dB: the narrow mode would read about 27 to 29 dB
+       against its 30 dB row.
+     - blocks the narrow 20 MHz ripple row
+     - The narrow ripple rows run over the same 30 samples. The 20 MHz one
+       reads 27.3 dB at its worst sample (5 of 30 under 30 dB, median 35.1 dB, CI run at 360bb4c), as expected, and stands in signoff/pending until the
+       ripple budget's sensitivity study in both modes.
+     - ``ripple_1mhz_narrow`` and ``ripple_20mhz_narrow`` (AC ratio, 30
+       samples at tt); ``ripple_tran_agree_1mhz_narrow`` and
+       ``_20mhz_narrow`` (50 mV transient on samples 1 and 2)
+   * - R5-8
+     - Priced at the bench costs of the time, the narrow rows would add about
+       94 CPU-minutes, about 229 in all against 150.
+     - blocks landings
+     - The narrow ripple rows take the AC ratio with one transient bench per
+       mode as the check. The narrow test pin runs one selection in 14 µs. The
+       narrow start-up and both toggles of the mode pin share one run, whose
+       rejection is read in that same copy from desired tones beside image
+       tones. The narrow model figure has a bench of its own (model_narrow),
+       so the model fault reruns only the wide one. KLU now runs the irr,
+       idd and startup benches, which takes 40 to 50% off each with the same
+       figures.
+     - ``.ci/run``'s printed wall and CPU time with the narrow rows in: 759 s
+       and 80.4 CPU-minutes in a clean clone of 360bb4c (doc/ci_record.md)
    * - R5-11
      - ``make sim`` ran every bench at tt, met every row and still exited 2,
        because its table script could not read signoff's mismatch summary

@@ -149,28 +149,27 @@ def plot_mismatch(spec, out):
     save(figure, out / "irr_mismatch.png")
 
 
-def transient_checks(bench_dir):
-    """The wide-mode sample runs of the ripple_tran bench, in order."""
-    checks = [mode_run(bench_dir, "wide", f"_sample_{index}") for index in range(1, SAMPLES + 1)
-              if mode_runs(bench_dir, "wide", f"_sample_{index}")]
+def transient_checks(bench_dir, mode="wide"):
+    """The sample runs of the ripple_tran bench in one mode, in order."""
+    checks = [mode_run(bench_dir, mode, f"_sample_{index}") for index in range(1, SAMPLES + 1)
+              if mode_runs(bench_dir, mode, f"_sample_{index}")]
     if not checks:
         raise PlotError(f"{bench_dir}: no sample runs")
     return checks
 
 
 def plot_ripple(spec, out, mode="wide"):
-    """Ripple rejection of the mismatch samples in one mode. The transient check runs in wide mode alone."""
+    """Ripple rejection of the mismatch samples in one mode, with the transient check of that mode."""
     figure, axis = plt.subplots(figsize=(6, 3.5))
     ratio = sample_curves(axis, spec / "ripple", "ripple_ac.dat", "gain_sup", ["rej_1mhz_db", "rej_20mhz_db"], mode)
     for mhz, name in ((1.0, "rej_1mhz_db"), (20.0, "rej_20mhz_db")):
         axis.plot(np.full(len(ratio[name]), mhz), ratio[name], "k.", markersize=4)
     axis.plot([], [], "k.", label="AC ratio at 1 and 20 MHz, the rows' figures")
-    if mode == "wide":
-        checks = transient_checks(spec / "ripple_tran")
-        for folder in checks:
-            for mhz in (1, 20):
-                axis.plot(mhz, read_figure(folder / "post.log", f"tran_rej_{mhz}mhz_db"), "rx", markersize=6)
-        axis.plot([], [], "rx", label=f"transient, 50 mV on vdd, samples 1 to {len(checks)}")
+    checks = transient_checks(spec / "ripple_tran", mode)
+    for folder in checks:
+        for mhz in (1, 20):
+            axis.plot(mhz, read_figure(folder / "post.log", f"tran_rej_{mhz}mhz_db"), "rx", markersize=6)
+    axis.plot([], [], "rx", label=f"transient, 50 mV on vdd, samples 1 to {len(checks)}")
     axis.plot([1, 1], [40, 40], "kv", label="limits 40 and 30 dB")
     axis.plot([20, 20], [30, 30], "kv")
     axis.set_xscale("log")

@@ -291,9 +291,10 @@ def whole_run(run):
             write(folder / "ripple_ac.dat", ripple)
             write(folder / "post.log", "rej_1mhz_db = 46.0\nrej_20mhz_db = 40.0\n")
     for index in (1, 2):
-        folder = spec / "ripple_tran" / f"tt_sample_{index}"
-        folder.mkdir(parents=True)
-        write(folder / "post.log", "tran_rej_1mhz_db = 46.5\ntran_rej_20mhz_db = 40.3\n")
+        for name in ("tt", "tt_narrow_1"):
+            folder = spec / "ripple_tran" / f"{name}_sample_{index}"
+            folder.mkdir(parents=True)
+            write(folder / "post.log", "tran_rej_1mhz_db = 46.5\ntran_rej_20mhz_db = 40.3\n")
     for corner in plots.CORNERS:
         (spec / "startup" / corner).mkdir(parents=True)
         write(spec / "startup" / corner / "startup.dat", " time i_tail\n 0 0\n 2e-6 1e-5\n 2e-5 3e-5\n")
@@ -323,3 +324,14 @@ def test_whole_run_without_the_narrow_ripple_fails(tmp_path, capsys):
         folder.rmdir()
     assert plots.main([str(tmp_path / "run"), "--out", str(tmp_path / "plots")]) == 1
     assert "narrow-mode samples missing: 1, 2" in capsys.readouterr().err
+
+
+def test_whole_run_without_the_narrow_transient_check_fails(tmp_path, capsys):
+    spec = whole_run(tmp_path / "run")
+    mode_runs(spec)
+    for index in (1, 2):
+        for path in (spec / "ripple_tran" / f"tt_narrow_1_sample_{index}").iterdir():
+            path.unlink()
+        (spec / "ripple_tran" / f"tt_narrow_1_sample_{index}").rmdir()
+    assert plots.main([str(tmp_path / "run"), "--out", str(tmp_path / "plots")]) == 1
+    assert "no sample runs" in capsys.readouterr().err

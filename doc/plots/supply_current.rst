@@ -1,0 +1,8 @@
+.. Written by scripts/datasheet_plots.py from the idd runs of signoff/pawphase.toml.
+
+======  ===========  ===================
+mode    run          supply current (mA)
+======  ===========  ===================
+wide    tt           1.975
+narrow  tt_narrow_1  0.745
+======  ===========  ===================

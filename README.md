@@ -1,6 +1,6 @@
 # pawphase
 
-pawphase is a four-stage active polyphase filter for the low-IF GNSS receiver of a wearable SoC, on IHP SG13G2 (sg13_lv devices, cap_cmim, rppd, rhigh). It takes the quadrature IF from the mixer (I and Q, each differential), passes the desired sequence, rejects the image sequence from 6 to 26 MHz, and sums I and Q into one differential output for the receiver's transconductor. It runs from 1.14 to 1.26 V and -20 to 85 C on a rail that it shares with the application processor, so supply ripple from that logic is the main hazard.
+pawphase is a four-stage active polyphase filter for the low-IF GNSS receiver of a wearable SoC, on IHP SG13G2 (sg13_lv devices, cap_cmim, rppd, rhigh). It takes the quadrature IF from the mixer (I and Q, each differential), passes the desired sequence, rejects the image sequence from 6 to 26 MHz (or from 3 to 13 MHz in its narrow mode, for one constellation at an IF near 4 MHz, at less current), and sums I and Q into one differential output for the receiver's transconductor. It runs from 1.14 to 1.26 V and -20 to 85 C on a rail that it shares with the application processor, so supply ripple from that logic is the main hazard.
 
 ```
  inp_i,inn_i ─┐   ┌────────┐   ┌────────┐   ┌────────┐   ┌────────┐   ┌───────┐
@@ -39,27 +39,29 @@ make plots       # the datasheet's plots in doc/plots, from the last signoff run
 
 ## Results
 
-Every figure in this README and in the datasheet comes from one whole run of `.ci/run` (the measurement tests, then `signoff run` on signoff/pawphase.toml with its faults and on the four stages' configurations) in a clean clone of commit 0a9bdbb, whose root path is 69 characters long, with an empty HOME. doc/ci_record.md is that run's record, written by scripts/ci_record.py from signoff's reports, and the commits after 0a9bdbb change only the documents, the plot titles and the pending list. The run ended with SIGNOFF PASS on all five configurations, and `make test` took 929 s of wall time (15.5 min) and 89.5 CPU-minutes on 8 cores. The whole circuit is simulated with all four stages extracted from their drawn layouts (capacitance only), and the bias, the sum, the test mux and the load from their schematics, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the four schematic cells, while build/signoff/pawphase/netlists holds the four stages as extracted by Magic. The notch rows run on each extracted stage alone. The model rows compare the real-number model, fitted at each corner from the extracted stages, with the same chain. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum of each figure, with plots.
+Every figure in this README and in the datasheet comes from one whole run of `.ci/run` (the measurement tests, then `signoff run` on signoff/pawphase.toml with its faults and on the four stages' configurations) in a clean clone of commit 360bb4c, whose root path is 73 characters long, with an empty HOME, unless it names another run. doc/ci_record.md is that run's record, written by scripts/ci_record.py from signoff's reports. The commits after 360bb4c change only the documents, the plots (drawn from that run's folders) and the pending list. The run ended with SIGNOFF OPEN on signoff/pawphase.toml, whose one open item is the narrow 20 MHz ripple row in signoff/pending, and SIGNOFF PASS on the four stages, and `make test` took 759 s of wall time (12.7 min) and 80.4 CPU-minutes on 8 cores. The whole circuit is simulated with all four stages extracted from their drawn layouts (capacitance only), and the bias, the sum, the test mux and the load from their schematics, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the four schematic cells, while build/signoff/pawphase/netlists holds the four stages as extracted by Magic. The notch rows run on each extracted stage alone. The model rows compare the real-number model, fitted at each corner and mode from the extracted stages, with the same chain. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum of each figure, with plots.
+
+### Wide mode (narrow = 0, the default)
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
 | func_typ: image rejection of the whole circuit from power-up, transient | ≥ 36 dB | 44.7 dB | tt | four stages extracted |
-| func: the same at every corner | ≥ 36 dB | 42.8 dB | slow_cold | four stages extracted |
+| func: the same at every corner | ≥ 36 dB | 42.7 dB | slow_cold | four stages extracted |
 | irr: image rejection, 6 to 26 MHz, AC | ≥ 36 dB | 42.6 dB | tt | four stages extracted |
-| irr_mismatch: image rejection at 16 MHz | ≥ 30 dB | 39.4 dB | tt sample 27 | four stages extracted |
-| gain: desired gain at 16 MHz | 3 to 9 dB | 5.15 to 6.55 dB | fast_hot to slow_cold | four stages extracted |
-| ripple_1mhz: rejection of 50 mV vdd ripple, AC ratio | ≥ 40 dB | 45.1 dB | tt sample 20 | four stages extracted |
-| ripple_20mhz | ≥ 30 dB | 35.5 dB | tt sample 20 | four stages extracted |
-| ripple_tran_agree_1mhz: 50 mV transient against the AC ratio, samples 1 and 2 | ≤ 1 dB | 0.851 dB | tt sample 2 | four stages extracted |
-| ripple_tran_agree_20mhz | ≤ 1 dB | 0.152 dB | tt sample 1 | four stages extracted |
+| irr_mismatch: image rejection at 16 MHz | ≥ 30 dB | 41.7 dB | tt sample 29 | four stages extracted |
+| gain: desired gain at 16 MHz | 3 to 9 dB | 5.17 to 6.61 dB | fast_hot to slow_cold | four stages extracted |
+| ripple_1mhz: rejection of 50 mV vdd ripple, AC ratio | ≥ 40 dB | 41.9 dB | tt sample 29 | four stages extracted |
+| ripple_20mhz | ≥ 30 dB | 35.1 dB | tt sample 15 | four stages extracted |
+| ripple_tran_agree_1mhz: 50 mV transient against the AC ratio, samples 1 and 2 | ≤ 1 dB | 0.504 dB | tt sample 2 | four stages extracted |
+| ripple_tran_agree_20mhz | ≤ 1 dB | 0.249 dB | tt sample 2 | four stages extracted |
 | startup_settle: every tail within 1% after a 2 µs ramp | ≤ 10 µs | 5.32 µs | slow_cold | four stages extracted |
 | startup_nonzero: smallest tail current | ≥ 10 µA | 20.6 µA | slow_cold | four stages extracted |
 | testpin: pin current at 0.3 V against a tail, enables from pps_testctl in Icarus through d_cosim | ≤ 3% | 0.0788 % | slow_cold | four stages extracted |
-| testpin_cm: output common mode into 1 MΩ | ≤ 2% | 0.103 % | slow_cold | four stages extracted |
+| testpin_cm: output common mode into 1 MΩ | ≤ 2% | 0.104 % | slow_cold | four stages extracted |
 | testpin_vg: diode gate into 1 MΩ | ≤ 2% | 0.368 % | slow_cold | four stages extracted |
-| idd: supply current | ≤ 2.5 mA | 1.97 mA | tt | four stages extracted |
+| idd: supply current | ≤ 2.5 mA | 1.98 mA | tt | four stages extracted |
 | stage_flat: a stage's gain, 1 against 30 MHz | ≤ 0.5 dB | 0.436 dB | slow_cold | four stages extracted |
-| headroom_tail: tail V_DS over V_DSsat, at 1.14, 1.2 and 1.26 V | ≥ 40 mV | 64.1 mV | fast_hot vdd=1.14 | four stages extracted |
+| headroom_tail: tail V_DS over V_DSsat, at 1.14, 1.2 and 1.26 V | ≥ 40 mV | 64.5 mV | fast_hot vdd=1.14 | four stages extracted |
 | headroom_device: pair, follower and replica V_DS over V_DSsat, same supplies | ≥ 60 mV | 128 mV | fast_hot vdd=1.14 | four stages extracted |
 | model_irr26: model against transistors, image rejection at 26 MHz | ≤ 2 dB | 0.276 dB | tt | model against four stages extracted |
 | iip3 (stretch): input IIP3 per tone, 15.9 and 16.1 MHz | ≥ 0.25 V | 0.230 V, unmet (0.289 V at tt, 0.410 V at fast_hot) | slow_cold | model |
@@ -69,18 +71,48 @@ Every figure in this README and in the datasheet comes from one whole run of `.c
 | flow_hold: worst hold slack, same | ≥ 0 ns | 0.096 ns | stock OpenROAD flow | routed |
 | flow_violations: routing, antenna, electrical and DRC | 0 | 0 | stock OpenROAD flow | routed |
 
-The rows stage_flat, headroom_tail, headroom_device, testpin_cm, testpin_vg and the two ripple_tran rows are the project's own. The ripple rows take the AC ratio of desired gain to supply-to-differential gain over the 30 samples, and the ripple_tran bench runs the 50 mV transient on samples 1 and 2 of the same 30 to show that the two methods agree. The others are the specification's locked rows. iip3 is a stretch row, printed and gating nothing.
+The rows stage_flat, headroom_tail, headroom_device, testpin_cm, testpin_vg and the two ripple_tran rows are the project's own, and the others are the specification's locked rows. The ripple rows take the AC ratio of desired gain to supply-to-differential gain over the 30 samples, and the ripple_tran bench runs the 50 mV transient on samples 1 and 2 of the same 30 to show that the two methods agree. iip3 is a stretch row, printed and gating nothing.
 
-Four faults are planted by signoff in copies of the project, in the faults checks of the same CI run, and each is caught:
+The mismatch rows moved with the narrow mode although the wide circuit did not. The kit draws each device's mismatch in netlist order, and the mode added 14 devices to the bias and the sum, so every sample is now a different draw. The worst of 30 at 1 MHz fell from 45.1 dB (sample 20, CI run at 0a9bdbb) to 41.9 dB (sample 29) and at 20 MHz from 35.5 to 35.1 dB, the 30 samples' median at 1 MHz is 51.1 dB before and after, and without mismatch the chain reads 57.90 dB before and 57.92 dB after at 1 MHz (ripple bench, tt, doc/design_notes.rst). irr_mismatch moved from 39.4 to 41.7 dB the same way. Elsewhere the wide rows moved by the switches' on-resistance that is left after each resistor was shortened to make up for it: func at slow_cold by −0.06 dB, gain by +0.02 to +0.06 dB, idd by +1 µA.
+
+### Narrow mode (narrow = 1)
+
+The poles sit at about half their wide values (2.55, 4.33, 8.17 and 15.31 MHz against 4.92, 8.36, 15.76 and 29.54 MHz, stage bench at tt and 1.2 V), the band is 3 to 13 MHz, and the unit current is 11.4 µA instead of 30.5 µA. Every row is the project's own.
+
+| Row | Limit | Figure | Where | Netlist |
+|---|---|---|---|---|
+| func_narrow: image rejection of the whole circuit from power-up in narrow mode, tones at 3, 5.5, 8.5 and 13 MHz | ≥ 36 dB | 43.8 dB | tt | four stages extracted |
+| irr_narrow: image rejection, 3 to 13 MHz, AC | ≥ 36 dB | 42.7 dB | tt | four stages extracted |
+| irr_mismatch_narrow: image rejection at 8 MHz | ≥ 30 dB | 39.2 dB | tt sample 21 | four stages extracted |
+| gain_narrow: desired gain at 8 MHz | 3 to 9 dB | 4.77 to 6.57 dB | fast_hot to slow_cold | four stages extracted |
+| ripple_1mhz_narrow: rejection of vdd ripple, AC ratio | ≥ 40 dB | 41.0 dB | tt sample 29 | four stages extracted |
+| ripple_20mhz_narrow | ≥ 30 dB | 27.3 dB, unmet (5 of 30 under 30 dB, median 35.1 dB), in signoff/pending | tt sample 15 | four stages extracted |
+| ripple_tran_agree_1mhz_narrow: 50 mV transient against the AC ratio, samples 1 and 2 | ≤ 1 dB | 0.256 dB | tt sample 2 | four stages extracted |
+| ripple_tran_agree_20mhz_narrow | ≤ 1 dB | 0.270 dB | tt sample 2 | four stages extracted |
+| idd_narrow: supply current | ≤ 1.0 mA | 0.745 mA | tt | four stages extracted |
+| testpin_narrow: pin current at 0.3 V against a tail, en_ib alone | ≤ 3% | 0.033 % | tt | four stages extracted |
+| headroom_tail_narrow, at 1.14, 1.2 and 1.26 V | ≥ 40 mV | 67.8 mV | slow_cold vdd=1.14 | four stages extracted |
+| headroom_device_narrow, same supplies | ≥ 60 mV | 304 mV | fast_hot vdd=1.14 | four stages extracted |
+| startup_narrow_settle: every tail within 1% after a 2 µs ramp with narrow set | ≤ 10 µs | 6.29 µs | slow_cold | four stages extracted |
+| startup_narrow_nonzero: smallest tail current, against the wide row's 10 µA times 11.42/30.46 | ≥ 3.75 µA | 7.79 µA | slow_cold | four stages extracted |
+| mode_settle: from a toggle of narrow, both ways, until every tail is within 1% and the rejection at 8 and 12 MHz holds 36 dB | ≤ 10 µs | 5.49 µs | slow_cold | four stages extracted |
+| mode_nonzero: smallest tail current from the first toggle on | ≥ 3.75 µA | 7.74 µA | slow_cold | four stages extracted |
+| mode_return: every tail at the end of the run (narrow again, 60 µs after the ramp) against its start-up value | ≤ 1% | 0.058 % | tt | four stages extracted |
+| model_irr13_narrow: model against transistors, image rejection at 13 MHz | ≤ 2 dB | 1.08 dB | fast_hot | model against four stages extracted |
+
+The narrow start-up, both toggles of the mode pin and the rejection after each share one transient (the mode bench), with the mode pin driven through 1 kΩ with 1 ns edges. Its narrow start-up segment is 20 µs, not the 50 µs of the wide start-up, to hold its CPU time, and mode_return stands in for the longer run. Run alone for 53 µs at narrow=1, the startup bench gave the same settling, 6.39 µs at slow_cold and 0.76 µs at fast_hot (`signoff sim` at e1ab2c9). The rejection after a toggle is read in that one copy from desired tones at 7, 9, 11 and 13 MHz beside image tones at 8 and 12 MHz, with the desired gain at 8 and 12 MHz interpolated between its neighbours. Its settled values lie within 0.75 dB of the AC figures at all three corners in both modes.
+
+Five faults are planted by signoff in copies of the project, in the faults checks of the same CI run, and each is caught:
 
 | Fault | Kind | Caught by |
 |---|---|---|
 | stage_hp_follower_gates_swapped | circuit, in the four stage netlists and the layout script | irr, −0.029 to −0.009 dB |
 | core_stage4_capacitors_of_stage2 | circuit, moves a model figure | model_irr26, 7.2 to 21.8 dB |
+| bias_mode_switch_polarity | circuit, the mode switch of the gm-setting resistor on the wrong polarity | irr_narrow, 20.0 to 32.7 dB |
 | layout_follower_gate_on_partner | layout | LVS of pps_stage_16m |
 | testctl_stop_bit_unchecked | logic | logic_bench, 255 failed checks |
 
-The follower fault makes the same slip in the four stage netlists and in the layout script's shared signal table, so the copy's layouts still pass LVS and only the simulated chain shows it. The core fault puts the 8.5 MHz stage cell in the core's 30 MHz place, which the model's stage fits do not see.
+The follower fault makes the same slip in the four stage netlists and in the layout script's shared signal table, so the copy's layouts still pass LVS and only the simulated chain shows it. The core fault puts the 8.5 MHz stage cell in the core's 30 MHz place, which the model's stage fits do not see. The mode fault closes the switch of the gm-setting resistor's narrow segment in narrow mode and opens it in wide mode, so the narrow band keeps the wide poles.
 
 ## The drawn stages
 
@@ -95,37 +127,41 @@ The four stages are drawn by layout/pps_stages.py, one klayout.db script that pl
 | pps_stage_16m | 8 × 6 of 22.16 µm | 57,683 | 56,000 | 1,501 | 34.4 / 34.8 / 34.0 |
 | pps_stage_30m | 8 × 4 of 19.75 µm | 46,040 | 46,000 | 1,320 | 33.6 / 33.9 / 33.0 |
 
-Each figure comes from `signoff run signoff/pps_stage_NAME.toml` in the CI run at 0a9bdbb named above (every one ending SIGNOFF PASS), which also reports no DRC errors in the PDK's KLayout deck (density and antenna rules not run) and an LVS match for every stage. The four stages take 313,011 µm² against the 0.289 mm² of their budgets. The 5 and 8.5 MHz stages are over theirs (see Open items). The planted layout fault `layout_follower_gate_on_partner` (tests/faults) puts the gate strap of one low-pass follower on its partner's gate net, and LVS of the 16 MHz stage fails with it.
+Each figure comes from `signoff run signoff/pps_stage_NAME.toml` in the CI run at 360bb4c named above (every one ending SIGNOFF PASS), which also reports no DRC errors in the PDK's KLayout deck (density and antenna rules not run) and an LVS match for every stage. The four stages take 313,011 µm² against the 0.289 mm² of their budgets. The 5 and 8.5 MHz stages are over theirs (see Open items). The planted layout fault `layout_follower_gate_on_partner` (tests/faults) puts the gate strap of one low-pass follower on its partner's gate net, and LVS of the 16 MHz stage fails with it.
 
 ## Grid of crossings
 
-The chain's AC bench, the stage bench and the sum's block bench run at every point of the grid of crossings, and the bias and test-mux block benches at the points that bound their headroom (`make crossings`, configuration crossings/crossings.toml, outside CI): tt devices with typical passives, and ss, ff, sf and fs devices with bcs and with wcs passives, each at −20, 27 and 85 C and at 1.14, 1.2 and 1.26 V, 81 points in all. The record, with every failure, is doc/crossings.rst, written by scripts/crossings.py. Its main figures, with all four stages extracted:
+The chain's AC bench in each mode (irr and irr_narrow), the stage bench and the sum's block bench run at every point of the grid of crossings, and the bias and test-mux block benches at the points that bound their headroom (`make crossings`, configuration crossings/crossings.toml, outside CI): tt devices with typical passives, and ss, ff, sf and fs devices with bcs and with wcs passives, each at −20, 27 and 85 C and at 1.14, 1.2 and 1.26 V, 81 points in all. The record, with every failure, is doc/crossings.rst, written by scripts/crossings.py. Its main figures, with all four stages extracted:
 
 | Figure | Worst | Point |
 |---|---|---|
-| gain at 16 MHz, lowest (specification 3 to 9 dB, budget 3.75 to 8.25 dB) | 3.53 dB | ss, bcs passives, 85 C, 1.14 V |
-| gain at 16 MHz, highest | 8.49 dB | ff, bcs passives, −20 C, 1.26 V |
-| points outside the budget's 3.75 to 8.25 dB | 7 of 81 | |
-| image rejection, 6 to 26 MHz, lowest (at least 42 dB) | 42.57 dB | ss, bcs passives, 85 C, 1.14 V |
-| each stage's A (stage bench, 1 MHz), spread | −3.66 to −2.30 dB, 1.36 dB wide against ±0.3 dB | sf, bcs, 85 C, 1.14 V to fs, wcs, −20 C, 1.26 V |
-| the sum's gain per path, spread | 3.55 to 5.01 dB, 1.46 dB wide against ±0.4 dB | ss, bcs, 85 C, 1.14 V to ff, wcs, −20 C, 1.26 V |
-| stage_flat | 0.477 dB | ss, wcs, 85 C, 1.14 V |
-| tail and device margins over V_DSsat | 43 and 64 mV | ss, bcs, 85 C, 1.14 V |
+| wide gain at 16 MHz, lowest (specification 3 to 9 dB, budget 3.75 to 8.25 dB) | 3.61 dB | ss, bcs passives, 85 C, 1.14 V |
+| wide gain at 16 MHz, highest | 8.52 dB | ff, bcs passives, −20 C, 1.26 V |
+| narrow gain at 8 MHz, lowest | 3.47 dB | sf, bcs passives, 85 C, 1.14 V |
+| narrow gain at 8 MHz, highest | 8.76 dB | ff, wcs passives, −20 C, 1.26 V |
+| points outside the budget's 3.75 to 8.25 dB, wide and narrow | 7 and 8 of 81 | |
+| wide image rejection, 6 to 26 MHz, lowest (at least 42 dB) | 42.56 dB | ss, bcs passives, 85 C, 1.14 V |
+| narrow image rejection, 3 to 13 MHz, lowest | 42.69 dB | tt, 85 C, 1.14 V |
+| each stage's A (stage bench, 1 MHz, wide), spread | −3.66 to −2.30 dB, 1.37 dB wide against ±0.3 dB | sf, bcs, 85 C, 1.14 V to fs, wcs, −20 C, 1.26 V |
+| the sum's gain per path (wide), spread | 3.63 to 5.03 dB, 1.40 dB wide against ±0.4 dB | ss, bcs, 85 C, 1.14 V to ff, wcs, −20 C, 1.26 V |
+| stage_flat | 0.476 dB | ss, wcs, 85 C, 1.14 V |
+| tail and device margins over V_DSsat (wide) | 43 and 65 mV | ss, bcs, 85 C, 1.14 V |
 | test-pin current error | −0.79% | ss, bcs, −20 C, 1.14 V |
 
-These come from `make crossings` at commit 72d2f29 (305 runs, 7 at a time, 8 min 57 s of wall time); its 171 listed failures are all the spreads of A and of the sum and the seven points outside the gain budget. They are the only figures here that do not come from the CI run above, because the grid runs outside CI. The circuits and the benches that the grid runs are the same at 0a9bdbb.
+These come from `make crossings` at commit 9bad7f1 (386 runs, 8 at a time, 9 min 1 s of wall time); its 179 listed failures are all the spreads of A and of the sum and the 15 points outside the gain budget in the two modes. They are the only figures here that do not come from the CI run above, because the grid runs outside CI. The circuits and the benches that the grid runs are the same at 360bb4c. The stage, sum, bias and test-mux benches run in wide mode on the grid, where their margins are smallest (at ss, bcs, 85 C and 1.14 V the narrow tails keep 69 mV against 43 mV in wide mode, stage bench with `signoff sim` at that point at e1ab2c9).
 
 The gain's operating point (each stage's gm of the pair and of the diode, the drain conductances, the diode's share, A, and the sum's gm·R) at ten points of the grid, before and after the load change, is in doc/design_notes.rst, from `python3 scripts/gain_points.py` (schematic devices).
 
 ## Open items
 
-`signoff/pending` lists what is not met, and every test run prints it. Every locked row and every project row is met at the three corners. These items stay open:
+`signoff/pending` lists what is not met, and every test run prints it. Every locked row is met at the three corners, and every project row but one:
 
-- the chain's gain budget over the grid, 3.53 to 8.49 dB against the budget's 3.75 to 8.25 dB (inside the specification's 3 to 9 dB at every point), and the spreads of each stage's A (1.36 dB wide over the grid against ±0.3 dB) and of the sum's gain (1.46 dB wide against ±0.4 dB), each after three recorded attempts (doc/design_notes.rst). What is left of A's spread is the ratio of the NMOS and PMOS transconductances and the output conductance, which the plan's constant-gain bias would hold; it is not built;
+- the narrow 20 MHz ripple row, 27.3 dB at its worst sample against 30 dB (5 of the 30 samples under 30 dB, median 35.1 dB), as the review of the four drawn stages expected (27 to 29 dB); with it the Ripple budget's goal of 46 and 40 dB in each mode, which reads 41.9 and 35.1 dB wide and 41.0 and 27.3 dB narrow. No attempt has been made yet; the ripple budget's sensitivity study in both modes comes next;
+- the chain's gain budget over the grid, 3.61 to 8.52 dB wide and 3.47 to 8.76 dB narrow against the budget's 3.75 to 8.25 dB (inside the specification's 3 to 9 dB at every point), and the spreads of each stage's A (1.37 dB wide over the grid against ±0.3 dB) and of the sum's gain (1.40 dB wide against ±0.4 dB), each after three recorded attempts (doc/design_notes.rst). What is left of A's spread is the ratio of the NMOS and PMOS transconductances and the output conductance, which the plan's constant-gain bias would hold; it is not built;
 - the area of the 5 and 8.5 MHz stages, 124,020 and 85,268 µm² against about 109,000 and 78,000 µm², with no attempt yet;
-- the narrow mode (programmable centre frequencies), not built;
 - the test replica's PMOS return mirror, whose devices keep 23 to 45 mV over V_DSsat against the 60 mV of a replica device, after three attempts. The pin current stays within 0.8% of a tail;
-- the stretch row iip3, 0.230 V at slow_cold against 0.25 V (model bench in the CI run above), with no attempt made. It gates nothing.
+- the stretch row iip3, 0.230 V at slow_cold against 0.25 V (model bench in the CI run above), with no attempt made. It gates nothing;
+- the linearity and noise figures that the datasheet must state, and the bias, sum, test mux and load, which are not drawn.
 
 ## Tools
 
@@ -136,7 +172,7 @@ The gain's operating point (each stage's gm of the pair and of the diode, the dr
 - GNU make
 - `signoff`, the project's sign-off command. It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, runs DRC, LVS and extraction on the drawn stages, plants the faults listed in the configurations, and compares the limits files with the locked copies. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run of `signoff/pawphase.toml` ends with `SIGNOFF OPEN`.
 
-`.ci/run` installs make from Debian, checks that ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD, signoff, the PDK and the stock flow are present, and runs `make test`, which creates the Python environment. It prints the wall time and the CPU time (user and system, children included) of `make test`, which were 929 s and 89.5 CPU-minutes on 8 cores in the run quoted above, against the budget of 30 minutes and 150 CPU-minutes. The spec check took 688 s of that, most of it the func bench at slow_cold, one transient that took 10.6 min when run alone with `signoff sim`, and the faults check 153 s.
+`.ci/run` installs make from Debian, checks that ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD, signoff, the PDK and the stock flow are present, and runs `make test`, which creates the Python environment. It prints the wall time and the CPU time (user and system, children included) of `make test`, which were 759 s and 80.4 CPU-minutes on 8 cores in the run quoted above, against the budget of 30 minutes and 150 CPU-minutes. The spec check took 593 s of that and the faults check 93 s. The narrow rows came with economies: the narrow ripple rows take the AC ratio with one two-sample transient as their check, the narrow test pin runs one selection, the narrow start-up and both mode changes share one run, the narrow model figure has a bench of its own so that the model fault reruns only the wide one, and the irr, idd and startup benches now run with KLU, which gives the same figures in 40 to 50% less time.
 
 ## What sets this design apart
 
@@ -174,4 +210,4 @@ The datasheet is doc/datasheet.rst. The design review and its coverage are in do
 
 ## Release
 
-`signoff run --release` judges the locked rows only, and does not read the project's own items in `signoff/pending`, so what stands between the project and a release is those items. The return mirror and the three budgets of the gain over the grid (the chain's window, each stage's A and the sum) have three recorded attempts and their best figures, so they may stand at a release as unmet. The stages' area has no attempt yet, and the narrow mode is not built, so those two hold the release. `signoff run --release` was not run on this revision.
+`signoff run --release` judges the locked rows only, and does not read the project's own items in `signoff/pending`, so what stands between the project and a release is those items. The return mirror and the three budgets of the gain over the grid (the chain's window, each stage's A and the sum) have three recorded attempts and their best figures, so they may stand at a release as unmet. The narrow 20 MHz ripple row, the ripple budget and the stages' area have no attempt yet, and the linearity and noise figures and the undrawn blocks are not built, so those hold the release. `signoff run --release` was not run on this revision.
