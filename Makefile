@@ -21,14 +21,15 @@ all: test
 # every main bench at one corner, then their figures in one table (SIM_ARGS="--samples 0"
 # leaves out the mismatch rows)
 # signoff empties its --out folder first, so its own output goes beside it. The target fails
-# after the table when signoff fails, a bench gives no figures or a line of its output can't be read.
+# after the table when signoff fails other than by a row that signoff/pending lists, a bench
+# gives no figures or a line of its output can't be read.
 sim: layout testctl venv
 	@echo "== $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER), log in build/sim.log"
 	@mkdir -p build; signoff=0; table=0; \
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) --out build/sim -j $(JOBS) $(SIM_ARGS) > build/sim.log 2>&1 || signoff=$$?; \
-	$(PYTHON) scripts/results_table.py build/sim.log --runs build/sim/spec $(BENCHES) || table=$$?; \
+	$(PYTHON) scripts/results_table.py build/sim.log --runs build/sim/spec --pending signoff/pending --signoff-status $$signoff $(BENCHES) || table=$$?; \
 	if [ $$signoff -ne 0 ]; then echo "$(SIGNOFF) sim exited with $$signoff: see build/sim.log" >&2; fi; \
-	[ $$signoff -eq 0 ] && [ $$table -eq 0 ]
+	[ $$table -eq 0 ]
 
 venv: $(VENV)/.ready
 

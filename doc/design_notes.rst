@@ -708,3 +708,17 @@ No set of tones on a 1 MHz grid avoids such products. With the desired tones at
 AC at all three corners in both modes. The largest step sets the error at 8 MHz
 too (3.0 dB above the AC at 5 ns, 0.4 dB at 2 ns), so the bench steps at 2.5 ns
 and keeps its narrow start-up segment to 20 µs to hold its CPU time.
+
+``make sim`` failed on a pending row
+------------------------------------
+
+In a fresh clone of 1e513cc with an empty HOME, ``make sim`` printed its table
+and exited 2, because ``signoff sim`` exits 1 when any row misses and the
+narrow 20 MHz ripple row, which signoff/pending lists, misses. Its table also
+named the narrow rows against the wide ripple figures, since a row's worst
+sample was copied to every other place of its bench, a place held by a row of
+its own included. scripts/results_table.py now takes signoff's exit status and
+signoff/pending: a status of 1 stands only when every missed row is listed there
+(and is printed as open), any other miss or status fails. Each place keeps the
+row that holds it (tests/test_results_table.py, on a captured ripple run in both
+modes).

@@ -114,7 +114,7 @@ def worst_samples(groups, rows):
     A row's line gives its worst value and sample, and its figure is the one whose range ends there, on the
     side of the row's limit. The row's other places take the same end of their own range.
     """
-    found = {}
+    found, elsewhere = {}, {}
     for name, _, _, value in rows:
         sample = value and SAMPLE.fullmatch(value[3])
         if not sample:
@@ -128,10 +128,12 @@ def worst_samples(groups, rows):
         for _, bench, figure, side in sorted(candidates)[:1]:
             for group_bench, where, mismatch, figures in groups:
                 if group_bench == bench and mismatch and ".." in figures.get(figure, ""):
-                    at_worst = where == sample[1]
-                    found[bench, where, figure] = (value[1] if at_worst else f"{ends(figures[figure])[side]:.5g}",
-                                                   sample[2] if at_worst else "", name)
-    return found
+                    if where == sample[1]:
+                        found[bench, where, figure] = (value[1], sample[2], name)
+                    else:
+                        elsewhere.setdefault((bench, where, figure), (f"{ends(figures[figure])[side]:.5g}", "", name))
+    # A place that a row of its own holds (the same figure in another mode, say) keeps that row.
+    return {**elsewhere, **found}
 
 
 def table(groups, rows, benches):
@@ -150,11 +152,32 @@ def table(groups, rows, benches):
     return "\n".join(" ".join(line[column].ljust(widths[column]) for column in shown).rstrip() for line in lines)
 
 
+def pending_rows(path):
+    """Names of the rows that signoff/pending lists as open (keys NAME:spec:ROW)."""
+    with open(path) as handle:
+        keys = [line.split()[0] for line in handle if line.strip() and not line.startswith("#")]
+    return {key.split(":")[2] for key in keys if key.count(":") == 2 and key.split(":")[1] == "spec"}
+
+
+def judged(rows, failures, status, pending):
+    """Failures once signoff's exit status is weighed: 1 stands only for misses that pending lists."""
+    missed = [name for name, state, _, _ in rows if state.startswith("missed")]
+    open_rows = [name for name in missed if name in pending]
+    failures = failures + [f"row {name} missed and not in signoff/pending" for name in missed if name not in pending]
+    if status == 1 and not (missed and len(open_rows) == len(missed)):
+        failures.append("signoff sim exited with 1 and no missed row explains it")
+    elif status not in (0, 1):
+        failures.append(f"signoff sim exited with {status}")
+    return open_rows, failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", help="what signoff sim printed")
     parser.add_argument("benches", nargs="+", help="the benches that must give figures")
     parser.add_argument("--runs", required=True, help="signoff's spec folder of the same run")
+    parser.add_argument("--pending", help="signoff/pending: misses of the rows it lists are open items, not failures")
+    parser.add_argument("--signoff-status", type=int, default=0, help="signoff sim's exit status")
     arguments = parser.parse_args(argv)
 
     if not os.path.isfile(arguments.log):
@@ -168,6 +191,10 @@ def main(argv=None):
 
     given = {group[0] for group in groups}
     failures += [f"no figures from bench {bench}" for bench in arguments.benches if bench not in given]
+    open_rows, failures = judged(rows, failures, arguments.signoff_status,
+                                 pending_rows(arguments.pending) if arguments.pending else set())
+    for name in open_rows:
+        print(f"open: row {name} is missed and stands in signoff/pending")
     for problem in failures:
         print(f"failed: {problem}", file=sys.stderr)
     return 1 if failures else 0

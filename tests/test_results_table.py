@@ -190,3 +190,54 @@ def test_signoff_error_fails(capsys, tmp_path):
 
 def test_missing_log_fails(capsys, tmp_path):
     assert results_table.main([str(tmp_path / "sim.log"), "irr", "--runs", IRR_RUNS]) == 1
+
+
+# the two modes of one bench, and rows that signoff/pending lists
+
+def run_judged(capsys, tmp_path, text, status, pending_text):
+    """(exit code, output, errors) with signoff's exit status and a pending list."""
+    log = tmp_path / "sim.log"
+    log.write_text(text)
+    pending = tmp_path / "pending"
+    pending.write_text(pending_text)
+    code = results_table.main([str(log), "ripple", "--runs", str(tmp_path), "--pending", str(pending),
+                               "--signoff-status", str(status)])
+    output, errors = capsys.readouterr()
+    return code, output, errors
+
+
+PENDING = "pawphase:spec:ripple_20mhz_narrow  27.3 dB against 30 dB\nother_item  not built\n"
+
+
+def test_each_mode_keeps_its_own_row(capsys, tmp_path):
+    code, table, rows, errors = run(capsys, tmp_path, capture("ripple_modes.log"), ["ripple"], IRR_RUNS)
+    wide = table["ripple", "tt mismatch", "rej_20mhz_db"]
+    narrow = table["ripple", "tt narrow=1 mismatch", "rej_20mhz_db"]
+    assert (wide["row"], wide["sample"]) == ("ripple_20mhz", "15")
+    assert (narrow["row"], narrow["sample"], narrow["value"]) == ("ripple_20mhz_narrow", "15", "27.3395")
+    assert table["ripple", "tt mismatch", "rej_1mhz_db"]["row"] == "ripple_1mhz"
+
+
+def test_miss_that_pending_lists_passes(capsys, tmp_path):
+    code, output, errors = run_judged(capsys, tmp_path, capture("ripple_modes.log"), 1, PENDING)
+    assert code == 0, errors
+    assert "open: row ripple_20mhz_narrow is missed and stands in signoff/pending" in output
+
+
+def test_miss_that_pending_does_not_list_fails(capsys, tmp_path):
+    code, output, errors = run_judged(capsys, tmp_path, capture("ripple_modes.log"), 1, "other_item  not built\n")
+    assert code == 1
+    assert "row ripple_20mhz_narrow missed and not in signoff/pending" in errors
+
+
+def test_signoff_failure_without_a_miss_fails(capsys, tmp_path):
+    text = capture("ripple_modes.log").replace("missed on the schematic", "met on the schematic")
+    code, output, errors = run_judged(capsys, tmp_path, text, 1, PENDING)
+    assert code == 1
+    assert "no missed row explains it" in errors
+
+
+def test_other_signoff_status_fails(capsys, tmp_path):
+    code, output, errors = run_judged(capsys, tmp_path, capture("ripple_modes.log"), 2, PENDING)
+    assert code == 1
+    assert "signoff sim exited with 2" in errors

@@ -26,7 +26,7 @@ make test        # the measurement tests, then signoff run on every configuratio
 
 These two do all the set-up on a fresh machine that has the tools below. Each builds the drawn stages' GDS (`make layout`), compiles the test controller for d_cosim (`make testctl`), and creates the Python environment build/venv from requirements.txt (with the system's packages visible), which comes first on the path of the benches' post scripts.
 
-`make sim` runs every main bench at tt, with their mismatch samples, and prints one table of their figures. For a mismatch run the table gives each figure's range and, for each figure that a row judges, the worst sample. signoff's output goes to build/sim.log and its runs to build/sim. The target fails when signoff fails, a bench gives no figures, or a line of signoff's output cannot be read. It runs the benches in parallel on JOBS cores (every core by default), and `SIM_ARGS="--samples 0"` leaves out the mismatch samples.
+`make sim` runs every main bench at tt, with their mismatch samples, and prints one table of their figures. For a mismatch run the table gives each figure's range and, for each figure that a row judges, the worst sample. signoff's output goes to build/sim.log and its runs to build/sim. The target fails when signoff fails, except by a row that signoff/pending lists (such a row is printed as open), when a bench gives no figures, or when a line of signoff's output cannot be read. It runs the benches in parallel on JOBS cores (every core by default), and `SIM_ARGS="--samples 0"` leaves out the mismatch samples.
 
 ```
 make layout      # the four drawn stages into build/layout/
