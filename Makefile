@@ -14,7 +14,7 @@ SIM_ARGS ?=
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim venv blocks crossings layout layout-png plots flow testctl test measure-test signoff cases clean
+.PHONY: all sim noise venv blocks crossings layout layout-png plots flow testctl test measure-test signoff cases clean
 
 all: test
 
@@ -30,6 +30,18 @@ sim: layout testctl venv
 	$(PYTHON) scripts/results_table.py build/sim.log --runs build/sim/spec --pending signoff/pending --signoff-status $$signoff $(BENCHES) || table=$$?; \
 	if [ $$signoff -ne 0 ]; then echo "$(SIGNOFF) sim exited with $$signoff: see build/sim.log" >&2; fi; \
 	[ $$table -eq 0 ]
+
+# noise in both modes at the three corners, for the datasheet
+# These benches have no rows, and signoff run leaves out a bench that no row uses, so they run
+# here. Each corner's figures are in build/noise/CORNER.log.
+NOISE_BENCHES := noise_check noise noise_narrow
+noise: layout venv
+	@mkdir -p build/noise; set -e; for corner in tt slow_cold fast_hot; do \
+	  echo "== $(SIGNOFF) sim $(CONFIG) $(NOISE_BENCHES) --corner $$corner"; \
+	  $(SIGNOFF) sim $(CONFIG) $(NOISE_BENCHES) --corner $$corner --out build/noise/$$corner -j $(JOBS) \
+	    > build/noise/$$corner.log 2>&1 || { cat build/noise/$$corner.log; exit 1; }; \
+	  cat build/noise/$$corner.log; \
+	done
 
 venv: $(VENV)/.ready
 
@@ -82,7 +94,7 @@ signoff: layout testctl venv
 	  $(SIGNOFF) run $$config; \
 	done
 
-test: measure-test signoff
+test: measure-test signoff noise
 	@echo "== pending (signoff/pending)"; cat signoff/pending
 
 cases:

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Measurements of the pawphase benches: image rejection, gain, ripple rejection, start-up, currents."""
+"""Measurements of the pawphase benches: image rejection, gain, ripple rejection, start-up, currents, noise."""
 
 import argparse
+import fnmatch
 import math
 import os
 import sys
@@ -336,6 +337,196 @@ def mode_change(table, probes, ramp_end, desired, image, irr_min, hold=20e-6, wi
     return result
 
 
+# noise
+
+BOLTZMANN = 1.380649e-23
+
+
+def load_raw(path):
+    """Read an ASCII rawfile of one real plot, as ngspice's write command makes it.
+
+    Returns the variable names in order and an array of points by variables.
+    Names may hold spaces (a model's generator names do) and may repeat.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = handle.read().split("\n")
+    header = {}
+    for number, line in enumerate(lines):
+        if line.strip() in ("Variables:", "Values:"):
+            break
+        key, colon, value = line.partition(":")
+        if colon:
+            header[key.strip()] = value.strip()
+    else:
+        raise MeasureError(f"{path}: no variables")
+    if line.strip() != "Variables:":
+        raise MeasureError(f"{path}: values before the variables")
+    if header.get("Flags") != "real":
+        raise MeasureError(f"{path}: flags '{header.get('Flags')}', not real")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    names = []
+    for index, line in enumerate(lines[number + 1:number + 1 + count]):
+        fields = line.split("\t")
+        if len(fields) != 4 or fields[1].strip() != str(index):
+            raise MeasureError(f"{path}: variable line '{line}' cannot be read")
+        names.append(fields[2])
+    rest = lines[number + 1 + count:]
+    if len(names) != count or not rest or rest[0].strip() != "Values:":
+        raise MeasureError(f"{path}: {len(names)} variables read, header says {count}")
+    tokens = " ".join(rest[1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(tokens)} values, header says {points} points of {count}")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not numeric") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise MeasureError(f"{path}: points out of order")
+    return names, table[:, 1:]
+
+
+def device_noise(names, data):
+    """Each device's output noise density from a noise plot written with one summary a point.
+
+    ngspice gives every device a total (V/sqrt(Hz)) and each of its generators under the
+    total's name and a suffix. A name that extends another by _suffix is a generator. The
+    devices' powers must add up to the plot's own total, which fails on a negative
+    generator (it reads as a missing or NaN density) and on a name taken for the wrong kind.
+    Returns frequency, total density and a dict of device path to density.
+    """
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise MeasureError("the plot has no frequency or no onoise_spectrum")
+    vectors = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(vectors)
+    devices = {}
+    for name in vectors:
+        if any(name[:cut] in known for cut in range(len(name)) if name[cut] == "_" and cut > len("onoise")):
+            continue
+        path = name[len("onoise_"):]
+        # a device's letter comes first when it sits in a subcircuit: n.xcore.xs1.x4.nsg13_lv_nmos
+        if "." in path:
+            path = path.split(".", 1)[1]
+        if path in devices:
+            raise MeasureError(f"device {path} appears twice")
+        devices[path] = data[:, names.index(name)]
+    if not devices:
+        raise MeasureError("the plot has no device contributions; run noise with a summary every point")
+    frequency = data[:, 0]
+    total = data[:, names.index("onoise_spectrum")]
+    stacked = np.array(list(devices.values()))
+    if not np.all(np.isfinite(stacked)) or not np.all(np.isfinite(total)):
+        raise MeasureError("a noise density is not finite, so a generator is negative")
+    if np.any(stacked < 0) or np.any(total <= 0):
+        raise MeasureError("a noise density is negative or the total is not positive")
+    ratio = np.sum(stacked ** 2, axis=0) / total ** 2
+    if np.max(np.abs(ratio - 1.0)) > 1e-6:
+        worst = int(np.argmax(np.abs(ratio - 1.0)))
+        raise MeasureError(f"device powers add up to {ratio[worst]:.6g} of the total at {frequency[worst]:g} Hz")
+    return frequency, total, devices
+
+
+def integrate(frequency, density_squared):
+    return float(np.sum(0.5 * (density_squared[1:] + density_squared[:-1]) * np.diff(frequency)))
+
+
+def point(frequency, at):
+    index = np.flatnonzero(np.isclose(frequency, at, rtol=1e-6))
+    if len(index) != 1:
+        raise MeasureError(f"the sweep has no point at {at:g} Hz")
+    return int(index[0])
+
+
+def noise_figures(frequency, gain, total, devices, groups, parts, at, band, source="source"):
+    """Input-referred noise and each block's share of the output noise.
+
+    `groups` is a list of (name, globs) that must place every device in exactly one group,
+    `parts` a list of (name, globs) of devices picked out beside them. The group `source`
+    holds the bench's source resistors: their noise is taken out of the filter's figures
+    (in_*) and referred to the input on its own (source_band_uv). Shares are of the output
+    noise power over the band, source included.
+    """
+    def members(globs):
+        return [path for path in devices if any(fnmatch.fnmatchcase(path, glob) for glob in globs)]
+
+    placed = {}
+    for name, globs in groups:
+        found = members(globs)
+        if not found:
+            raise MeasureError(f"group {name} holds no device")
+        for path in found:
+            if path in placed:
+                raise MeasureError(f"device {path} is in groups {placed[path]} and {name}")
+            placed[path] = name
+    left = [path for path in devices if path not in placed]
+    if left:
+        raise MeasureError(f"{len(left)} devices in no group, such as {left[0]}")
+    if source not in dict(groups):
+        raise MeasureError(f"no group {source}")
+    if np.any(gain <= 0):
+        raise MeasureError("a gain magnitude is zero or negative")
+
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if frequency[inside].size < 2 or not np.isclose(frequency[inside].min(), band[0], rtol=1e-6) or \
+            not np.isclose(frequency[inside].max(), band[1], rtol=1e-6):
+        raise MeasureError("the sweep does not reach both band edges")
+    band_frequency = frequency[inside]
+
+    def power(paths):
+        return np.sum([devices[path] ** 2 for path in paths], axis=0)
+
+    source_power = power([path for path, name in placed.items() if name == source])
+    filter_power = total ** 2 - source_power
+    if np.any(filter_power <= 0):
+        raise MeasureError("the source resistors make all of the output noise")
+
+    result = {}
+    for frequency_at in at:
+        index = point(frequency, frequency_at)
+        label = f"{frequency_at / 1e6:g}".replace(".", "p")
+        result[f"in_{label}mhz_nv"] = math.sqrt(filter_power[index]) / gain[index] * 1e9
+    result["in_band_uv"] = math.sqrt(integrate(band_frequency, (filter_power / gain ** 2)[inside])) * 1e6
+    result["source_band_uv"] = math.sqrt(integrate(band_frequency, (source_power / gain ** 2)[inside])) * 1e6
+    whole = integrate(band_frequency, (total ** 2)[inside])
+    for name, _ in groups:
+        share = power([path for path, group in placed.items() if group == name])
+        result[f"share_{name}_pct"] = integrate(band_frequency, share[inside]) / whole * 100.0
+    for name, globs in parts:
+        found = members(globs)
+        if not found:
+            raise MeasureError(f"part {name} holds no device")
+        result[f"share_{name}_pct"] = integrate(band_frequency, power(found)[inside]) / whole * 100.0
+    return result
+
+
+def nyquist(table, parts, at):
+    """Each part's noise power over 4kT times the real part of its node's impedance.
+
+    The table holds frequency, the absolute temperature tk and for each part z_PART (the
+    real part of the impedance, Ohm) and n_PART (the noise density, V/sqrt(Hz)). A part
+    in thermal equilibrium that follows the kit's thermal noise reads 1.
+    """
+    frequency = table["frequency"]
+    index = point(frequency, at)
+    result = {}
+    every = []
+    for part in parts:
+        impedance = table[f"z_{part}"]
+        if np.any(impedance <= 0):
+            raise MeasureError(f"{part}: the real part of the impedance is not positive")
+        ratio = table[f"n_{part}"] ** 2 / (4.0 * BOLTZMANN * table["tk"] * impedance)
+        result[f"{part}_ratio"] = float(ratio[index])
+        every.append(ratio)
+    result["ratio_min"] = float(np.min(every))
+    result["ratio_max"] = float(np.max(every))
+    return result
+
+
 # command line: one sub-command for each bench
 
 def parse_window(text):
@@ -454,6 +645,41 @@ def command_mode(arguments):
                        arguments.irr_min, hold=arguments.hold)
 
 
+def parse_groups(items, what):
+    """NAME=GLOB[,GLOB...] items, in order; names must differ."""
+    groups = []
+    for item in items or []:
+        name, equals, globs = item.partition("=")
+        if not equals or not name or not globs:
+            raise MeasureError(f"{what} {item} is not NAME=GLOB[,GLOB]")
+        if name in [group for group, _ in groups]:
+            raise MeasureError(f"{what} {name} is given twice")
+        groups.append((name, [glob.lower() for glob in globs.split(",") if glob]))
+    return groups
+
+
+def command_noise(arguments):
+    names, data = load_raw(run_dir(arguments.raw))
+    frequency, total, devices = device_noise(names, data)
+    sweep = load_table(run_dir(arguments.gain), ["frequency", "gain_des"])
+    if len(sweep["frequency"]) != len(frequency) or not np.allclose(sweep["frequency"], frequency, rtol=1e-9):
+        raise MeasureError("the gain and the noise are not on the same frequencies")
+    groups = parse_groups(arguments.group, "group")
+    parts = parse_groups(arguments.part, "part")
+    if set(dict(groups)) & set(dict(parts)):
+        raise MeasureError("a part has the name of a group")
+    return noise_figures(frequency, sweep["gain_des"], total, devices, groups, parts,
+                         parse_list(arguments.at), parse_window(arguments.band), source=arguments.source)
+
+
+def command_nyquist(arguments):
+    parts = [part for part in arguments.parts.split(",") if part]
+    if not parts:
+        raise MeasureError("no parts")
+    columns = ["frequency", "tk"] + [f"{kind}_{part}" for part in parts for kind in ("z", "n")]
+    return nyquist(load_table(run_dir(arguments.file), columns), parts, arguments.at)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -511,6 +737,23 @@ def main(argv=None):
     mode.add_argument("--irr-min", type=float, required=True, help="rejection every settled window holds, in dB")
     mode.add_argument("--hold", type=float, default=20e-6, help="shortest segment, in s")
     mode.set_defaults(run=command_mode)
+
+    noise = commands.add_parser("noise", help="input-referred noise and each block's share, from .noise")
+    noise.add_argument("raw", help="ASCII rawfile of the noise plot, one summary a point")
+    noise.add_argument("gain", help="table of the desired gain on the same frequencies")
+    noise.add_argument("--band", required=True, help="START:STOP of the band, in Hz")
+    noise.add_argument("--at", required=True, help="frequencies of the density figures, in Hz")
+    noise.add_argument("--group", action="append", required=True,
+                       help="NAME=GLOB[,GLOB], device paths of one block; every device in exactly one")
+    noise.add_argument("--part", action="append", help="NAME=GLOB[,GLOB], devices picked out beside the groups")
+    noise.add_argument("--source", default="source", help="the group of the bench's source resistors")
+    noise.set_defaults(run=command_noise)
+
+    check = commands.add_parser("nyquist", help="noise of single parts over 4kT Re(Z)")
+    check.add_argument("file")
+    check.add_argument("--parts", required=True, help="names of the parts, each with z_ and n_ columns")
+    check.add_argument("--at", type=float, required=True, help="frequency of the named figures, in Hz")
+    check.set_defaults(run=command_nyquist)
 
     arguments = parser.parse_args(argv)
     try:
