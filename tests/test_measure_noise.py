@@ -26,7 +26,7 @@ def run(capsys, *argv):
     return code, figures, captured.err
 
 
-def noise(capsys, raw="noise_known.raw", gain="noise_gain.dat", groups=GROUPS, *options):
+def noise(capsys, raw="noise_known.noise", gain="noise_gain.dat", groups=GROUPS, *options):
     return run(capsys, "noise", os.path.join(CASES, raw), os.path.join(CASES, gain), "--band", "6e6:26e6",
                "--at", "6e6,16e6,26e6", *groups, *options)
 
@@ -51,7 +51,7 @@ def test_band_integrals(capsys):
 
 
 def test_shares_of_groups_and_parts(capsys):
-    code, figures, _ = noise(capsys, "noise_known.raw", "noise_gain.dat", GROUPS,
+    code, figures, _ = noise(capsys, "noise_known.noise", "noise_gain.dat", GROUPS,
                              "--part", "coupling=xcore.xs1.*.nr1")
     assert code == 0
     assert figures["share_stage1_pct"] == pytest.approx(100 * 10 / 14, rel=1e-5)
@@ -61,63 +61,63 @@ def test_shares_of_groups_and_parts(capsys):
 
 
 def test_device_in_no_group_fails(capsys):
-    code, figures, error = noise(capsys, "noise_known.raw", "noise_gain.dat", GROUPS[:4])
+    code, figures, error = noise(capsys, "noise_known.noise", "noise_gain.dat", GROUPS[:4])
     assert code == 1 and not figures
     assert "in no group" in error
 
 
 def test_device_in_two_groups_fails(capsys):
-    code, figures, error = noise(capsys, "noise_known.raw", "noise_gain.dat", GROUPS + ["--group", "wide=xcore.*"])
+    code, figures, error = noise(capsys, "noise_known.noise", "noise_gain.dat", GROUPS + ["--group", "wide=xcore.*"])
     assert code == 1 and not figures
     assert "groups stage1 and wide" in error
 
 
 def test_empty_part_fails(capsys):
-    code, figures, error = noise(capsys, "noise_known.raw", "noise_gain.dat", GROUPS, "--part", "sum=xcore.xsum.*")
+    code, figures, error = noise(capsys, "noise_known.noise", "noise_gain.dat", GROUPS, "--part", "sum=xcore.xsum.*")
     assert code == 1 and not figures
     assert "part sum holds no device" in error
 
 
 def test_negative_generator_fails(capsys):
-    code, figures, error = noise(capsys, "noise_negative.raw")
+    code, figures, error = noise(capsys, "noise_negative.noise")
     assert code == 1 and not figures
     assert "add up" in error
 
 
 def test_complex_plot_fails(capsys):
-    code, figures, error = noise(capsys, "noise_complex.raw")
+    code, figures, error = noise(capsys, "noise_complex.noise")
     assert code == 1 and not figures
     assert "not real" in error
 
 
 def test_short_plot_fails(capsys):
-    code, figures, error = noise(capsys, "noise_short.raw")
+    code, figures, error = noise(capsys, "noise_short.noise")
     assert code == 1 and not figures
     assert "values" in error
 
 
 def test_gain_on_other_frequencies_fails(capsys):
-    code, figures, error = noise(capsys, "noise_known.raw", "noise_gain_shifted.dat")
+    code, figures, error = noise(capsys, "noise_known.noise", "noise_gain_shifted.dat")
     assert code == 1 and not figures
     assert "same frequencies" in error
 
 
 def test_missing_point_fails(capsys):
-    code, figures, error = run(capsys, "noise", os.path.join(CASES, "noise_known.raw"),
+    code, figures, error = run(capsys, "noise", os.path.join(CASES, "noise_known.noise"),
                                os.path.join(CASES, "noise_gain.dat"), "--band", "6e6:26e6", "--at", "8e6", *GROUPS)
     assert code == 1 and not figures
     assert "no point at 8e+06" in error
 
 
 def test_band_past_the_sweep_fails(capsys):
-    code, figures, error = run(capsys, "noise", os.path.join(CASES, "noise_known.raw"),
+    code, figures, error = run(capsys, "noise", os.path.join(CASES, "noise_known.noise"),
                                os.path.join(CASES, "noise_gain.dat"), "--band", "6e6:40e6", "--at", "16e6", *GROUPS)
     assert code == 1 and not figures
     assert "band edges" in error
 
 
 def test_generators_are_not_devices():
-    names, data = measure.load_raw(os.path.join(CASES, "noise_known.raw"))
+    names, data = measure.load_raw(os.path.join(CASES, "noise_known.noise"))
     _, _, devices = measure.device_noise(names, data)
     assert sorted(devices) == ["rcm", "xcore.xs1.x1.nsg13_lv_nmos", "xcore.xs1.x2.nr1", "xdrv.rpi"]
 

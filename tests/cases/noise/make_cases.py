@@ -63,12 +63,12 @@ def write_table(name, columns):
 
 
 def main():
-    write_raw("noise_known.raw", DEVICES)
+    write_raw("noise_known.noise", DEVICES)
     # a negative generator: ngspice's total holds its negative power, the device reads its magnitude
     negative = dict(DEVICES, **{"n.xcore.xs1.x2.nr1": (np.full_like(FREQUENCY, -1e-16), ["body thermal noise"])})
-    write_raw("noise_negative.raw", negative)
-    write_raw("noise_complex.raw", DEVICES, flags="complex")
-    write_raw("noise_short.raw", DEVICES, drop_last=True)
+    write_raw("noise_negative.noise", negative)
+    write_raw("noise_complex.noise", DEVICES, flags="complex")
+    write_raw("noise_short.noise", DEVICES, drop_last=True)
     write_table("noise_gain.dat", {"frequency": FREQUENCY, "gain_des": np.full_like(FREQUENCY, 2.0)})
     write_table("noise_gain_shifted.dat", {"frequency": FREQUENCY + 0.5e6, "gain_des": np.full_like(FREQUENCY, 2.0)})
 
