@@ -14,7 +14,7 @@ SIM_ARGS ?=
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim venv blocks crossings layout layout-png plots flow testctl test measure-test signoff cases clean
+.PHONY: all sim venv blocks crossings compression layout layout-png plots flow testctl test measure-test signoff cases clean
 
 all: test
 
@@ -48,6 +48,21 @@ blocks:
 CROSSINGS_JOBS ?= 8
 crossings: layout
 	$(PYTHON) scripts/crossings.py --signoff $(SIGNOFF) --jobs $(CROSSINGS_JOBS)
+
+# the transistors' input 1 dB compression point at slow_cold in both modes, against the model's, outside CI
+# The model benches run two ngspice at a time of their own, so signoff runs one bench at a time. The
+# target fails after the table when signoff fails, a figure can't be read or the two differ by more
+# than 1 dB.
+COMPRESSION_CORNER ?= slow_cold
+compression: layout venv
+	@echo "== $(SIGNOFF) sim benches/linearity/linearity.toml at $(COMPRESSION_CORNER), log in build/compression.log"
+	@mkdir -p build; signoff=0; check=0; \
+	$(SIGNOFF) sim benches/linearity/linearity.toml model model_narrow compression compression_narrow \
+	  --corner $(COMPRESSION_CORNER) --out build/compression -j 1 > build/compression.log 2>&1 || signoff=$$?; \
+	$(PYTHON) scripts/compression_check.py build/compression/spec --corner $(COMPRESSION_CORNER) \
+	  --pair model=compression --pair model_narrow=compression_narrow --within 1 || check=$$?; \
+	if [ $$signoff -ne 0 ]; then echo "$(SIGNOFF) sim exited with $$signoff: see build/compression.log" >&2; fi; \
+	[ $$signoff -eq 0 ] && [ $$check -eq 0 ]
 
 # the four drawn stages, from one klayout.db script
 layout:

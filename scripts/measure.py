@@ -336,6 +336,69 @@ def mode_change(table, probes, ramp_end, desired, image, irr_min, hold=20e-6, wi
     return result
 
 
+# compression of one tone swept in level
+
+def level_windows(start, hold, window, levels):
+    """The measuring window of each level of a sweep: the last `window` of each `hold`, the first hold from `start`."""
+    if not 0 < window <= hold:
+        raise MeasureError(f"a level's window of {window:g} s does not fit its hold of {hold:g} s")
+    return [(start + (level + 1) * hold - window, start + (level + 1) * hold) for level in range(levels)]
+
+
+def level_gains(time, vin, vout, frequency, windows):
+    """Input amplitude and gain of one tone in each window, by correlation over whole periods."""
+    amplitudes, gains = [], []
+    for start, stop in windows:
+        # a hair longer, so that rounding never leaves the window short of whole periods
+        stop = start + (stop - start) * (1 + 1e-12)
+        drive = abs(tone(time, vin, frequency, start, stop))
+        if drive <= 0:
+            raise MeasureError(f"no input tone at {frequency:g} Hz in {start:g}..{stop:g} s")
+        amplitudes.append(drive)
+        gains.append(abs(tone(time, vout, frequency, start, stop)) / drive)
+    return np.array(amplitudes), np.array(gains)
+
+
+def compression_point(amplitudes, gains, small_signal_gain, drop_db=1.0):
+    """Input amplitude at which the gain falls `drop_db` under its small-signal value.
+
+    The levels must rise. Between the last level above the drop and the first at or below it,
+    the compression is taken as a power of the amplitude (a straight line of log compression
+    against log amplitude), which a cubic follows to 0.01 dB over 2 dB steps. Where the level
+    above the drop is not compressed at all, the compression in dB is interpolated linearly
+    against the amplitude in dB.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if len(amplitudes) < 2 or len(amplitudes) != len(gains):
+        raise MeasureError("a compression sweep needs at least two levels, each with a gain")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(gains)) and math.isfinite(small_signal_gain)):
+        raise MeasureError("a compression sweep has non-finite levels or gains")
+    if np.any(np.diff(amplitudes) <= 0) or amplitudes[0] <= 0:
+        raise MeasureError("the levels of a compression sweep do not rise")
+    if small_signal_gain <= 0 or np.any(gains <= 0):
+        raise MeasureError("a gain of a compression sweep is zero")
+    compression = 20 * np.log10(gains / small_signal_gain)
+    below = np.flatnonzero(compression <= -drop_db)
+    if len(below) == 0:
+        raise MeasureError(f"the gain never falls {drop_db:g} dB within the sweep ({compression[-1]:+.3f} dB at "
+                           f"{amplitudes[-1]:g} V)")
+    index = below[0]
+    if index == 0:
+        raise MeasureError(f"the sweep starts {compression[0]:+.3f} dB off the small-signal gain, past the "
+                           f"{drop_db:g} dB point")
+    level = 20 * np.log10(amplitudes[index - 1:index + 1])
+    low, high = compression[index - 1:index + 1]
+    if low < 0:
+        share = (math.log10(drop_db) - math.log10(-low)) / (math.log10(-high) - math.log10(-low))
+    else:
+        share = (-drop_db - low) / (high - low)
+    return {
+        "p1db_vpk": 10 ** ((level[0] + share * (level[1] - level[0])) / 20),
+        "compression_db": compression,
+    }
+
+
 # command line: one sub-command for each bench
 
 def parse_window(text):
@@ -454,6 +517,22 @@ def command_mode(arguments):
                        arguments.irr_min, hold=arguments.hold)
 
 
+def command_compression(arguments):
+    """The 1 dB compression point of one tone from a run whose level steps up after a reference."""
+    table = load_table(run_dir(arguments.file), ["time", "vin", "vout"])
+    reference = parse_window(arguments.reference)
+    start, hold, levels = arguments.levels.split(":")
+    windows = level_windows(float(start), float(hold), arguments.window, int(levels))
+    _, (small_signal,) = level_gains(table["time"], table["vin"], table["vout"], arguments.tone, [reference])
+    amplitudes, gains = level_gains(table["time"], table["vin"], table["vout"], arguments.tone, windows)
+    point = compression_point(amplitudes, gains, small_signal)
+    result = {"p1db_vpk": point["p1db_vpk"], "gain_db": db(small_signal)}
+    for number, (amplitude, compression) in enumerate(zip(amplitudes, point["compression_db"]), 1):
+        result[f"level{number}_vpk"] = amplitude
+        result[f"level{number}_compression_db"] = compression
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -511,6 +590,14 @@ def main(argv=None):
     mode.add_argument("--irr-min", type=float, required=True, help="rejection every settled window holds, in dB")
     mode.add_argument("--hold", type=float, default=20e-6, help="shortest segment, in s")
     mode.set_defaults(run=command_mode)
+
+    compression = commands.add_parser("compression", help="1 dB compression point of one tone swept in level")
+    compression.add_argument("file")
+    compression.add_argument("--tone", type=float, required=True, help="in Hz")
+    compression.add_argument("--reference", required=True, help="START:STOP of the small-signal window, in s")
+    compression.add_argument("--levels", required=True, help="START:HOLD:COUNT of the levels after it, in s")
+    compression.add_argument("--window", type=float, required=True, help="the end of each hold that is read, in s")
+    compression.set_defaults(run=command_compression)
 
     arguments = parser.parse_args(argv)
     try:

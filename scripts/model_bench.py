@@ -53,10 +53,26 @@ STEPS_PER_PERIOD = 32
 IRR_HZ = 26e6
 IRR_SETTLE = 3e-6
 IRR_WINDOW = 2e-6
-IIP3_TONES = (15.9e6, 16.1e6)
 IIP3_VPK = 0.01
 IIP3_SETTLE = 3e-6
 IIP3_WINDOW = 10e-6
+
+# one-tone compression sweep
+# One desired-sequence tone steps up in level within one run. Each level's gain is read against
+# the small-signal gain, and the 1 dB point is interpolated between the two levels either side
+# of 1 dB down. A sweep that never falls 1 dB, or has already fallen 1 dB at its first level,
+# fails the bench. The small-signal gain comes from 1 mV, 1e-4 dB compressed, after the same
+# 3 us to settle. The levels rise in 2 dB steps from 18 to 2 dB under the model's IIP3 at the
+# same corner and mode, so that they bracket the 1 dB point (7.4 to 7.9 dB under the IIP3 at the
+# three corners in both modes) and stop short of where the model's cubics turn over, about 5 dB
+# above the IIP3. A level's start leaves the coupling corners a step of about 1 % of the level,
+# which reads under 0.001 dB on the tone, so each level needs only the stages' poles to settle:
+# 0.25 us, then 0.5 us read.
+COMPRESSION_REFERENCE_VPK = 1e-3
+COMPRESSION_SPAN_DB = (-18, -2)
+COMPRESSION_STEP_DB = 2
+COMPRESSION_HOLD = 0.75e-6
+COMPRESSION_WINDOW = 0.5e-6
 
 # limits of a physical fit
 RESIDUAL_MAX = 0.02
@@ -78,13 +94,14 @@ class Mode:
     irr_hz: float
     chain_sweep: tuple
     test_ib_ua: tuple
-    iip3: bool
+    iip3_tones: tuple
+    compression_hz: float
     prefix: str
 
 
 WIDE = Mode(narrow=0, stages=STAGES, sweep_start="1e6", stage_settle_s=STAGE_SETTLE_S, sum_tones=SUM_TONES,
-            sum_settle_s=SUM_SETTLE_S, irr_hz=IRR_HZ, chain_sweep=("25e6", "27e6"), test_ib_ua=(10, 60), iip3=True,
-            prefix="")
+            sum_settle_s=SUM_SETTLE_S, irr_hz=IRR_HZ, chain_sweep=("25e6", "27e6"), test_ib_ua=(10, 60),
+            iip3_tones=(15.9e6, 16.1e6), compression_hz=16e6, prefix="")
 
 # narrow mode
 # What the tones' start leaves decays with the coupling corners, which the mode does not move,
@@ -94,10 +111,11 @@ WIDE = Mode(narrow=0, stages=STAGES, sweep_start="1e6", stage_settle_s=STAGE_SET
 # at slow_cold and fast_hot, and after 1 us up to 1.2 % off. The model's slowest pole is still
 # a coupling corner, so it keeps its 3 us, and 2 us hold 26 periods at 13 MHz. The sweeps start
 # at 0.5 MHz to reach a quarter of the 2.5 MHz pole, and the unit current falls to about 11 uA
-# at tt.
+# at tt. The two tones of the IIP3 sit 0.1 MHz either side of 8 MHz, so that they and their
+# products (7.7 and 8.3 MHz) stay in band and on the wide mode's 10 us window.
 NARROW = Mode(narrow=1, stages=NARROW_STAGES, sweep_start="0.5e6", stage_settle_s=2e-6, sum_tones=(7.5e6, 8.5e6),
-              sum_settle_s=2e-6, irr_hz=13e6, chain_sweep=("12e6", "14e6"), test_ib_ua=(4, 25), iip3=False,
-              prefix="NARROW_")
+              sum_settle_s=2e-6, irr_hz=13e6, chain_sweep=("12e6", "14e6"), test_ib_ua=(4, 25),
+              iip3_tones=(7.9e6, 8.1e6), compression_hz=8e6, prefix="NARROW_")
 
 
 class BenchError(Exception):
@@ -412,7 +430,8 @@ def compile_model(work):
     return binary
 
 
-def run_model(work, binary, name, tones, amplitude, sequence, settle, window, narrow=0):
+def run_model(work, binary, name, tones, amplitude, sequence, settle, window, narrow=0, sweep=None):
+    """One model run. sweep, if given, is (start, ratio, hold, levels), the levels that follow the first window."""
     # The testbench runs in the work folder and gets its record's name relative to it,
     # so the path it reads does not grow with the depth of the clone or the run.
     record = f"model_{name}.dat"
@@ -424,44 +443,69 @@ def run_model(work, binary, name, tones, amplitude, sequence, settle, window, na
                  f"+narrow={narrow}"]
     if len(tones) > 1:
         arguments.append(f"+second={tones[1]:.9e}")
+    if sweep is not None:
+        start, ratio, hold, levels = sweep
+        arguments += [f"+start={start:.12e}", f"+ratio={ratio:.12e}", f"+hold={hold:.9e}", f"+levels={levels:d}"]
     result = subprocess.run(arguments, cwd=work, capture_output=True, text=True)
     if result.returncode != 0 or not os.path.isfile(path):
         raise BenchError(f"model run {name} failed: {(result.stdout + result.stderr).strip()}")
     return fit.read_record(path)
 
 
+def compression_levels(iip3_vpk):
+    """Start, ratio and count of the compression sweep's levels, placed under the IIP3."""
+    low, high = COMPRESSION_SPAN_DB
+    count = round((high - low) / COMPRESSION_STEP_DB) + 1
+    return iip3_vpk * 10 ** (low / 20), 10 ** (COMPRESSION_STEP_DB / 20), count
+
+
+def run_compression(work, binary, iip3_vpk, mode=WIDE):
+    """The model's input 1 dB compression point: one desired-sequence tone, its level stepped up."""
+    start, ratio, count = compression_levels(iip3_vpk)
+    record = run_model(work, binary, "compression", (mode.compression_hz,), COMPRESSION_REFERENCE_VPK, 1, IIP3_SETTLE,
+                       COMPRESSION_WINDOW, mode.narrow, (start, ratio, COMPRESSION_HOLD, count))
+    fit.check_finite("model record", record["time"], record["vin_i"], record["vout"])
+    reference = (IIP3_SETTLE, IIP3_SETTLE + COMPRESSION_WINDOW)
+    windows = fit.level_windows(reference[1], COMPRESSION_HOLD, COMPRESSION_WINDOW, count)
+    _, (small_signal,) = fit.level_gains(record["time"], record["vin_i"], record["vout"], mode.compression_hz,
+                                         [reference])
+    amplitudes, gains = fit.level_gains(record["time"], record["vin_i"], record["vout"], mode.compression_hz, windows)
+    point = fit.compression_point(amplitudes, gains, small_signal)
+    return dict(point, amplitudes=amplitudes, small_signal_gain=small_signal)
+
+
 def run_models(work, log, mode=WIDE):
     binary = compile_model(work)
+    tones = mode.iip3_tones
     runs = {
         "desired": ((mode.irr_hz,), 0.01, 1, IRR_SETTLE, IRR_WINDOW),
         "image": ((mode.irr_hz,), 0.01, -1, IRR_SETTLE, IRR_WINDOW),
+        "two_tone_high": (tones, IIP3_VPK, 1, IIP3_SETTLE, IIP3_WINDOW),
+        "two_tone_low": (tones, IIP3_VPK * LOW_LEVEL, 1, IIP3_SETTLE, IIP3_WINDOW),
     }
-    if mode.iip3:
-        runs.update({
-            "two_tone_high": (IIP3_TONES, IIP3_VPK, 1, IIP3_SETTLE, IIP3_WINDOW),
-            "two_tone_low": (IIP3_TONES, IIP3_VPK * LOW_LEVEL, 1, IIP3_SETTLE, IIP3_WINDOW),
-        })
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(run_model, work, binary, name, *settings, mode.narrow)
                    for name, settings in runs.items()}
         records = {name: future.result() for name, future in futures.items()}
     irr = fit.model_irr(records["desired"], records["image"], mode.irr_hz, (IRR_SETTLE, IRR_SETTLE + IRR_WINDOW))
     model = {"irr_db": irr["irr_db"], "gain_db": 20 * math.log10(irr["gain_desired"])}
-    if not mode.iip3:
-        log.append(f"model: image rejection {irr['irr_db']:.3f} dB at {mode.irr_hz / 1e6:g} MHz, desired gain "
-                   f"{model['gain_db']:.3f} dB")
-        return model
 
     window = (IIP3_SETTLE, IIP3_SETTLE + IIP3_WINDOW)
-    levels = {name: fit.model_intercept(records[f"two_tone_{name}"], IIP3_TONES, window) for name in ("high", "low")}
+    levels = {name: fit.model_intercept(records[f"two_tone_{name}"], tones, window) for name in ("high", "low")}
     step_db, slope_error_db = fit.cubic_slope_db(levels["high"], levels["low"])
     require("model_tone_step_db", step_db, 2.9, 3.1, " dB")
     require("model_im3_slope_error_db", slope_error_db, 0.0, SLOPE_TOLERANCE_DB, " dB off the cubic 9 dB")
-    log.append(f"model: image rejection {irr['irr_db']:.3f} dB at 26 MHz, desired gain "
-               f"{model['gain_db']:.3f} dB; IIP3 {levels['low']['iip3_vpk']:.4f} V from "
-               f"{1e3 * levels['low']['amplitude']:.2f} mV a tone ({levels['high']['iip3_vpk']:.4f} V from "
-               f"{1e3 * levels['high']['amplitude']:.2f} mV), products {slope_error_db:.2f} dB off the cubic slope")
-    return dict(model, iip3_vpk=levels["low"]["iip3_vpk"])
+    iip3 = levels["low"]["iip3_vpk"]
+    compression = run_compression(work, binary, iip3, mode)
+    sweep = ", ".join(f"{1e3 * amplitude:.1f} mV {value:+.3f} dB"
+                      for amplitude, value in zip(compression["amplitudes"], compression["compression_db"]))
+    log.append(f"model: image rejection {irr['irr_db']:.3f} dB at {mode.irr_hz / 1e6:g} MHz, desired gain "
+               f"{model['gain_db']:.3f} dB; IIP3 {iip3:.4f} V from "
+               f"{1e3 * levels['low']['amplitude']:.2f} mV a tone at {tones[0] / 1e6:g} and {tones[1] / 1e6:g} MHz "
+               f"({levels['high']['iip3_vpk']:.4f} V from {1e3 * levels['high']['amplitude']:.2f} mV), products "
+               f"{slope_error_db:.2f} dB off the cubic slope; 1 dB compression {compression['p1db_vpk']:.4f} V at "
+               f"{mode.compression_hz / 1e6:g} MHz (levels {sweep})")
+    return dict(model, iip3_vpk=iip3, p1db_vpk=compression["p1db_vpk"])
 
 
 def main(arguments=None):
@@ -499,9 +543,7 @@ def main(arguments=None):
     with open(os.path.join(work, "model_fit.log"), "w") as handle:
         handle.write("\n".join(log) + "\n")
 
-    figures = {f"irr{at}_error_db": error_db}
-    if mode.iip3:
-        figures["iip3_vpk"] = model["iip3_vpk"]
+    figures = {f"irr{at}_error_db": error_db, "iip3_vpk": model["iip3_vpk"], "p1db_vpk": model["p1db_vpk"]}
     figures.update({
         f"model_irr{at}_db": model["irr_db"],
         f"chain_irr{at}_db": chain["irr_db"],

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import MeasureError, load_table, tone  # noqa: E402,F401
+from measure import MeasureError, compression_point, level_gains, level_windows, load_table, tone  # noqa: E402,F401
 
 
 class FitError(MeasureError):

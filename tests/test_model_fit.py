@@ -491,3 +491,68 @@ def test_model_takes_each_mode_from_its_own_parameters(tmp_path):
         assert 20 * math.log10(result["gain_desired"]) == pytest.approx(20 * math.log10(abs(desired)), abs=0.1)
     # 48.6 dB wide against 44.5 dB narrow
     assert abs(expected[0] - expected[1]) > 2
+
+
+# compression and intercept of the model, with a cubic in the sum alone
+
+def sum_cubic_parameters(tmp_path, k3, gain, mode):
+    """Linear stages and a sum whose paths each compress as y = x - k3*x^3."""
+    poles = (5.14e6, 8.8e6, 16.4e6, 30.9e6)
+    stages = model_stages(poles, 0.5 if mode.narrow else 1.0)
+    values = model_bench.model_parameters(stages, {"gain": gain, "k3": k3}, {"ib": 30e-6, "cm": 1.0, "vg": 0.66},
+                                          mode)
+    model_bench.write_parameters(str(tmp_path / "pawphase_model_params.svh"), values, "test", mode)
+
+
+def sum_input_amplitude(amplitude_at_sum, small_signal_gain, gain):
+    # Q leads I by 90 degrees at the sum in the desired sequence, so the output is sqrt(2) times a path
+    return amplitude_at_sum * gain * math.sqrt(2) / small_signal_gain
+
+
+def test_model_compression_of_a_cubic_in_the_sum(tmp_path):
+    icarus()
+    sum_cubic_parameters(tmp_path, 6.0, 1.2, model_bench.WIDE)
+    binary = model_bench.compile_model(str(tmp_path))
+    # a rough intercept is enough to place the sweep
+    result = model_bench.run_compression(str(tmp_path), binary, 0.4)
+    known = sum_input_amplitude(math.sqrt(4 / 3 * (1 - 10 ** (-1 / 20)) / 6.0), result["small_signal_gain"], 1.2)
+    assert 20 * math.log10(result["p1db_vpk"] / known) == pytest.approx(0.0, abs=0.02)
+    assert len(result["amplitudes"]) == 9
+    assert 20 * math.log10(result["amplitudes"][-1] / result["amplitudes"][0]) == pytest.approx(16.0, abs=0.01)
+
+
+def test_narrow_model_gives_intercept_and_compression(tmp_path):
+    icarus()
+    sum_cubic_parameters(tmp_path, 8.0, 1.3, model_bench.NARROW)
+    log = []
+    result = model_bench.run_models(str(tmp_path), log, model_bench.NARROW)
+    # the sweep's first window holds the small-signal gain at 8 MHz
+    record = fit.read_record(str(tmp_path / "model_compression.dat"))
+    window = (model_bench.IIP3_SETTLE, model_bench.IIP3_SETTLE + model_bench.COMPRESSION_WINDOW)
+    small_signal = fit.model_gain(record, 8e6, window)
+    one_db = sum_input_amplitude(math.sqrt(4 / 3 * (1 - 10 ** (-1 / 20)) / 8.0), small_signal, 1.3)
+    intercept = sum_input_amplitude(math.sqrt(4 / 3 / 8.0), small_signal, 1.3)
+    assert 20 * math.log10(result["p1db_vpk"] / one_db) == pytest.approx(0.0, abs=0.02)
+    # the tones sit 0.1 MHz either side of 8 MHz, where the chain's gain differs by a few hundredths of a dB
+    assert 20 * math.log10(result["iip3_vpk"] / intercept) == pytest.approx(0.0, abs=0.1)
+    assert "at 7.9 and 8.1 MHz" in log[-1] and "1 dB compression" in log[-1]
+
+
+@pytest.mark.parametrize("mode", [model_bench.WIDE, model_bench.NARROW])
+def test_intercept_tones_and_products_in_band_on_the_window(mode):
+    band = (6e6, 26e6) if mode is model_bench.WIDE else (3e6, 13e6)
+    first, second = mode.iip3_tones
+    assert first < mode.compression_hz < second
+    for frequency in (first, second, 2 * first - second, 2 * second - first):
+        assert band[0] < frequency < band[1]
+        assert frequency * model_bench.IIP3_WINDOW == pytest.approx(round(frequency * model_bench.IIP3_WINDOW))
+    for length in (model_bench.COMPRESSION_WINDOW, model_bench.COMPRESSION_HOLD):
+        assert mode.compression_hz * length == pytest.approx(round(mode.compression_hz * length))
+
+
+def test_compression_levels_span_the_point_under_the_intercept():
+    start, ratio, count = model_bench.compression_levels(0.3)
+    assert start == pytest.approx(0.3 * 10 ** (-18 / 20))
+    assert 20 * math.log10(start * ratio ** (count - 1) / 0.3) == pytest.approx(-2.0)
+    # a pure cubic's 1 dB point, 9.6 dB under its intercept, falls inside
+    assert start < 0.3 * math.sqrt(0.145 * 3 / 4) < start * ratio ** (count - 1)

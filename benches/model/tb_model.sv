@@ -27,7 +27,8 @@ module tb_model;
     );
 
     real first_hz, second_hz, amplitude, sequence_sign, settle_s, window_s, time_s;
-    integer samples, settle_samples, index, record_file, mode;
+    real level_start, level_ratio, hold_s, level;
+    integer samples, settle_samples, window_samples, hold_samples, levels, index, record_file, mode;
     // A string has no fixed width, so a long path keeps its front.
     string path;
 
@@ -45,8 +46,24 @@ module tb_model;
         if ($value$plusargs("narrow=%d", mode))
             narrow = mode[0];
 
+        // after the first window, levels of a sweep when asked for: level k is held at
+        // start*ratio^k for hold seconds, and only the last window of each hold is written
+        if (!$value$plusargs("levels=%d", levels))
+            levels = 0;
+        if (levels > 0 && (!$value$plusargs("start=%f", level_start) || !$value$plusargs("ratio=%f", level_ratio) ||
+                           !$value$plusargs("hold=%f", hold_s))) begin
+            $display("tb_model: +levels needs +start +ratio +hold");
+            $fatal(1);
+        end
+
         settle_samples = $rtoi(settle_s / (STEP_NS * 1.0e-9) + 0.5);
-        samples = settle_samples + $rtoi(window_s / (STEP_NS * 1.0e-9) + 0.5);
+        window_samples = $rtoi(window_s / (STEP_NS * 1.0e-9) + 0.5);
+        hold_samples = levels > 0 ? $rtoi(hold_s / (STEP_NS * 1.0e-9) + 0.5) : 0;
+        if (levels > 0 && hold_samples < window_samples) begin
+            $display("tb_model: +hold is shorter than +window");
+            $fatal(1);
+        end
+        samples = settle_samples + window_samples + levels * hold_samples;
         record_file = $fopen(path, "w");
         if (record_file == 0) begin
             $display("tb_model: cannot write %0s", path);
@@ -57,15 +74,20 @@ module tb_model;
         // I = cos, Q = -sequence*sin, so sequence 1 has Q leading I by 90 degrees
         for (index = 0; index < samples; index = index + 1) begin
             time_s = index * STEP_NS * 1.0e-9;
-            vin_i = amplitude * $cos(2.0 * PI * first_hz * time_s);
-            vin_q = -sequence_sign * amplitude * $sin(2.0 * PI * first_hz * time_s);
+            if (index < settle_samples + window_samples)
+                level = amplitude;
+            else
+                level = level_start * level_ratio ** ((index - settle_samples - window_samples) / hold_samples);
+            vin_i = level * $cos(2.0 * PI * first_hz * time_s);
+            vin_q = -sequence_sign * level * $sin(2.0 * PI * first_hz * time_s);
             if (second_hz > 0.0) begin
-                vin_i = vin_i + amplitude * $cos(2.0 * PI * second_hz * time_s);
-                vin_q = vin_q - sequence_sign * amplitude * $sin(2.0 * PI * second_hz * time_s);
+                vin_i = vin_i + level * $cos(2.0 * PI * second_hz * time_s);
+                vin_q = vin_q - sequence_sign * level * $sin(2.0 * PI * second_hz * time_s);
             end
             #(STEP_NS / 2.0) clk = 1'b1;
             #(STEP_NS / 2.0) clk = 1'b0;
-            if (index >= settle_samples)
+            if (index >= settle_samples && (index < settle_samples + window_samples ||
+                (index - settle_samples - window_samples) % hold_samples >= hold_samples - window_samples))
                 $fwrite(record_file, "%.15e %.15e %.15e %.15e\n", time_s, vin_i, vin_q, vout);
         end
         $fclose(record_file);

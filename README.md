@@ -31,6 +31,7 @@ These two do all the set-up on a fresh machine that has the tools below. Each bu
 ```
 make layout      # the four drawn stages into build/layout/
 make crossings   # the chain and each block's shortest bench over the grid of crossings, written to doc/crossings.rst (outside CI)
+make compression # the transistors' 1 dB compression point at slow_cold in both modes against the model's, within 1 dB (outside CI)
 make flow        # the test-mode controller through the stock OpenROAD flow, with its slack and violations
 make plots       # the datasheet's plots in doc/plots, from the last signoff run of signoff/pawphase.toml
 ```
