@@ -17,7 +17,8 @@ Rnarrow narrow_reg narrow 1k
 * of the tone, where I peaks and Q crosses zero. Large levels shift the bias, which the coupling
 * networks pass on slowly: held 4 us from 95 to 238 mV at slow_cold, the levels read within
 * 0.03 dB of these in wide mode and 0.17 dB in narrow mode, and the 1 dB point moves 0.02 and
-* 0.17 dB.
+* 0.17 dB. The top level, 300 mV, is past the 1 dB point at slow_cold and tt in both modes, but
+* at fast_hot the gain is still within 0.4 dB there, so that corner fails the post script.
 Vlevel level 0 pwl(0 5m 2.5u 5m 2.501u 30m 3.5u 30m 3.501u 37.8m 4.5u 37.8m 4.501u 47.5m
 + 5.5u 47.5m 5.501u 59.9m 6.5u 59.9m 6.501u 75.4m 7.5u 75.4m 7.501u 94.9m 8.5u 94.9m 8.501u 119m
 + 9.5u 119m 9.501u 150m 10.5u 150m 10.501u 189m 11.5u 189m 11.501u 238m 12.5u 238m 12.501u 300m 13.5u 300m)
