@@ -14,7 +14,7 @@ SIM_ARGS ?=
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim noise venv blocks crossings compression layout layout-png plots flow testctl test measure-test signoff cases clean
+.PHONY: all sim noise venv blocks crossings compression ripple100 ripple-budget layout layout-png plots flow testctl test measure-test signoff cases clean
 
 all: test
 
@@ -66,6 +66,24 @@ crossings: layout
 # target fails after the table when signoff fails, a figure can't be read or the two differ by more
 # than 1 dB.
 COMPRESSION_CORNER ?= slow_cold
+# ripple over 100 mismatch samples at tt in both modes, outside CI, with its distribution
+RIPPLE_SAMPLES ?= 100
+ripple100: layout venv
+	@echo "== $(SIGNOFF) sim $(CONFIG) ripple --corner tt --samples $(RIPPLE_SAMPLES), log in build/ripple100.log"
+	@mkdir -p build; $(SIGNOFF) sim $(CONFIG) ripple --corner tt --samples $(RIPPLE_SAMPLES) --out build/ripple100 \
+	  -j $(JOBS) > build/ripple100.log 2>&1 || { tail -20 build/ripple100.log; exit 1; }
+	$(PYTHON) scripts/ripple_distribution.py build/ripple100/spec/values.csv --samples $(RIPPLE_SAMPLES)
+
+# the ripple budget: each element's share of the mismatch ripple, schematic at tt, both modes
+ripple-budget: venv
+	@mkdir -p build; set -e; for mode in 0 1; do \
+	  echo "== $(SIGNOFF) sim benches/budget/budget.toml ripple_budget --at narrow=$$mode"; \
+	  $(SIGNOFF) sim benches/budget/budget.toml ripple_budget --corner tt --samples 0 --at narrow=$$mode \
+	    --out build/ripple_budget_$$mode > build/ripple_budget_$$mode.log 2>&1 || { cat build/ripple_budget_$$mode.log; exit 1; }; \
+	done
+	$(PYTHON) scripts/ripple_budget_table.py "wide=$$(ls build/ripple_budget_0/spec/ripple_budget/*/budget.tsv)" \
+	  "narrow=$$(ls build/ripple_budget_1/spec/ripple_budget/*/budget.tsv)"
+
 compression: layout venv
 	@echo "== $(SIGNOFF) sim benches/linearity/linearity.toml at $(COMPRESSION_CORNER), log in build/compression.log"
 	@mkdir -p build; signoff=0; check=0; \

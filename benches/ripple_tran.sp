@@ -5,10 +5,12 @@
 .param ripple_1=50m ripple_20=0
 .include benches/ripple_body.inc
 
-* The couplings settle for 3 us in wide mode and 7 us in narrow mode, where vcm's copies run
+* The couplings settle for 5 us in wide mode and 7 us in narrow mode, where vcm's copies run
 * at 0.375 of the current and the shared source is slower. At 3 us the narrow transient read
-* 1.2 dB from the AC at sample 2, at 7 us within 0.26 dB. Two whole periods of 1 MHz follow.
-.csparam tstart={3u + 4u*narrow} tstop={5u + 4u*narrow}
+* 1.2 dB from the AC at sample 2, at 7 us within 0.26 dB. The sum's longer coupling (corner
+* 218 kHz) made 3 us too short in wide mode as well (1.8 dB at sample 2). Two whole periods
+* of 1 MHz follow.
+.csparam tstart={5u + 2u*narrow} tstop={7u + 2u*narrow}
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 * which centres the chain's gain over the grid of crossings between ss, 85 C, 1.14 V and
 * ff, -20 C, 1.26 V with the four stages extracted. Retune with it (about 14% of length
 * a dB). The pairs keep 0.24 V over V_DSsat at fast_hot and 1.14 V for that.
-.param load_w=3u load_l=60.4u load_narrow_l=70u
+.param load_w=3u load_l=58.4u load_narrow_l=66u
 
 * input coupling, 3.04 pF into 160 kOhm, corner 327 kHz
 * Top plate faces the gate so the bottom plate's substrate capacitance sits on the driven pin.
@@ -14,10 +14,10 @@ XCINI gate_in_i in_i cap_cmim w=45u l=45u
 XCIPQ gate_ip_q ip_q cap_cmim w=45u l=45u
 XCINQ gate_in_q in_q cap_cmim w=45u l=45u
 * rhigh 2.5u x 290u is 725 um2, above the 650 um2 that keeps ripple mismatch at 0.2%
-XRIPI gate_ip_i vcm vss rhigh w=2.5u l=290u
-XRINI gate_in_i vcm vss rhigh w=2.5u l=290u
-XRIPQ gate_ip_q vcm vss rhigh w=2.5u l=290u
-XRINQ gate_in_q vcm vss rhigh w=2.5u l=290u
+XRIPI gate_ip_i vcm vss rhigh w=3.5u l=609u
+XRINI gate_in_i vcm vss rhigh w=3.5u l=609u
+XRIPQ gate_ip_q vcm vss rhigh w=3.5u l=609u
+XRINQ gate_in_q vcm vss rhigh w=3.5u l=609u
 
 * tail unit diode, sinks iref and drives both tails
 XMD iref iref vss vss sg13_lv_nmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
@@ -29,12 +29,12 @@ XMTI tail_i iref vss vss sg13_lv_nmos w=48u l=2u ng=2 ad=9.12p as=16.32p pd=48.7
 XMTQ tail_q iref vss vss sg13_lv_nmos w=48u l=2u ng=2 ad=9.12p as=16.32p pd=48.76u ps=97.36u
 
 * I pair, signal units
-XMPI outn gate_ip_i tail_i vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMNI outp gate_in_i tail_i vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMPI outn gate_ip_i tail_i vss sg13_lv_nmos w=18u l=1.5u ng=1 ad=6.12p as=6.12p pd=36.68u ps=36.68u
+XMNI outp gate_in_i tail_i vss sg13_lv_nmos w=18u l=1.5u ng=1 ad=6.12p as=6.12p pd=36.68u ps=36.68u
 
 * Q pair, signal units, same polarity as I
-XMPQ outn gate_ip_q tail_q vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMNQ outp gate_in_q tail_q vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMPQ outn gate_ip_q tail_q vss sg13_lv_nmos w=18u l=1.5u ng=1 ad=6.12p as=6.12p pd=36.68u ps=36.68u
+XMNQ outp gate_in_q tail_q vss sg13_lv_nmos w=18u l=1.5u ng=1 ad=6.12p as=6.12p pd=36.68u ps=36.68u
 
 * shared loads, two units each
 * In narrow mode gm falls to about 0.54 of wide, so a second segment more than doubles R and
