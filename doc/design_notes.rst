@@ -722,3 +722,94 @@ signoff/pending: a status of 1 stands only when every missed row is listed there
 (and is printed as open), any other miss or status fails. Each place keeps the
 row that holds it (tests/test_results_table.py, on a captured ripple run in both
 modes).
+
+Ripple budget: the signal devices set the mismatch ripple, not the couplings
+---------------------------------------------------------------------------
+
+The plan held the coupling networks of stages 2 to 4 and the sum to be the
+largest term of the mismatch ripple at 1 MHz. The budget bench
+(``make ripple-budget``, scripts/ripple_budget.py) measures it instead. It runs
+the ripple bench's circuit at tt on the schematic netlists, without mismatch,
+with one handle per element in a bench-level copy of the netlist: a DC source
+in series with the gate of each MOS group (the two halves of a signal device
+are one group), a series resistor at one end of each resistor chain and a
+capacitor across each capacitor array. Each handle is stepped up and down by a
+small offset (0.5 mV, or 0.1% of R or C) and the supply-to-differential gain it
+adds at 1 and 20 MHz is read by AC. Times the kit's sigma for that element
+(read from the kit's mismatch parameters, and for the resistors from 400
+mismatched copies of each geometry in one run), summed in quadrature and set
+against the desired gain, that gives the rejection left by mismatch at one
+sigma, and the median of the worst of 30 draws from those terms is the expected
+worst of a 30-sample run.
+
+The budget agrees with the 30-sample runs at the median: on the schematic of
+ff6ae58's parent it predicts 53.0 and 44.4 dB in wide mode where the run read
+54.3 and 44.3 dB, and 49.4 and 36.1 dB in narrow mode against 48.2 and
+37.6 dB. The worst samples at 1 MHz fall 2 to 4 dB below its expected worst,
+because the worst sample (19 on the schematic) holds a product of two
+mismatches: with stage 4's mismatch or the sum's set to nominal, that sample's
+ripple at the output falls from 6.9 to 0.4 or 3.7 mV/V. A budget of single
+offsets cannot hold such products, so the rows stay the judge.
+
+The signal devices were the largest class in both modes (tables in the
+datasheet, Supply rejection). At 1 MHz the sum's pairs led in wide mode (37%
+of the power): each pair's output conductance (15 µS at l = 0.5 µm) against its
+5.2 kΩ rppd load passes about 8% of the supply to the output, and a threshold
+offset moves that share between outp and outn. At 20 MHz the common-source
+pairs of stages 4 and 2 hold 77% (wide) and 84% (narrow) of the power. A pair on
+a shared tail sees the common-mode ripple of its gates, and the body effect
+leaves part of it across gate and source, so a gm mismatch between the two
+devices turns it into a differential current. A 1% gm step on one device of
+stage 4 reads 46 dB on its own in narrow mode, while moving the same DC
+current between its loads reads 57 dB, and 100 fF more on the pair's source or
+on the outputs moves it by under 1 dB. The coupling networks of stages 2 to 4
+and the sum held 28% at 1 MHz in wide mode and 8% in narrow mode.
+
+The fix went to the sum, which is not drawn: its pairs went from 6u/0.5u to
+18u/1.5u (nine times the area, the same W/L, so the same overdrive and gain
+slope), and its coupling rhigh from 2.5u x 290u to 3.5u x 609u (1.5 times R,
+about three times the area). The load lengths were trimmed back to the gain at
+16 MHz (56.8 then 58.4 µm, narrow segment 66 µm). The signal devices of the
+four drawn stages (3u/0.5u halves in the common-centroid arrays) are what is
+left, and they would need the arrays redrawn. The drawn stages' coupling rhigh
+at 1.3 times R would add about 0.6 dB at 1 MHz in wide mode by the budget, and
+was left.
+
+Ripple budget steps landed on another operating point
+-----------------------------------------------------
+
+The first budget runs took one step up from rest per element, and one element
+of the narrow run (a coupling resistor of stage 2) read 41 dB where alone it
+reads 76 dB. Each AC run solves the operating point anew, and 8 of about 300 in
+that run needed source stepping, which can land a few 100 µV away. Each element
+now takes a step up and a step down, and the two must move the output alike
+within 10% (or by less than 3% of the total in quadrature). Elements that fail
+are run again in a deck of their own, twice at most, and the bench fails if any
+still fails. Devices that carry no current in operation (under 1 nA: the
+start-up branch, the open test switches and the mode inverter) are not stepped,
+because their mismatch moves no current and their steps only test convergence.
+The inverter's NMOS, on at 0 V in narrow mode, failed the check that way.
+
+Model: compression point 7.5 dB under the transistors'
+------------------------------------------------------
+
+The model's input 1 dB compression point at slow_cold, 0.096 V peak in wide
+mode and 0.070 V in narrow mode, lies 7.5 and 8.8 dB under what the extracted
+chain gives at the same corner (0.228 and 0.193 V, ``make compression``). The
+model puts one cubic on each stage's pair, fitted to the two-tone products, so
+it matches the chain's IIP3 (0.241 V against the model's 0.230 V at
+slow_cold) but compresses far earlier: the transistors are only 0.03 dB down at
+30 mV, a quarter of what their own IM3 implies, and in narrow mode their gain
+first rises by up to 1 dB before it falls. The memoryless cubic cannot hold
+both. The datasheet states the model's figure as asked with the transistor
+check beside it, takes the dynamic range from the transistors, and the check
+stays open in signoff/pending. A compression term fitted to a one-tone
+transistor sweep is the fix.
+
+Noise benches without rows
+--------------------------
+
+``signoff run`` leaves out a bench that no row uses, so the noise benches in
+signoff/pawphase.toml never ran in CI. They state figures and judge none, so
+they get no invented limits: ``make noise`` runs them with ``signoff sim`` at the
+three corners and ``make test`` calls it, so every CI run prints them.

@@ -356,8 +356,9 @@ whose root path is 77 characters long, with the irr bench at 17 crossings, the
 ripple bench over 100 mismatch samples and without mismatch, and a new user's
 ``make sim`` in a fresh clone. That gave R5-1 to R5-11. The rows below are
 those that concern CI, the documents, the main command and the narrow mode.
-R5-1, R5-4 to R5-6, R5-9 and R5-10 belong to the supply-ripple margin, the
-linearity and the area, which are not built yet, and stand in signoff/pending.
+R5-1, R5-4, R5-6 and R5-9 concern the supply-ripple margin and the linearity.
+R5-5 and R5-10 belong to the area, which is not built yet, and stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -368,6 +369,21 @@ linearity and the area, which are not built yet, and stand in signoff/pending.
      - Severity
      - Fix
      - Covered by
+   * - R5-1
+     - The drawn stages took the worst of 30 samples at tt from 49.1 to
+       44.8 dB at 1 MHz and from 37.1 to 35.4 dB at 20 MHz, unrecorded. Moving
+       gain from the stages into the sum raised every mismatch term after it.
+     - costs margin of the main concern
+     - A ripple budget per class of element in both modes (design note "Ripple
+       budget: the signal devices set the mismatch ripple, not the
+       couplings"). It found the signal devices larger than the couplings:
+       the sum's pairs at 1 MHz, the drawn stages' common-source pairs at
+       20 MHz. The sum's pairs went to 18u/1.5u and its coupling rhigh to
+       3.5u x 609u. The goal of 46 and 40 dB is not reached in either mode;
+       the rest sits in the drawn stages' signal arrays (signoff/pending,
+       ripple_budget).
+     - ``make ripple-budget`` (before and after tables in the datasheet);
+       the four ripple rows over 30 samples in CI; ``make ripple100``
    * - R5-2
      - CI took 29.4 min and about 135 CPU-minutes on 8 cores, and 36.3 min in
        the landing's own run. A later machine may have 2 cores, and the narrow
@@ -389,6 +405,30 @@ linearity and the area, which are not built yet, and stand in signoff/pending.
        run, recorded by scripts/ci_record.py in doc/ci_record.md. Plot titles
        name the netlists.
      - doc/ci_record.md against the README and the datasheet
+   * - R5-4
+     - A 0.5 V tone at 16 MHz compressed the gain by 7.9 dB at slow_cold, IIP3
+       stood at 0.228 V against the 0.25 V stretch, and no compression point
+       was stated.
+     - costs margin (the stretch row)
+     - The model benches print the input 1 dB compression point and IIP3 in
+       both modes at every corner, and the datasheet states them. The
+       transistor check at slow_cold finds the model's compression point 7.5
+       (wide) and 8.8 dB (narrow) under the chain's, beyond its 1 dB, so the
+       datasheet gives the dynamic range from the transistors and the check
+       stays open (design note "Model: compression point 7.5 dB under the
+       transistors'").
+     - ``model.p1db_vpk``, ``model_narrow.p1db_vpk`` and ``iip3_vpk`` in CI;
+       ``make compression``
+   * - R5-6
+     - Doubling the coupling R of stages 2 to 4 and the sum would take the
+       start-up to 9.2 to 10.6 µs at slow_cold and a mode change to 8.6 to
+       10 µs.
+     - blocks startup_settle and mode_settle
+     - Only the sum's coupling R moved (1.5 times, the drawn stages kept
+       theirs), because the budget put the couplings behind the signal
+       devices. Start-up and mode change at slow_cold read as before.
+     - ``startup_settle``, ``startup_narrow_settle`` and ``mode_settle`` at
+       slow_cold in CI
    * - R5-7
      - In narrow mode gmL halves and gm/Id rises, so the 20 MHz ripple terms
        (ωC/gmL times the mismatch) rise by 6 to 8 dB while the desired gain at
@@ -415,6 +455,13 @@ linearity and the area, which are not built yet, and stand in signoff/pending.
        figures.
      - ``.ci/run``'s printed wall and CPU time with the narrow rows in: 759 s
        and 80.4 CPU-minutes in a clean clone of 360bb4c (doc/ci_record.md)
+   * - R5-9
+     - Moving gain back toward the front to cut ripple would take IIP3 down
+       about 1.3 dB, to 0.197 V at slow_cold.
+     - costs margin
+     - Not used. The stages' A and the sum's gain stand as they were; the
+       sum's load was trimmed back to the same gain after its pairs grew.
+     - ``iip3`` stretch row at the three corners
    * - R5-11
      - ``make sim`` ran every bench at tt, met every row and still exited 2,
        because its table script could not read signoff's mismatch summary

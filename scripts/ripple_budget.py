@@ -29,8 +29,8 @@ COPIES = 400
 # a device's beta offset counts as a gate offset of sigma_beta * Id/gm, with Id/gm at most this
 # (a switch in triode has almost no gm, and its on-resistance moves with beta as with Vov)
 MAX_ID_OVER_GM = 0.3
-# below this gm and gds a device counts as off
-OFF_GM_S = 1e-7
+# under this drain current a device counts as idle
+OFF_ID_A = 1e-9
 
 # where each cell sits in the bench, and the class of each instance name
 PLACES = {
@@ -348,6 +348,8 @@ Rib en_ib 0 1k
 Rcm en_cm 0 1k
 Rvg en_vg 0 1k
 Rtest test 0 1meg
+* more iterations before gmin and source stepping: each step solves its operating point anew
+.options itl1=400
 """
 
 
@@ -557,9 +559,10 @@ def main(arguments=None):
             handle.write("\n".join(handle_netlist(lines, cells, elements)) + "\n")
         header = os.environ["SIGNOFF_HEADER"]
         operating = operating_points(work, header, netlist, narrow, elements)
-        # A device that is off in operation (the start-up branch) carries no current that its
-        # mismatch could move, and a step at its gate only tests the operating point's convergence.
-        off = [e for e in elements if e["kind"] == "mos" and max(operating[e["index"]][0], operating[e["index"]][2]) < OFF_GM_S]
+        # A device that carries no current in operation (the start-up branch, the open test
+        # switches, the mode inverter) has no current that its mismatch could move, and a step
+        # at its gate only tests the operating point's convergence.
+        off = [e for e in elements if e["kind"] == "mos" and abs(operating[e["index"]][1]) < OFF_ID_A]
         elements = [e for e in elements if e not in off]
         for element in elements:
             if element["kind"] == "mos":
@@ -604,7 +607,7 @@ def main(arguments=None):
     write_report(os.path.join(work, "budget.tsv"), summary, narrow)
     print(f"elements = {len(elements)}")
     print(f"reruns = {len(retried)}")
-    print(f"off_devices = {len(off)}")
+    print(f"idle_devices = {len(off)}")
     for f, frequency in enumerate(FREQUENCIES):
         tag = f"{frequency / 1e6:g}mhz"
         base = abs(complex_supply[f])

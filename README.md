@@ -21,7 +21,7 @@ pawphase is a four-stage active polyphase filter for the low-IF GNSS receiver of
 
 ```
 make sim         # the main benches at tt (CORNER=slow_cold or fast_hot for others), one table of figures
-make test        # the measurement tests, then signoff run on every configuration in signoff/
+make test        # the measurement tests, signoff run on every configuration in signoff/, then the noise benches
 ```
 
 These two do all the set-up on a fresh machine that has the tools below. Each builds the drawn stages' GDS (`make layout`), compiles the test controller for d_cosim (`make testctl`), and creates the Python environment build/venv from requirements.txt (with the system's packages visible), which comes first on the path of the benches' post scripts.
@@ -32,6 +32,9 @@ These two do all the set-up on a fresh machine that has the tools below. Each bu
 make layout      # the four drawn stages into build/layout/
 make crossings   # the chain and each block's shortest bench over the grid of crossings, written to doc/crossings.rst (outside CI)
 make compression # the transistors' 1 dB compression point at slow_cold in both modes against the model's, within 1 dB (outside CI)
+make noise       # input-referred noise in both modes at the three corners (part of make test)
+make ripple-budget # each element's share of the mismatch ripple at 1 and 20 MHz, schematic at tt, both modes (outside CI)
+make ripple100   # the ripple rows over 100 mismatch samples at tt, with the worst, the median and the count under the goal (outside CI)
 make flow        # the test-mode controller through the stock OpenROAD flow, with its slack and violations
 make plots       # the datasheet's plots in doc/plots, from the last signoff run of signoff/pawphase.toml
 ```
