@@ -722,3 +722,63 @@ signoff/pending: a status of 1 stands only when every missed row is listed there
 (and is printed as open), any other miss or status fails. Each place keeps the
 row that holds it (tests/test_results_table.py, on a captured ripple run in both
 modes).
+
+Ripple at 1 MHz is set by the pairs, not the coupling networks
+--------------------------------------------------------------
+
+The ripple budget of Supply rejection took the coupling networks of stages 2 to
+4 and the sum as the largest term at 1 MHz, and their R, their area and vcm as
+the levers. On the schematic that does not hold. scripts/ripple_classes.py
+reruns the 30 samples of a ripple run with mismatch on one class of devices
+alone, and gives each class's rms over the samples (ripple bench, tt, every
+block from its schematic, at 4e01c15):
+
+=====================================  ==========  ============  ===========  =============
+Mismatch on                            1 MHz wide  1 MHz narrow  20 MHz wide  20 MHz narrow
+=====================================  ==========  ============  ===========  =============
+every device                           50.2 dB     46.6 dB       42.9 dB      34.7 dB
+coupling rhigh, stages 2 to 4 and sum  57.4 dB     60.2 dB       83.1 dB      76.6 dB
+pairs of the four stages               56.6 dB     51.0 dB       43.3 dB      34.4 dB
+pairs of the sum                       54.6 dB     50.8 dB       56.5 dB      48.7 dB
+every device but those coupling rhigh  52.7 dB     47.9 dB       44.0 dB      36.4 dB
+=====================================  ==========  ============  ===========  =============
+
+The coupling rhigh carry about a fifth of the variance at 1 MHz in wide mode
+and a twentieth in narrow mode. With them ideal the worst of 30 samples reads
+44.5 and 41.5 dB, short of the 46 dB goal, so no lever on the coupling networks
+alone reaches it.
+
+Each lever was tried alone on the schematic (ripple bench at tt, start-up and
+mode benches at slow_cold). The devices that the two vcm levers add were given
+mm_ok=0 for the trial, so that every other device kept its draw and the samples
+compare one by one. Each lever did what its arithmetic said to its own term and
+little to the total. A coupling R of 1.3 times raised that term by 3.0 dB and
+the worst sample by 0.2 dB, for 6.1 µs of start-up against 5.3 µs. At 1.5 times
+the term rose by 4.6 dB and the worst by 0.3 dB, for 6.6 µs. Twice the rhigh
+area at the same R raised the term by 3.1 dB and left the worst where it was. A
+vcm source twice as stiff (four legs and the drop halved) settled start-up in
+4.9 µs but lowered vcm's ripple from 0.30 to 0.21 of the supply's, so each
+network sees more of it, and the worst sample fell by 0.5 dB. vcm fed through
+10.5 kΩ with 10 pF to vdd carries 0.61 of the supply's ripple. It raised the
+coupling term by 4.3 dB, lowered the first stage's from 77.9 to 71.7 dB, and
+raised the worst sample by 1.4 dB in wide and 0.8 dB in narrow mode at 1 MHz,
+and by 0.8 and 0.7 dB at 20 MHz, but the rms over the 30 samples at 1 MHz by
+only 0.5 dB in wide mode, and it lowered the narrow rms from 46.6 to 46.3 dB.
+It costs 7.5 µs of start-up and 8.3 µs of mode change, and with it the
+ripple_tran bench's 20 MHz transient read 1.21 dB from the AC ratio on sample 2
+against the row's 1 dB (0.13 dB without the filter, tt, on the samples that its
+two added devices draw anew). With 54 kΩ and 5 pF it gained 2.0 and 1.1 dB,
+but the networks' common charge then flows through the resistor, and start-up
+took 18.3 µs against the 10 µs limit. None of these levers was kept in the
+cells.
+
+The pairs convert the ripple through their DC imbalance. A 3 mV offset on one
+pair of the 16 MHz stage reads 67.8 dB at 1 MHz with no other mismatch, and
+64.6 dB with that pair's tails made ideal current sources, so the tails' output
+conductance is not the path. A 0.58 µA current drawn from one output and fed
+into the other, with no device mismatch at all, reads 58.7 dB (AC of the ripple
+bench, tt, schematic). We read this as the unbalanced currents moving the two
+loads' operating points apart, so that the outputs follow the supply by
+different fractions, and narrow mode's halved gmL would double that difference.
+No run has yet held the loads fixed to confirm it. The levers left are how
+closely the output nodes follow the supply and the pairs' offset.
