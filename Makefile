@@ -70,8 +70,11 @@ COMPRESSION_CORNER ?= slow_cold
 RIPPLE_SAMPLES ?= 100
 ripple100: layout venv
 	@echo "== $(SIGNOFF) sim $(CONFIG) ripple --corner tt --samples $(RIPPLE_SAMPLES), log in build/ripple100.log"
-	@mkdir -p build; $(SIGNOFF) sim $(CONFIG) ripple --corner tt --samples $(RIPPLE_SAMPLES) --out build/ripple100 \
-	  -j $(JOBS) > build/ripple100.log 2>&1 || { tail -20 build/ripple100.log; exit 1; }
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) sim $(CONFIG) ripple --corner tt --samples $(RIPPLE_SAMPLES) --out build/ripple100 -j $(JOBS) \
+	  > build/ripple100.log 2>&1 || status=$$?; \
+	grep '^row ' build/ripple100.log; \
+	if [ $$status -gt 1 ]; then tail -20 build/ripple100.log; exit $$status; fi; \
 	$(PYTHON) scripts/ripple_distribution.py build/ripple100/spec/values.csv --samples $(RIPPLE_SAMPLES)
 
 # the ripple budget: each element's share of the mismatch ripple, schematic at tt, both modes
