@@ -15,8 +15,9 @@ source.
 
 Every figure below names its run and says whether it comes from the model, the
 schematic or an extracted layout. Unless a row says otherwise, figures come from
-one whole run of ``.ci/run`` on a clean clone of commit 360bb4c (``signoff run`` on signoff/pawphase.toml with its faults and on the four stages' configurations), recorded in doc/ci_record.md. The commits after it change only the documents, the plots (drawn from that run's folders) and the
-pending list. In that run the whole circuit is simulated in ngspice with all four stages
+one whole run of ``.ci/run`` on a clean clone of commit 4d1cb3a (``signoff run`` on signoff/pawphase.toml with its faults and on the four stages' configurations, then ``make noise``), recorded in doc/ci_record.md. The commits after it change only the documents, the plots (drawn from that run's folders), the
+pending list, the ripple budget's script, the ``make ripple100`` recipe and the
+record of the lever trials, none of which CI runs. In that run the whole circuit is simulated in ngspice with all four stages
 extracted from their drawn layouts (capacitance only) and the bias, the sum, the
 test mux and the load from their schematics, with junction areas and estimated
 wire loads. The tables call this netlist *extracted*.
@@ -191,44 +192,44 @@ those of signoff/pawphase.toml.
      - extracted
    * - Desired-signal gain at 16 MHz (irr)
      - differential out over differential I in
-     - 5.17
+     - 4.91
      - 6.50
-     - 6.61
+     - 6.81
      - dB
      - extracted
    * - Supply ripple rejection at 1 MHz (ripple)
      - AC ratio, 30 samples, tt
-     - 41.9
-     - 51.1 (median)
-     - 65.0
+     - 44.7
+     - 52.4 (median)
+     - 65.7
      - dB
      - extracted
    * - Supply ripple rejection at 20 MHz (ripple)
      - AC ratio, 30 samples, tt
-     - 35.1
-     - 43.0 (median)
-     - 54.1
+     - 35.6
+     - 43.5 (median)
+     - 55.7
      - dB
      - extracted
    * - 50 mV transient against the AC ratio, 1 MHz (ripple_tran)
      - samples 1 and 2, tt
-     - 0.28
+     - 0.38
      - 
-     - 0.50
+     - 0.52
      - dB
      - extracted
    * - 50 mV transient against the AC ratio, 20 MHz (ripple_tran)
      - samples 1 and 2, tt
-     - 0.087
+     - 0.14
      - 
-     - 0.25
+     - 0.15
      - dB
      - extracted
    * - Start-up, every tail within 1% (startup)
      - after a 2 µs ramp
-     - 0.93
-     - 2.91
-     - 5.32
+     - 0.94
+     - 2.93
+     - 5.39
      - µs
      - extracted
    * - Smallest tail current after start-up (startup)
@@ -254,7 +255,7 @@ those of signoff/pawphase.toml.
      - extracted
    * - Output common mode on the pin (testpin)
      - into 1 MΩ
-     - 0.083
+     - 0.082
      - 0.091
      - 0.104
      - %
@@ -289,11 +290,39 @@ those of signoff/pawphase.toml.
      - extracted
    * - Input IIP3 per tone (model)
      - tones at 15.9 and 16.1 MHz
-     - 0.230
-     - 0.289
-     - 0.410
+     - 0.228
+     - 0.290
+     - 0.414
      - V peak diff.
      - model
+   * - Input 1 dB compression point (model)
+     - one tone at 16 MHz
+     - 0.095
+     - 0.118
+     - 0.167
+     - V peak diff.
+     - model
+   * - Input 1 dB compression point (compression, make compression)
+     - one tone at 16 MHz, slow_cold only
+     - 0.228
+     - 
+     - 
+     - V peak diff.
+     - extracted
+   * - Input-referred noise density at 16 MHz (noise)
+     - .noise estimate, without the source's
+     - 33.4
+     - 34.4
+     - 38.5
+     - nV/√Hz
+     - extracted
+   * - Input-referred noise, 6 to 26 MHz (noise)
+     - .noise estimate, without the source's
+     - 152
+     - 157
+     - 178
+     - µV rms
+     - extracted
    * - Model against transistors, image rejection at 26 MHz (model)
      - same corner
      - 0.20
@@ -303,15 +332,17 @@ those of signoff/pawphase.toml.
      - model and extracted
 
 The tail and device margins take every corner at each of the three supplies,
-and the typical entry is tt at 1.2 V. The gain of 5.17 dB is at fast_hot and
-6.61 dB at slow_cold. The mismatch figures are a new draw of the 30 samples since
+and the typical entry is tt at 1.2 V. The gain of 4.91 dB is at fast_hot and
+6.81 dB at slow_cold. The mismatch figures are a new draw of the 30 samples since
 the mode's 14 devices were added (the design notes give the before and after). The start-up row watches every stage's tails through
 bench-level copies of a tail unit driven from the stage's gate line and each tail's
 drain net, the sum's and the load's tails by name, and the bias legs, because
 extracted devices are renumbered.
 
-Input IIP3 is a stretch figure of 0.25 V. It is met at tt (0.289 V) and
-fast_hot (0.410 V), and misses at slow_cold (0.230 V).
+Input IIP3 is a stretch figure of 0.25 V. It is met at tt (0.290 V) and
+fast_hot (0.414 V), and misses at slow_cold (0.228 V, 0.002 V lower than before
+the sum's pairs grew against supply ripple). Noise and linearity have sections
+of their own below.
 
 Narrow mode
 -----------
@@ -352,48 +383,48 @@ to 9 dB of gain, 30 dB over mismatch, 40 and 30 dB of ripple rejection, 10 µs,
      - 30 samples, tt
      - 39.2
      - 48.6 (median)
-     - 75.1
+     - 75.2
      - dB
      - extracted
    * - Desired-signal gain at 8 MHz (irr_narrow)
      - differential out over differential I in
-     - 4.77
-     - 6.24
-     - 6.57
+     - 4.69
+     - 6.30
+     - 6.69
      - dB
      - extracted
    * - Supply ripple rejection at 1 MHz (ripple, narrow=1)
      - AC ratio, 30 samples, tt
-     - 41.0
-     - 47.7 (median)
-     - 60.6
+     - 43.1
+     - 49.0 (median)
+     - 63.0
      - dB
      - extracted
    * - Supply ripple rejection at 20 MHz (ripple, narrow=1)
      - AC ratio, 30 samples, tt; limit 30 dB, unmet
-     - 27.3
-     - 35.1 (median)
-     - 48.3
+     - 28.0
+     - 35.3 (median)
+     - 51.6
      - dB
      - extracted
    * - 50 mV transient against the AC ratio, 1 MHz (ripple_tran, narrow=1)
      - samples 1 and 2, tt
-     - 0.054
-     - 
-     - 0.26
-     - dB
-     - extracted
-   * - 50 mV transient against the AC ratio, 20 MHz (ripple_tran, narrow=1)
-     - samples 1 and 2, tt
-     - 0.15
+     - 0.039
      - 
      - 0.27
      - dB
      - extracted
+   * - 50 mV transient against the AC ratio, 20 MHz (ripple_tran, narrow=1)
+     - samples 1 and 2, tt
+     - 0.12
+     - 
+     - 0.25
+     - dB
+     - extracted
    * - Start-up with narrow set, every tail within 1% (mode)
      - after a 2 µs ramp
-     - 0.77
-     - 3.21
+     - 0.74
+     - 3.13
      - 6.29
      - µs
      - extracted
@@ -406,28 +437,28 @@ to 9 dB of gain, 30 dB over mismatch, 40 and 30 dB of ripple rejection, 10 µs,
      - extracted
    * - Mode change, both ways, until every tail is within 1% and the rejection at 8 and 12 MHz holds 36 dB (mode)
      - pin through 1 kΩ, 1 ns edges
-     - 2.60
-     - 3.83
-     - 5.49
+     - 2.61
+     - 4.03
+     - 5.55
      - µs
      - extracted
    * - Smallest tail current from the first toggle on (mode)
      - 
      - 7.74
-     - 10.8
+     - 10.9
      - 15.4
      - µA
      - extracted
    * - Supply current (idd, narrow=1)
      - normal operation, tt only
      - 
-     - 0.745
+     - 0.747
      - 
      - mA
      - extracted
    * - Test-pin current error (testpin_narrow)
      - pin at 0.3 V, en_ib alone
-     - 0.011
+     - 0.0086
      - 0.033
      - 0.033
      - %
@@ -446,6 +477,41 @@ to 9 dB of gain, 30 dB over mismatch, 40 and 30 dB of ripple rejection, 10 µs,
      - 447
      - mV
      - extracted
+   * - Input IIP3 per tone (model_narrow)
+     - tones at 7.9 and 8.1 MHz
+     - 0.164
+     - 0.211
+     - 0.299
+     - V peak diff.
+     - model
+   * - Input 1 dB compression point (model_narrow)
+     - one tone at 8 MHz
+     - 0.069
+     - 0.087
+     - 0.121
+     - V peak diff.
+     - model
+   * - Input 1 dB compression point (compression_narrow, make compression)
+     - one tone at 8 MHz, slow_cold only
+     - 0.191
+     - 
+     - 
+     - V peak diff.
+     - extracted
+   * - Input-referred noise density at 8 MHz (noise_narrow)
+     - .noise estimate, without the source's
+     - 47.7
+     - 49.5
+     - 56.0
+     - nV/√Hz
+     - extracted
+   * - Input-referred noise, 3 to 13 MHz (noise_narrow)
+     - .noise estimate, without the source's
+     - 153
+     - 161
+     - 185
+     - µV rms
+     - extracted
    * - Model against transistors, image rejection at 13 MHz (model_narrow)
      - same corner
      - 0.85
@@ -454,11 +520,9 @@ to 9 dB of gain, 30 dB over mismatch, 40 and 30 dB of ripple rejection, 10 µs,
      - dB
      - model and extracted
 
-The ripple rejection at 20 MHz misses its 30 dB at 5 of the 30 samples (27.3 dB
-at sample 15). In narrow mode the diode loads' gmL halves while the output
-nodes' capacitance and the C_H do not, so the mismatch terms at 20 MHz rise and
-the desired gain there falls. It stands in signoff/pending and is the first
-target of the ripple budget that comes next.
+The ripple rejection at 20 MHz misses its 30 dB at 3 of the 30 samples (28.0 dB
+at sample 15) and stands in signoff/pending. Its mismatch power sits in the
+common-source pairs of the drawn stages (Supply rejection below).
 
 The mode bench ramps the supply with narrow set, holds narrow mode for 20 µs,
 switches to wide for 20 µs and back to narrow for 20 µs, and reads 51 tail
@@ -525,8 +589,163 @@ the rejection is high (0.50 dB at 50 dB in this run).
 .. image:: plots/ripple_narrow.png
 
 In narrow mode the same benches run with narrow set. The transient there settles
-for 7 µs before its window instead of 3 µs, because vcm's copies run at a third
-of the current and the coupling networks' shared source is slower.
+for 7 µs before its window, and 5 µs in wide mode, because vcm's copies run at a
+third of the current in narrow mode and the sum's coupling corner now lies at
+218 kHz.
+
+Before and after the ripple work the worst of the 30 samples at tt and their
+median read as follows (AC ratio, four stages extracted). The goal of the Ripple
+budget is 46 dB at 1 MHz and 40 dB at 20 MHz in each mode, and it is not met.
+
+=============================  ===================  ===================
+Row                            CI run at 360bb4c    CI run at 4d1cb3a
+=============================  ===================  ===================
+ripple_1mhz                    41.9 (median 51.1)   44.7 (median 52.4)
+ripple_20mhz                   35.1 (median 43.0)   35.6 (median 43.5)
+ripple_1mhz_narrow             41.0 (median 47.7)   43.1 (median 49.0)
+ripple_20mhz_narrow            27.3 (median 35.1)   28.0 (median 35.3)
+=============================  ===================  ===================
+
+Over 100 mismatch samples at tt (``make ripple100`` at 4d1cb3a, AC ratio, four
+stages extracted):
+
+=====================  ==============  ===========  ==================  ===================
+Row                    Worst (sample)  Median       Under the goal      Under the row limit
+=====================  ==============  ===========  ==================  ===================
+ripple_1mhz            44.7 (29)       53.6         2 of 100 (< 46 dB)  0 (< 40 dB)
+ripple_20mhz           34.7 (35)       43.8         19 (< 40 dB)        0 (< 30 dB)
+ripple_1mhz_narrow     42.7 (52)       50.3         11 (< 46 dB)        0 (< 40 dB)
+ripple_20mhz_narrow    26.7 (98)       35.7         78 (< 40 dB)        12 (< 30 dB)
+=====================  ==============  ===========  ==================  ===================
+
+Before the change the wide mode read 42.6 dB at worst at 1 MHz (10 of 100 under
+46 dB, median 51.0) and 33.1 dB at 20 MHz (27 of 100 under 40 dB, median 43.8),
+as the review of the four drawn stages measured it, on the samples drawn before
+the narrow mode's devices were added.
+
+Ripple budget
+~~~~~~~~~~~~~
+
+``make ripple-budget`` gives each element's share of the mismatch ripple. It steps
+one element at a time on a bench-level copy of the schematic netlist (a gate
+offset for each MOS group, 0.1% of R or C for each resistor chain and capacitor
+array), reads the added supply-to-differential gain by AC at tt, multiplies it by
+the kit's sigma for that element and adds the classes in quadrature. Each entry
+is the rejection that the class alone leaves at one sigma, in dB; "all" is every
+element together, whose median worst of 30 draws lies about 6.3 dB lower. Before
+is the circuit of 360bb4c, after that of 4d1cb3a, both on the schematic and both
+with the budget script of a3873f8's successor, which made this table.
+
+=================================  =================  ==================  ================  =================  ===================  ====================  ==================  ===================
+class                              wide before 1 MHz  wide before 20 MHz  wide after 1 MHz  wide after 20 MHz  narrow before 1 MHz  narrow before 20 MHz  narrow after 1 MHz  narrow after 20 MHz
+=================================  =================  ==================  ================  =================  ===================  ====================  ==================  ===================
+coupling R, stages 2 to 4 and sum  57.0               77.0                59.5              70.8               59.7                 70.5                  62.1                62.8               
+coupling C, stages 2 to 4 and sum  75.6               98.7                77.0              94.6               78.3                 95.0                  79.4                89.6               
+stage 1 coupling R and C           76.8               107.0               77.3              107.7              74.4                 104.9                 74.9                105.9              
+signal devices, stages             57.0               43.4                57.3              43.8               51.1                 35.0                  51.4                35.5               
+signal devices, sum                55.7               57.6                64.8              66.3               51.9                 49.8                  60.7                57.8               
+diode loads                        83.3               76.7                83.4              76.9               82.5                 71.6                  82.5                71.9               
+bleeders and their reference       65.5               56.7                65.6              57.0               63.6                 48.9                  63.9                49.4               
+C_H                                96.8               83.2                96.8              83.2               92.8                 78.6                  92.8                78.6               
+sum loads and switches             71.7               74.9                71.3              74.0               76.8                 72.5                  76.7                72.0               
+tails                              69.1               55.4                69.5              55.7               60.5                 47.4                  60.7                46.8               
+vcm                                --                 --                  --                --                 --                   --                    --                  --                 
+bias tree, test mux, load          89.9               88.7                89.8              88.6               88.0                 81.2                  87.8                81.1               
+all, in quadrature                 51.4               42.8                54.2              43.3               47.8                 34.5                  50.0                35.0               
+=================================  =================  ==================  ================  =================  ===================  ====================  ==================  ===================
+
+An entry of -- lies above 150 dB. The expected worst of 30 samples from all the
+terms reads 45.2 and 36.7 dB before and 47.8 and 37.2 dB after in wide mode, and
+42.0 and 27.9 dB before and 44.0 and 28.5 dB after in narrow mode.
+
+The signal devices lead in both modes. At 1 MHz the sum's pairs led before the
+change: their output conductance against the rppd loads passes part of the
+supply to the outputs, and a threshold offset moves that share between outp and
+outn. They went from 6u/0.5u to 18u/1.5u, and the sum's coupling rhigh from 2.5u
+x 290u to 3.5u x 609u. At 20 MHz the common-source pairs of stages 4 and 2 hold
+most of the power in both modes: the body effect leaves part of their gates'
+common-mode ripple across gate and source, and a gm mismatch between the two
+devices of a pair turns it into a differential current. Those devices sit in
+the drawn stages' common-centroid arrays, and larger ones need the arrays
+redrawn. The coupling networks of the drawn stages, vcm's stiffness and a vcm
+that follows the ripple were each tried on the schematic and gained at most
+1.4 dB on the worst sample (doc/design_notes.rst). The budget agrees with the
+30-sample runs at the median within 1.5 dB; the worst samples at 1 MHz fall 2
+to 4 dB under its expected worst because they hold products of two mismatches.
+
+Noise
+-----
+
+The noise benches (noise and noise_narrow, run by ``make noise`` at the three
+corners in every CI run) are estimates from ngspice's .noise of the whole
+circuit with the four stages extracted. The density is referred to the I input
+as the gain is: the output noise over the desired gain, (outp − outn) over
+v(ip_i) − v(in_i) with Q driven in quadrature. The bench's 1 kΩ source
+resistors are the source and not the filter, so their share is taken out of the
+figures and given apart. The noise_check bench first shows that the kit's
+models make noise: every rhigh and rppd of the design's sizes reads 1.000 to
+1.0001 of 4kT·Re(Z), the wide-mode NMOS switches 1.02 to 1.04, and the sum's
+PMOS load switches 1.87, because the kit's PMOS thermal-noise factor is 1.85.
+The figures below are from the CI run at 4d1cb3a, in nV/√Hz and µV rms.
+
+=============  =======  =======  =======  =========  ==============
+Wide mode      6 MHz    16 MHz   26 MHz   6–26 MHz   source, band
+=============  =======  =======  =======  =========  ==============
+tt             35.2     34.4     39.0     156.9      18.1
+slow_cold      31.2     33.4     38.8     151.5      16.7
+fast_hot       44.5     38.5     42.3     178.1      19.8
+=============  =======  =======  =======  =========  ==============
+
+=============  =======  =======  =======  =========  ==============
+Narrow mode    3 MHz    8 MHz    13 MHz   3–13 MHz   source, band
+=============  =======  =======  =======  =========  ==============
+tt             53.0     49.5     55.8     160.7      12.8
+slow_cold      45.9     47.7     55.2     153.4      11.8
+fast_hot       69.3     56.0     60.7     184.6      14.0
+=============  =======  =======  =======  =========  ==============
+
+Each block's share of the band's output noise power at tt is 16.0% for stage 1,
+17.3% for stage 2, 19.2% for stage 3, 35.7% for stage 4, 10.4% for the sum,
+1.3% for the source resistors and under 0.1% for the load, the bias and the test
+mux (narrow mode 14.3, 16.3, 19.3, 37.9, 11.4, 0.6 and 0.15%). Every stage has
+A below 1, so a later stage counts as much as the first, and stage 4's image
+half reaches the output unrejected. The coupling rhigh of stages 2 to 4 and the
+sum give 0.9% (wide) and 1.8% (narrow) at tt. The ripple work's change to the
+sum took the wide band's noise at tt from 157.8 to 156.9 µV (noise bench at
+4e01c15 against the CI run at 4d1cb3a), the sum's share from 11.5 to 10.4% and
+that of the later coupling rhigh from 1.03 to 0.88%.
+
+Linearity and dynamic range
+---------------------------
+
+The model benches give the input 1 dB compression point of one desired tone
+(16 MHz wide, 8 MHz narrow), peak differential at the I input, from a sweep of
+the tone's level in the real-number model, and IIP3 per tone from two tones
+(15.9 and 16.1 MHz wide, 7.9 and 8.1 MHz narrow). ``make compression`` runs the
+same one-tone sweep on the extracted chain at slow_cold and checks the model
+within 1 dB. It fails: the transistors compress 7.6 dB (wide) and 8.8 dB (narrow) later than the
+model (table below), because the model's one cubic per stage is fitted to the
+two-tone products, which it matches (the chain's own IIP3 at slow_cold is
+0.241 V against the model's 0.230 V), while the chain's one-tone gain holds
+flat longer and then falls faster. The check stays open in signoff/pending.
+
+=========  =========  ============  ============  ========================
+Mode       Corner     IIP3 (model)  P1dB (model)  P1dB (extracted chain)
+=========  =========  ============  ============  ========================
+wide       tt         0.290         0.118
+wide       slow_cold  0.228         0.095         0.228
+wide       fast_hot   0.414         0.167
+narrow     tt         0.211         0.087
+narrow     slow_cold  0.164         0.069         0.191
+narrow     fast_hot   0.299         0.121
+=========  =========  ============  ============  ========================
+
+All in V peak differential, model figures from the CI run at 4d1cb3a and the
+chain's from ``make compression`` at 4d1cb3a. The
+dynamic range from the band's integrated input noise to the compression point
+at slow_cold, the corner with the lowest compression, is 60.5 dB in wide mode and
+58.9 dB in narrow mode from the extracted chain's compression point (the model's
+gives 52.9 dB and 50.1 dB). At tt the model's figures give 54.5 dB (wide) and 51.6 dB (narrow).
 
 Start-up
 --------
@@ -715,25 +934,28 @@ the sum's block bench run at 81 points (tt with typical passives, and ss, ff, sf
 and fs devices with bcs and with wcs passives, each at −20, 27 and 85 °C and at
 1.14, 1.2 and 1.26 V), and the bias and test-mux block benches at the points that
 bound their headroom. The record is in the crossings document (``make
-crossings`` at 9bad7f1, run outside CI with the four stages extracted). The gain
-at 16 MHz in wide mode spans 3.61 dB (ss, bcs passives, 85 °C, 1.14 V) to
-8.52 dB (ff, bcs passives, −20 °C, 1.26 V), and the gain at 8 MHz in narrow mode
-3.47 dB (sf, bcs passives, 85 °C, 1.14 V) to 8.76 dB (ff, wcs passives, −20 °C,
-1.26 V). Image rejection is at least 42.56 dB from 6 to 26 MHz and 42.69 dB from
-3 to 13 MHz, stage_flat at most 0.476 dB, and the headroom budget is met at every
-point. These are the only figures here that do not come from the CI run, because
-the grid runs outside CI. The circuits and the benches that the grid runs are
-the same at 360bb4c.
+crossings`` at a3873f8, run outside CI with the four stages extracted). The gain
+at 16 MHz in wide mode spans 3.36 dB (ss, bcs passives, 85 °C, 1.14 V) to
+8.59 dB (ff, bcs passives, −20 °C, 1.26 V), and the gain at 8 MHz in narrow mode
+3.43 dB (sf, bcs passives, 85 °C, 1.14 V) to 8.88 dB (ff, wcs passives, −20 °C,
+1.26 V), inside 3 to 9 dB at every point. Image rejection is at least 42.56 dB
+from 6 to 26 MHz and 42.69 dB from 3 to 13 MHz, stage_flat at most 0.476 dB, and
+the headroom budget is met at every point. The sum's larger pairs widened its
+gain's spread over the grid from 1.40 to 1.89 dB and moved the chain's lowest
+gain from 3.61 to 3.36 dB (wide) and from 3.47 to 3.43 dB (narrow). These are the
+only figures here, with the ripple budget, the 100-sample run and the transistor
+compression check, that do not come from the CI run, because they run outside
+CI. The circuits and the benches that the grid runs are the same at 4d1cb3a.
 
 Open items
 ----------
 
-The items open in signoff/pending are the narrow 20 MHz ripple row (27.3 dB
-against 30 dB) with the ripple budget's goal of 46 and 40 dB in each mode, the
+The items open in signoff/pending are the narrow 20 MHz ripple row (28.0 dB
+against 30 dB) with the Ripple budget's goal of 46 and 40 dB in each mode, the
 chain's gain budget over the grid (3.75 to 8.25 dB) in each mode, the spreads of
 each stage's A (±0.3 dB) and of the sum (±0.4 dB) over the grid, the area of the
 5 and 8.5 MHz stages, the test replica's return mirror (23 to 45 mV over
 V_DSsat against 60 mV, with the pin current within 0.8% of a tail), the stretch
-figure of input IIP3 at slow_cold, the linearity and noise figures, and the
-undrawn bias, sum, test mux and load. The narrow 20 MHz ripple row is the only
-row that misses, and none of the items is a locked row.
+figure of input IIP3 at slow_cold, the model's compression point against the
+transistors', and the undrawn bias, sum, test mux and load. The narrow 20 MHz
+ripple row is the only row that misses, and none of the items is a locked row.

@@ -724,7 +724,7 @@ row that holds it (tests/test_results_table.py, on a captured ripple run in both
 modes).
 
 Ripple budget: the signal devices set the mismatch ripple, not the couplings
----------------------------------------------------------------------------
+----------------------------------------------------------------------------
 
 The plan held the coupling networks of stages 2 to 4 and the sum to be the
 largest term of the mismatch ripple at 1 MHz. The budget bench
@@ -781,8 +781,10 @@ Ripple budget steps landed on another operating point
 The first budget runs took one step up from rest per element, and one element
 of the narrow run (a coupling resistor of stage 2) read 41 dB where alone it
 reads 76 dB. Each AC run solves the operating point anew, and 8 of about 300 in
-that run needed source stepping, which can land a few 100 µV away. Each element
-now takes a step up and a step down, and the two must move the output alike
+that run needed source stepping, whose solution need not be the same. Each element
+now takes a step up and a step down (a resistor or capacitor handle rests at two
+steps, so that no step takes it near zero, where one run lost its operating
+point), and the two must move the output alike
 within 10% (or by less than 3% of the total in quadrature). Elements that fail
 are run again in a deck of their own, twice at most, and the bench fails if any
 still fails. Devices that carry no current in operation (under 1 nA: the
@@ -790,12 +792,13 @@ start-up branch, the open test switches and the mode inverter) are not stepped,
 because their mismatch moves no current and their steps only test convergence.
 The inverter's NMOS, on at 0 V in narrow mode, failed the check that way.
 
-Model: compression point 7.5 dB under the transistors'
+Model: compression point 7.6 dB under the transistors'
 ------------------------------------------------------
 
-The model's input 1 dB compression point at slow_cold, 0.096 V peak in wide
-mode and 0.070 V in narrow mode, lies 7.5 and 8.8 dB under what the extracted
-chain gives at the same corner (0.228 and 0.193 V, ``make compression``). The
+The model's input 1 dB compression point at slow_cold, 0.095 V peak in wide
+mode and 0.069 V in narrow mode, lies 7.6 and 8.8 dB under what the extracted
+chain gives at the same corner (0.228 and 0.191 V, ``make compression`` at
+4d1cb3a). The
 model puts one cubic on each stage's pair, fitted to the two-tone products, so
 it matches the chain's IIP3 (0.241 V against the model's 0.230 V at
 slow_cold) but compresses far earlier: the transistors are only 0.03 dB down at

@@ -415,7 +415,7 @@ signoff/pending.
        transistor check at slow_cold finds the model's compression point 7.5
        (wide) and 8.8 dB (narrow) under the chain's, beyond its 1 dB, so the
        datasheet gives the dynamic range from the transistors and the check
-       stays open (design note "Model: compression point 7.5 dB under the
+       stays open (design note "Model: compression point 7.6 dB under the
        transistors'").
      - ``model.p1db_vpk``, ``model_narrow.p1db_vpk`` and ``iip3_vpk`` in CI;
        ``make compression``
@@ -436,8 +436,11 @@ signoff/pending.
        against its 30 dB row.
      - blocks the narrow 20 MHz ripple row
      - The narrow ripple rows run over the same 30 samples. The 20 MHz one
-       reads 27.3 dB at its worst sample (5 of 30 under 30 dB, median 35.1 dB, CI run at 360bb4c), as expected, and stands in signoff/pending until the
-       ripple budget's sensitivity study in both modes.
+       read 27.3 dB at its worst sample (CI run at 360bb4c), as expected. The
+       ripple budget in both modes put 84% of its mismatch power in the drawn
+       stages' common-source pairs, not in the output nodes' capacitance; the
+       sum's change took it to 28.0 dB (CI run at 4d1cb3a), and it stands in
+       signoff/pending with the lever trials recorded.
      - ``ripple_1mhz_narrow`` and ``ripple_20mhz_narrow`` (AC ratio, 30
        samples at tt); ``ripple_tran_agree_1mhz_narrow`` and
        ``_20mhz_narrow`` (50 mV transient on samples 1 and 2)

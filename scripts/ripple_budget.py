@@ -363,8 +363,9 @@ def step_size(element):
 
 
 def rest_value(element):
-    # A resistor or capacitor handle rests at one step, so that it can move one step either way.
-    return "0" if element["kind"] == "mos" else f"{step_size(element):.6g}"
+    # A resistor or capacitor handle rests at two steps, so that it moves one step either way
+    # and never near zero, where one narrow-mode run lost its operating point.
+    return "0" if element["kind"] == "mos" else f"{2 * step_size(element):.6g}"
 
 
 def sensitivity_deck(header, netlist, narrow, elements, output, desired):
@@ -392,7 +393,7 @@ def sensitivity_deck(header, netlist, narrow, elements, output, desired):
         if element["kind"] == "mos":
             up, down = f"{step:.6g}", f"{-step:.6g}"
         else:
-            up, down = f"{2 * step:.6g}", ("1e-6" if element["kind"] == "res" else "1e-21")
+            up, down = f"{3 * step:.6g}", f"{step:.6g}"
         for value in (up, down):
             lines += [f"alter {handle_path(element)} = {value}"] + record
         lines.append(f"alter {handle_path(element)} = {rest_value(element)}")

@@ -3,6 +3,6 @@
 ======  ===========  ===================
 mode    run          supply current (mA)
 ======  ===========  ===================
-wide    tt           1.975
-narrow  tt_narrow_1  0.745
+wide    tt           1.979
+narrow  tt_narrow_1  0.746
 ======  ===========  ===================
