@@ -43,7 +43,7 @@ make plots       # the datasheet's plots in doc/plots, from the last signoff run
 
 ## Results
 
-Every figure in this README and in the datasheet comes from one whole run of `.ci/run` (the measurement tests, then `signoff run` on signoff/pawphase.toml with its faults and on the four stages' configurations) in a clean clone of commit 4d1cb3a, whose root path is 48 characters long, with an empty HOME, unless it names another run. doc/ci_record.md is that run's record, written by scripts/ci_record.py from signoff's reports. The commits after 4d1cb3a change only the documents, the plots (drawn from that run's folders), the pending list, the ripple budget's script (its resting handle values), the `make ripple100` recipe (it reports the distribution when a row misses) and the record of the lever trials, none of which CI runs. The run ended with SIGNOFF OPEN on signoff/pawphase.toml, whose one open item is the narrow 20 MHz ripple row in signoff/pending, and SIGNOFF PASS on the four stages, and `make test` took 1221 s of wall time (20.4 min) and 101.6 CPU-minutes on 8 cores, with other simulations sharing the machine. The whole circuit is simulated with all four stages extracted from their drawn layouts (capacitance only), and the bias, the sum, the test mux and the load from their schematics, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the four schematic cells, while build/signoff/pawphase/netlists holds the four stages as extracted by Magic. The notch rows run on each extracted stage alone. The model rows compare the real-number model, fitted at each corner and mode from the extracted stages, with the same chain. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum of each figure, with plots.
+Every figure in this README and in the datasheet comes from one whole run of `.ci/run` (the measurement tests, then `signoff run` on signoff/pawphase.toml with its faults and on the four stages' configurations) in a clean clone of commit 4d1cb3a, whose root path is 48 characters long, with an empty HOME, unless it names another run. doc/ci_record.md is that run's record, written by scripts/ci_record.py from signoff's reports. The commits after 4d1cb3a change only the documents, the plots (drawn from that run's folders), the pending list, the ripple budget's script (its resting handle values), the `make ripple100` recipe (it reports the distribution when a row misses) and the record of the lever trials, none of which CI runs. The run ended with SIGNOFF OPEN on signoff/pawphase.toml, whose one open item is the narrow 20 MHz ripple row in signoff/pending, and SIGNOFF PASS on the four stages, and `make test` took 1221 s of wall time (20.4 min) and 101.6 CPU-minutes on 8 cores, with other simulations sharing the machine. A second `.ci/run` in a clean clone of 2cdc0cc (78-character root, empty HOME, nothing else running) was green with the same verdicts, wrote the same values.csv for every configuration and the same noise figures, and took 880 s (14.7 min) and 87.7 CPU-minutes. The whole circuit is simulated with all four stages extracted from their drawn layouts (capacitance only), and the bias, the sum, the test mux and the load from their schematics, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the four schematic cells, while build/signoff/pawphase/netlists holds the four stages as extracted by Magic. The notch rows run on each extracted stage alone. The model rows compare the real-number model, fitted at each corner and mode from the extracted stages, with the same chain. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum of each figure, with plots.
 
 ### Wide mode (narrow = 0, the default)
 
@@ -193,7 +193,7 @@ The gain's operating point (each stage's gm of the pair and of the diode, the dr
 - GNU make
 - `signoff`, the project's sign-off command. It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, runs DRC, LVS and extraction on the drawn stages, plants the faults listed in the configurations, and compares the limits files with the locked copies. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run of `signoff/pawphase.toml` ends with `SIGNOFF OPEN`.
 
-`.ci/run` installs make from Debian, checks that ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD, signoff, the PDK and the stock flow are present, and runs `make test`, which creates the Python environment. It prints the wall time and the CPU time (user and system, children included) of `make test`, which were 1221 s and 101.6 CPU-minutes on 8 cores in the run quoted above (with other simulations sharing the machine), against the budget of 30 minutes and 150 CPU-minutes. The spec check took 926 s of that and the faults check 129 s. The noise benches at the three corners (`make noise`, part of `make test`), the model's compression sweeps and narrow IIP3, and the longer wide-mode settling of the ripple transient came with this landing. The narrow rows came with economies: the narrow ripple rows take the AC ratio with one two-sample transient as their check, the narrow test pin runs one selection, the narrow start-up and both mode changes share one run, the narrow model figure has a bench of its own so that the model fault reruns only the wide one, and the irr, idd and startup benches now run with KLU, which gives the same figures in 40 to 50% less time.
+`.ci/run` installs make from Debian, checks that ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD, signoff, the PDK and the stock flow are present, and runs `make test`, which creates the Python environment. It prints the wall time and the CPU time (user and system, children included) of `make test`, which were 1221 s and 101.6 CPU-minutes on 8 cores in the run quoted above (with other simulations sharing the machine) and 880 s and 87.7 CPU-minutes in the second run at 2cdc0cc on a quiet machine, against the budget of 30 minutes and 150 CPU-minutes. The spec check took 926 and 626 s of those and the faults check 129 and 114 s. The noise benches at the three corners (`make noise`, part of `make test`), the model's compression sweeps and narrow IIP3, and the longer wide-mode settling of the ripple transient came with this landing. The narrow rows came with economies: the narrow ripple rows take the AC ratio with one two-sample transient as their check, the narrow test pin runs one selection, the narrow start-up and both mode changes share one run, the narrow model figure has a bench of its own so that the model fault reruns only the wide one, and the irr, idd and startup benches now run with KLU, which gives the same figures in 40 to 50% less time.
 
 ## What sets this design apart
 
