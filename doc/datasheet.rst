@@ -82,7 +82,10 @@ Pins
    * - test_clk, test_sdi, test_rst_n
      - in
      - test-mode controller (pps_testctl): serial clock up to 10 MHz, serial
-       data, asynchronous reset, active low
+       data, asynchronous reset, active low. test_rst_n must be held low from
+       power-up until vdd has settled (for example by the SoC's power-on
+       reset), because the enables have no defined state before a reset and
+       an enable left high ties the test mux to the signal path.
    * - vdd, vss
      - supply
      - 1.14 to 1.26 V

@@ -29,7 +29,8 @@ Ports
    * - test_rst_n
      - in
      - asynchronous reset, active low. All enables go low and the controller
-       is idle.
+       is idle. It must be held low from power-up until vdd has settled,
+       because the flip-flops have no power-on reset.
    * - en_ib, en_cm, en_vg
      - out
      - test-mux selects (tail replica, output common mode, diode gate)
