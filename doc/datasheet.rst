@@ -17,7 +17,9 @@ Every figure below names its run and says whether it comes from the model, the
 schematic or an extracted layout. Unless a row says otherwise, figures come from
 one whole run of ``.ci/run`` on a clean clone of commit 4d1cb3a (``signoff run`` on signoff/pawphase.toml with its faults and on the four stages' configurations, then ``make noise``), recorded in doc/ci_record.md. The commits after it change only the documents, the plots (drawn from that run's folders), the
 pending list, the ripple budget's script, the ``make ripple100`` recipe and the
-record of the lever trials, none of which CI runs. In that run the whole circuit is simulated in ngspice with all four stages
+record of the lever trials, none of which CI runs, and add the locked limits of
+the drawn bias, sum and test mux and of the core extracted whole, which signoff's
+lock check compares but no configuration runs yet. In that run the whole circuit is simulated in ngspice with all four stages
 extracted from their drawn layouts (capacitance only) and the bias, the sum, the
 test mux and the load from their schematics, with junction areas and estimated
 wire loads. The tables call this netlist *extracted*.
@@ -960,5 +962,8 @@ each stage's A (±0.3 dB) and of the sum (±0.4 dB) over the grid, the area of t
 5 and 8.5 MHz stages, the test replica's return mirror (23 to 45 mV over
 V_DSsat against 60 mV, with the pin current within 0.8% of a tail), the stretch
 figure of input IIP3 at slow_cold, the model's compression point against the
-transistors', and the undrawn bias, sum, test mux and load. The narrow 20 MHz
-ripple row is the only row that misses, and none of the items is a locked row.
+transistors', and the undrawn bias, sum, test mux and load with the four locked
+rows that judge them drawn (the bias's start-up, the sum's 1 MHz ripple, the test
+mux's pin match and the image rejection of the core extracted whole), which are
+not built yet and so not run. The narrow 20 MHz ripple row is the only row run
+that misses, and it is not a locked row.

@@ -43,7 +43,7 @@ make plots       # the datasheet's plots in doc/plots, from the last signoff run
 
 ## Results
 
-Every figure in this README and in the datasheet comes from one whole run of `.ci/run` (the measurement tests, then `signoff run` on signoff/pawphase.toml with its faults and on the four stages' configurations) in a clean clone of commit 4d1cb3a, whose root path is 48 characters long, with an empty HOME, unless it names another run. doc/ci_record.md is that run's record, written by scripts/ci_record.py from signoff's reports. The commits after 4d1cb3a change only the documents, the plots (drawn from that run's folders), the pending list, the ripple budget's script (its resting handle values), the `make ripple100` recipe (it reports the distribution when a row misses) and the record of the lever trials, none of which CI runs. The run ended with SIGNOFF OPEN on signoff/pawphase.toml, whose one open item is the narrow 20 MHz ripple row in signoff/pending, and SIGNOFF PASS on the four stages, and `make test` took 1221 s of wall time (20.4 min) and 101.6 CPU-minutes on 8 cores, with other simulations sharing the machine. A second `.ci/run` in a clean clone of 2cdc0cc (78-character root, empty HOME, nothing else running) was green with the same verdicts, wrote the same values.csv for every configuration and the same noise figures, and took 880 s (14.7 min) and 87.7 CPU-minutes. The whole circuit is simulated with all four stages extracted from their drawn layouts (capacitance only), and the bias, the sum, the test mux and the load from their schematics, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the four schematic cells, while build/signoff/pawphase/netlists holds the four stages as extracted by Magic. The notch rows run on each extracted stage alone. The model rows compare the real-number model, fitted at each corner and mode from the extracted stages, with the same chain. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum of each figure, with plots.
+Every figure in this README and in the datasheet comes from one whole run of `.ci/run` (the measurement tests, then `signoff run` on signoff/pawphase.toml with its faults and on the four stages' configurations) in a clean clone of commit 4d1cb3a, whose root path is 48 characters long, with an empty HOME, unless it names another run. doc/ci_record.md is that run's record, written by scripts/ci_record.py from signoff's reports. The commits after 4d1cb3a change only the documents, the plots (drawn from that run's folders), the pending list, the ripple budget's script (its resting handle values), the `make ripple100` recipe (it reports the distribution when a row misses) and the record of the lever trials, none of which CI runs, and add the locked limits of the drawn bias, sum and test mux and of the core extracted whole, which signoff's lock check compares but no configuration runs yet. The run ended with SIGNOFF OPEN on signoff/pawphase.toml, whose one open item is the narrow 20 MHz ripple row in signoff/pending, and SIGNOFF PASS on the four stages, and `make test` took 1221 s of wall time (20.4 min) and 101.6 CPU-minutes on 8 cores, with other simulations sharing the machine. A second `.ci/run` in a clean clone of 2cdc0cc (78-character root, empty HOME, nothing else running) was green with the same verdicts, wrote the same values.csv for every configuration and the same noise figures, and took 880 s (14.7 min) and 87.7 CPU-minutes. The whole circuit is simulated with all four stages extracted from their drawn layouts (capacitance only), and the bias, the sum, the test mux and the load from their schematics, with junction areas and estimated wire loads. signoff labels such a mixed run "schematic" in its table, and its report names the four schematic cells, while build/signoff/pawphase/netlists holds the four stages as extracted by Magic. The notch rows run on each extracted stage alone. The model rows compare the real-number model, fitted at each corner and mode from the extracted stages, with the same chain. The worst corner of tt, slow_cold and fast_hot is given, and the mismatch rows take the worst of 30 fixed-seed samples at tt. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum of each figure, with plots.
 
 ### Wide mode (narrow = 0, the default)
 
@@ -174,7 +174,7 @@ The gain's operating point (each stage's gm of the pair and of the diode, the dr
 
 ## Open items
 
-`signoff/pending` lists what is not met, and every test run prints it. Every locked row is met at the three corners, and every project row but one:
+`signoff/pending` lists what is not met, and every test run prints it. Every locked row that runs is met at the three corners, and every project row but one:
 
 - the narrow 20 MHz ripple row, 28.0 dB at its worst sample against 30 dB (3 of the 30 samples under 30 dB, median 35.3 dB), and with it the Ripple budget's goal of 46 and 40 dB in each mode, which reads 44.7 and 35.6 dB wide and 43.1 and 28.0 dB narrow. The ripple budget (`make ripple-budget`, datasheet) puts what is left in the drawn stages' signal devices, whose arrays would have to be redrawn; the couplings, vcm and the sum were tried (doc/design_notes.rst);
 - the chain's gain budget over the grid, 3.36 to 8.59 dB wide and 3.43 to 8.88 dB narrow against the budget's 3.75 to 8.25 dB (inside the specification's 3 to 9 dB at every point), and the spreads of each stage's A (1.37 dB wide over the grid against ±0.3 dB) and of the sum's gain (1.89 dB wide against ±0.4 dB, 1.40 dB before its pairs grew against supply ripple), each after three recorded attempts (doc/design_notes.rst). What is left of A's spread is the ratio of the NMOS and PMOS transconductances and the output conductance, which the plan's constant-gain bias would hold; it is not built;
@@ -182,7 +182,7 @@ The gain's operating point (each stage's gm of the pair and of the diode, the dr
 - the test replica's PMOS return mirror, whose devices keep 23 to 45 mV over V_DSsat against the 60 mV of a replica device, after three attempts. The pin current stays within 0.8% of a tail;
 - the stretch row iip3, 0.228 V at slow_cold against 0.25 V (model bench in the CI run above), with no attempt made. It gates nothing;
 - the model's compression point, 7.6 dB (wide) and 8.8 dB (narrow) under the extracted chain's at slow_cold against the 1 dB that `make compression` allows; the datasheet takes the dynamic range from the transistors;
-- the bias, sum, test mux and load, which are not drawn.
+- the bias, sum, test mux and load, which are not drawn, and with them the locked rows that judge the drawn bias, sum and test mux alone (start-up, 1 MHz ripple, test-pin match) and the core extracted whole (image rejection), which no configuration runs yet.
 
 ## Tools
 
@@ -231,4 +231,4 @@ The datasheet is doc/datasheet.rst. The design review and its coverage are in do
 
 ## Release
 
-`signoff run --release` judges the locked rows only, and does not read the project's own items in `signoff/pending`, so what stands between the project and a release is those items. The return mirror and the three budgets of the gain over the grid (the chain's window, each stage's A and the sum) have three recorded attempts and their best figures, so they may stand at a release as unmet. The narrow 20 MHz ripple row, the ripple budget and the stages' area have no attempt yet, and the linearity and noise figures and the undrawn blocks are not built, so those hold the release. `signoff run --release` was not run on this revision.
+`signoff run --release` judges the locked rows only, and does not read the project's own items in `signoff/pending`, so what stands between the project and a release is those items. The return mirror and the three budgets of the gain over the grid (the chain's window, each stage's A and the sum) have three recorded attempts and their best figures, so they may stand at a release as unmet. The narrow 20 MHz ripple row, the ripple budget and the stages' area have no attempt yet, and the linearity and noise figures and the undrawn blocks, with the four locked rows that judge them drawn, are not built, so those hold the release. `signoff run --release` was not run on this revision.
